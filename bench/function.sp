@@ -1,0 +1,20 @@
+* function: two tones through the whole filter, code 3
+* ==============================================================================
+* function.sp        Two-tone transient against the function mask
+* ==============================================================================
+
+.param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=3
+.include bench/levels.inc
+.include bench/fixture.inc
+
+* 0.5 Vpp differential at 50 kHz and at 1 MHz
+Vtone1    dif  mid  SIN(0 0.25 50k)
+Vtone2    mid  0    SIN(0 0.25 1meg)
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 5n 140u 0 10n
+write function.raw v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# noise.py             Output noise at the corner's best code
+# ==============================================================================
+
+import sys
+
+from spice import MeasureError, code_sweep, deck_head, report, run, trim
+
+CODES = list(range(8))
+
+
+def main():
+    try:
+        code = trim(code_sweep("noise_codes", CODES))["code"]
+
+        # the default sparse solver, because KLU breaks .noise
+        text = deck_head("noise: differential output noise at code %d" % code) + """
+.options sparse
+.param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
+.include bench/levels.inc
+.include bench/fixture.inc
+Vac       dif  0    DC 0 AC 1
+.control
+set num_threads=1
+noise v(outp,outn) Vac dec 40 1k 1meg
+setplot noise2
+let total_uv = 1e6 * onoise_total
+echo "vn_uv = $&total_uv"
+.endc
+.end
+""" % code
+        folder = run("noise", text)
+        lines = (folder / "noise.log").read_text().splitlines()
+        values = [float(line.split("=")[1]) for line in lines if line.startswith("vn_uv =")]
+        if len(values) != 1:
+            raise MeasureError("noise: no integrated figure in the log")
+    except MeasureError as error:
+        print("noise: %s" % error, file=sys.stderr)
+        return 1
+    report({"code": code, "vn_uv": values[0]})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

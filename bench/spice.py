@@ -1,0 +1,100 @@
+# ==============================================================================
+# spice.py             ngspice runs for the command benches
+# ==============================================================================
+"""Writes a deck into the run folder, runs ngspice on one thread and checks it."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import response  # noqa: E402
+from measure.common import MeasureError  # noqa: E402
+from measure.rawfile import read_raw  # noqa: E402
+
+ERROR_MARKERS = ("error", "aborted", "singular matrix", "timestep too small",
+                 "could not find", "unknown subckt", "no such vector")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit("%s is not set: run this bench through signoff" % name)
+    return value
+
+
+def run_folder():
+    folder = Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def deck_head(title):
+    """Title, the corner's models and the cells under test."""
+    return "\n".join([
+        "* %s" % title,
+        ".include %s" % environment("SIGNOFF_HEADER"),
+        ".include %s" % environment("SIGNOFF_NETLIST"),
+        "",
+    ])
+
+
+def run(name, text, minutes=20):
+    """Run deck text as NAME.sp in the run folder; raise on any ngspice error."""
+    folder = run_folder()
+    (folder / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+        "setcs sourcepath = ( $sourcepath %s )\n" % ROOT)
+    deck = folder / ("%s.sp" % name)
+    deck.write_text(text)
+    log = folder / ("%s.log" % name)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=60 * minutes)
+    lines = log.read_text(errors="replace").lower().splitlines()
+    bad = [line for line in lines if any(marker in line for marker in ERROR_MARKERS)
+           and "warning" not in line]
+    if result.returncode != 0 or bad:
+        raise MeasureError("ngspice failed on %s (exit %d): %s"
+                           % (deck, result.returncode, "; ".join(bad[:3]) or "see the log"))
+    return folder
+
+
+def code_sweep(name, codes, extra=""):
+    """AC response of the whole filter at each tuning code: {code: (f, h)}."""
+    writes = "\n".join(
+        "alterparam code=%d\nreset\nac dec 200 1k 3meg\nwrite %s_%d.raw v(outp) v(outn)"
+        % (code, name, code) for code in codes)
+    text = deck_head("%s: AC response at codes %s" % (name, " ".join(map(str, codes)))) + """
+.param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
+.include bench/levels.inc
+.include bench/fixture.inc
+Vac       dif  0    DC 0 AC 1
+%s
+.control
+set num_threads=1
+%s
+.endc
+.end
+""" % (codes[0], extra, writes)
+    folder = run(name, text)
+    responses = {}
+    for code in codes:
+        plot = read_raw(folder / ("%s_%d.raw" % (name, code)), names=["v(outp)", "v(outn)"])
+        responses[code] = (plot.axis, plot["v(outp)"] - plot["v(outn)"])
+    return responses
+
+
+def trim(responses):
+    """Figures of the trim search over a {code: (f, h)} sweep."""
+    codes = sorted(responses)
+    return response.trim_figures(
+        codes, [(f, response.to_db(h)) for f, h in (responses[c] for c in codes)])
+
+
+def report(figures):
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))

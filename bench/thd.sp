@@ -1,0 +1,18 @@
+* thd: 1 Vpp differential tone at 50 kHz, code 3
+* ==============================================================================
+* thd.sp             Harmonic distortion of a full-scale 50 kHz tone
+* ==============================================================================
+
+.param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=3
+.include bench/levels.inc
+.include bench/fixture.inc
+
+Vtone     dif  0    SIN(0 0.5 50k)
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 5n 140u 0 10n
+write thd.raw v(outp) v(outn)
+.endc
+.end

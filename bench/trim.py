@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# trim.py              Tuning-code search on the whole filter
+# ==============================================================================
+
+import sys
+
+from spice import MeasureError, code_sweep, report, response, trim
+
+CODES = list(range(8))
+
+
+def main():
+    try:
+        responses = code_sweep("trim", CODES)
+        figures = trim(responses)
+        f, h = responses[figures["code"]]
+        polarity = abs(response.phase_deg(f, h, 1e3))
+    except MeasureError as error:
+        print("trim: %s" % error, file=sys.stderr)
+        return 1
+    report({
+        "code":                 figures["code"],
+        "ripple_db":            figures["ripple_db"],
+        "edge_khz":             figures["edge_khz"],
+        "design_edge_khz":      figures["design_edge_khz"],
+        "untuned_edge_khz":     figures["untuned_edge_khz"],
+        "atten_1mhz_db":        figures["atten_1mhz_db"],
+        "phase_1khz_deg":       polarity,
+    })
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,18 @@
+* wakeup: enable step with 100 mV differential held
+* ==============================================================================
+* wakeup.sp          Wake-up from power-down with a DC input held
+* ==============================================================================
+
+.param en_start=0 en_end=1 t_en=20u vdd_start={vdd} t_ramp=1n code=3
+.include bench/levels.inc
+.include bench/fixture.inc
+
+Vdc       dif  0    0.1
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.rdy)
+tran 10n 120u 0 20n
+write wakeup.raw v(outp) v(outn) v(xdut.rdy)
+.endc
+.end

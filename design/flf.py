@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# flf.py               FLF synthesis, sensitivities and drawn component values
+# ==============================================================================
+"""Follow-the-leader feedback synthesis of the fifth-order 1 dB Chebyshev filter.
+
+Run from the project root: python3 design/flf.py [--otas design/ota_figures.csv]
+"""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import response  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Specification
+# ------------------------------------------------------------------------------
+
+ORDER = 5
+EPSILON = 0.5088
+EDGE_HZ = 250e3
+OMEGA = 2 * math.pi * EDGE_HZ
+SCALE = [1.8, 1.8, 1.8, 1.8, 1.0]          # state swing scale factors s1..s5
+MODULES = [4, 2, 2, 2, 1]                   # tuning-capacitor modules per side
+MODULE_NOMINAL_F = 20e-12                   # C(code)/C0 = (60 + 7 code)/80
+Q_TOLERANCE = 0.03                          # high-Q pair within 3%
+WT_SPREAD = 0.30                            # unity-gain frequency over corners
+
+# first-cut OTA figures (typical): unity-gain frequency, gain, second pole
+OTA_TARGETS = [
+    # wt (Hz)   A0 (dB)  p2 (Hz)
+    (100e6,     66.0,    250e6),
+    (60e6,      66.0,    150e6),
+    (30e6,      60.0,    75e6),
+    (30e6,      60.0,    75e6),
+    (10e6,      60.0,    25e6),
+]
+SUMMING_PARASITIC_F = 1.5e-12               # switch junctions and wires per side
+
+# res_high_po geometry (kit model, typical)
+SHEET_OHM = 325.0
+HEAD_OHM_UM = 345.8312
+BODY_MISMATCH = 0.0206                      # per sqrt(um^2)
+HEAD_MISMATCH = 0.063                       # per sqrt(um)
+AREA_PLAIN_UM2 = 700.0
+AREA_SENSITIVE_UM2 = 1000.0
+
+
+# ------------------------------------------------------------------------------
+# Chebyshev prototype
+# ------------------------------------------------------------------------------
+
+def chebyshev_poles(order=ORDER, epsilon=EPSILON):
+    """Poles of the all-pole Chebyshev prototype, ripple edge at 1 rad/s."""
+    alpha = math.asinh(1 / epsilon) / order
+    theta = [(2 * k - 1) * math.pi / (2 * order) for k in range(1, order + 1)]
+    return np.array([complex(-math.sinh(alpha) * math.sin(t), math.cosh(alpha) * math.cos(t))
+                     for t in theta])
+
+
+def pole_table(poles):
+    """Natural frequency and Q of each pole pair, and the real pole."""
+    rows = []
+    for pole in poles:
+        if pole.imag > 1e-12:
+            rows.append((abs(pole), abs(pole) / (-2 * pole.real)))
+        elif abs(pole.imag) <= 1e-12:
+            rows.append((abs(pole), 0.5))
+    return sorted(rows, key=lambda row: -row[1])
+
+
+# ------------------------------------------------------------------------------
+# FLF state matrix
+# ------------------------------------------------------------------------------
+
+def flf_state(b, a0, scale=SCALE):
+    """Scaled FLF state matrix (ripple edge at 1 rad/s) and input vector.
+
+    x1' = s1 a0 u - b4 x1 - s1 b3 x2/s2 - s1 b2 x3/s3 - s1 b1 x4/s4 - s1 b0 x5/s5
+    xk' = sk/s(k-1) x(k-1)
+    """
+    b0, b1, b2, b3, b4 = b
+    s1, s2, s3, s4, s5 = scale
+    state = np.zeros((5, 5))
+    state[0] = [-b4, -s1 * b3 / s2, -s1 * b2 / s3, -s1 * b1 / s4, -s1 * b0 / s5]
+    for k in range(1, 5):
+        state[k, k - 1] = scale[k] / scale[k - 1]
+    drive = np.array([s1 * a0, 0, 0, 0, 0])
+    return state, drive
+
+
+def high_q(state):
+    """Q of the highest-Q pole pair of a state matrix."""
+    poles = np.linalg.eigvals(state)
+    complex_poles = poles[poles.imag > 1e-9]
+    return max(abs(p) / (-2 * p.real) for p in complex_poles)
+
+
+def sensitivities(state):
+    """Change of the high Q (%) for a 1% gain rise and a 1 mrad lead in each integrator."""
+    reference = high_q(state)
+    gain, lead = [], []
+    for k in range(5):
+        raised = state.copy()
+        raised[k] *= 1.01
+        gain.append(100 * (high_q(raised) / reference - 1))
+
+        # a lead of d rad at the ripple edge is a loss term d on the diagonal
+        lossy = state.copy()
+        lossy[k, k] -= 1e-3
+        lead.append(100 * (high_q(lossy) / reference - 1))
+    return np.array(gain), np.array(lead)
+
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+
+STANDARD_WIDTHS = [5.73, 2.85, 1.41]
+
+
+def segment_ohms(width, length):
+    """res_high_po of one head and one body (kit model, typical corner)."""
+    weff = width - 0.001
+    return HEAD_OHM_UM / (weff + 0.1558) + SHEET_OHM * (length + 0.247) / weff
+
+
+def segment_length(width, ohms):
+    weff = width - 0.001
+    return (ohms - HEAD_OHM_UM / (weff + 0.1558)) * weff / SHEET_OHM - 0.247
+
+
+def resistor_geometry(ohms, area_um2):
+    """Parallel segments of one kit width giving the value with enough body area.
+
+    Returns (width, length, segments, sigma).  Each segment is its own instance.
+    """
+    width = STANDARD_WIDTHS[0] if ohms <= 20e3 else STANDARD_WIDTHS[1]
+    segments = 1
+    while True:
+        length = segment_length(width, ohms * segments)
+        if width * length * segments >= area_um2:
+            break
+        segments += 1
+    length = round(length, 2)
+    head = HEAD_OHM_UM / (width - 0.001 + 0.1558)
+    body = segments * ohms - head
+    body_sigma = BODY_MISMATCH / math.sqrt(width * length)
+    head_sigma = HEAD_MISMATCH / math.sqrt(width)
+    sigma = math.hypot(body_sigma * body, head_sigma * head) / (segments * ohms) / math.sqrt(segments)
+    return width, length, segments, sigma
+
+
+# ------------------------------------------------------------------------------
+# Integrator circuit model
+# ------------------------------------------------------------------------------
+
+def build_network(coefficients, drive, capacitors, otas, series_ohms, conductance_scale,
+                  parasitic=SUMMING_PARASITIC_F):
+    """Descriptor model E x' = A x + B u of the half circuit.
+
+    Per integrator the states are the summing node, the node between the series
+    resistor and the capacitor, the OTA's internal pole and its output.  A positive
+    coefficient is a crossed connection, so its current sees the negated source.
+    """
+    size = 4 * 5
+    e_matrix = np.zeros((size, size))
+    a_matrix = np.zeros((size, size))
+    b_vector = np.zeros(size)
+    for k in range(5):
+        node, middle, inner, out = 4 * k, 4 * k + 1, 4 * k + 2, 4 * k + 3
+        capacitor = capacitors[k]
+        wt, gain_db, pole2 = otas[k]
+        gain = 10 ** (gain_db / 20)
+        pole1 = 2 * math.pi * wt / gain
+        pole2 = 2 * math.pi * pole2
+
+        # summing node
+        e_matrix[node, node] = parasitic
+        for j in range(5):
+            weight = coefficients[k, j]
+            if weight == 0:
+                continue
+            conductance = abs(weight) * OMEGA * capacitor * conductance_scale[k]
+            a_matrix[node, node] -= conductance
+            a_matrix[node, 4 * j + 3] += -np.sign(weight) * conductance
+        if drive[k]:
+            conductance = drive[k] * OMEGA * capacitor * conductance_scale[k]
+            a_matrix[node, node] -= conductance
+            b_vector[node] += -conductance
+        a_matrix[node, node] -= 1 / series_ohms[k]
+        a_matrix[node, middle] += 1 / series_ohms[k]
+
+        # capacitor node
+        e_matrix[middle, middle] = capacitor
+        e_matrix[middle, out] = -capacitor
+        a_matrix[middle, middle] -= 1 / series_ohms[k]
+        a_matrix[middle, node] += 1 / series_ohms[k]
+
+        # OTA poles
+        e_matrix[inner, inner] = 1
+        a_matrix[inner, inner] = -pole1
+        a_matrix[inner, node] = -gain * pole1
+        e_matrix[out, out] = 1
+        a_matrix[out, out] = -pole2
+        a_matrix[out, inner] = pole2
+    return e_matrix, a_matrix, b_vector
+
+
+def network_response(network, frequencies):
+    e_matrix, a_matrix, b_vector = network
+    output = []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        states = np.linalg.solve(s * e_matrix - a_matrix, b_vector)
+        output.append(states[4 * 4 + 3])
+    return np.array(output)
+
+
+def network_poles(network):
+    e_matrix, a_matrix, _ = network
+    poles = np.linalg.eigvals(np.linalg.solve(e_matrix, a_matrix))
+    return poles[abs(poles) < 5 * OMEGA]
+
+
+def fitted_high_q(network):
+    poles = network_poles(network)
+    complex_poles = poles[poles.imag > 1e-3 * OMEGA]
+    best = max(complex_poles, key=lambda p: abs(p) / (-2 * p.real))
+    return abs(best) / (-2 * best.real), abs(best) / OMEGA
+
+
+def read_ota_figures(path):
+    """OTA figures measured by the block benches: wt_hz, a0_db, p2_hz per row."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return [(float(r["wt_hz"]), float(r["a0_db"]), float(r["p2_hz"])) for r in rows]
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--otas", help="CSV of measured OTA figures (wt_hz, a0_db, p2_hz)")
+    args = parser.parse_args()
+    otas = read_ota_figures(args.otas) if args.otas else OTA_TARGETS
+
+    # prototype
+    poles = chebyshev_poles()
+    polynomial = np.real(np.poly(poles))
+    b = polynomial[::-1][:5]
+    a0 = b[0]
+    print("Chebyshev prototype, epsilon %.4f" % EPSILON)
+    print("  b0..b4  " + "  ".join("%.6f" % value for value in b))
+    for frequency, quality in pole_table(poles):
+        print("  pole    w %.4f  Q %.3f" % (frequency, quality))
+
+    # state matrix and sensitivities
+    state, drive = flf_state(b, a0)
+    gain_sensitivity, lead_sensitivity = sensitivities(state)
+    print("\nHigh-Q sensitivity per integrator")
+    print("  %-12s" % "integrator" + "".join("%9d" % (k + 1) for k in range(5)))
+    print("  %-12s" % "1% gain" + "".join("%+9.2f" % v for v in gain_sensitivity))
+    print("  %-12s" % "1 mrad lead" + "".join("%+9.2f" % v for v in lead_sensitivity))
+
+    # integrator Q and OTA gain needed for a 3% high-Q tolerance, split evenly
+    share = 100 * Q_TOLERANCE / 5
+    coefficients = np.zeros((5, 5))
+    coefficients[0] = state[0]
+    for k in range(1, 5):
+        coefficients[k, k - 1] = state[k, k - 1]
+    summing = np.abs(coefficients).sum(axis=1) + np.abs(drive)
+    print("\nIntegrator requirements (high Q within %.0f%%, %.2f%% each)" % (100 * Q_TOLERANCE, share))
+    print("  %-4s %9s %10s %9s %12s" % ("k", "Gsum/wC", "Q int min", "A0 min", "wt min"))
+    for k in range(5):
+        lead_limit = 1e-3 * share / max(abs(lead_sensitivity[k]), 1e-6)
+        q_integrator = 1 / lead_limit
+        a0_min = 20 * math.log10(q_integrator * summing[k])
+        wt_min = WT_SPREAD * EDGE_HZ * (1 + 1.5e-12 / (MODULES[k] * MODULE_NOMINAL_F)) / lead_limit
+        print("  %-4d %9.3f %10.0f %7.1f dB %9.1f MHz" % (k + 1, summing[k], q_integrator, a0_min,
+                                                        wt_min / 1e6))
+
+    # drawn capacitors and resistors
+    capacitors = [m * MODULE_NOMINAL_F for m in MODULES]
+    names = {(0, -1): "Rin", (0, 0): "R11", (0, 1): "R12", (0, 2): "R13", (0, 3): "R14",
+             (0, 4): "R15", (1, 0): "R2", (2, 1): "R3", (3, 2): "R4", (4, 3): "R5"}
+    sensitive = {"R12", "R13", "R3"}
+
+    # predistortion: series resistor and raised input conductances
+    series_ohms = [1 / (2 * math.pi * otas[k][0] * capacitors[k]) for k in range(5)]
+    conductance_scale = [1 + summing[k] * OMEGA / (2 * math.pi * otas[k][0]) for k in range(5)]
+
+    print("\nDrawn values per side (C at %.0f pF per module)" % (MODULE_NOMINAL_F * 1e12))
+    print("  %-5s %-10s %10s %10s %8s %9s %4s %9s" % ("name", "from", "ideal", "drawn", "W um",
+                                                       "L um", "n", "sigma %"))
+    for (k, j), name in names.items():
+        weight = drive[0] if j < 0 else coefficients[k, j]
+        ideal = 1 / (abs(weight) * OMEGA * capacitors[k])
+        drawn = float("%.4g" % (ideal / conductance_scale[k]))
+        area = AREA_SENSITIVE_UM2 if name in sensitive else AREA_PLAIN_UM2
+        width, length, segments, sigma = resistor_geometry(drawn, area)
+        source = "input" if j < 0 else "x%d" % (j + 1)
+        print("  %-5s %-10s %10.4g %10.4g %8.2f %9.2f %4d %9.3f" % (
+            name, source, ideal, drawn, width, length, segments, 100 * sigma))
+    print("  %-5s %-10s" % ("Rs", "series") + "".join(" %7.1f" % r for r in series_ohms))
+    print("  %-5s %-10s" % ("C", "pF") + "".join(" %7.1f" % (c * 1e12) for c in capacitors))
+
+    # full response with the drawn values
+    frequencies = np.logspace(3, 6.3, 1200)
+    for label, scale, ohms in (("ideal OTAs", [1] * 5, [1e-3] * 5),
+                               ("OTAs, no predistortion", [1] * 5, [1e-3] * 5),
+                               ("OTAs, predistorted", conductance_scale, series_ohms)):
+        models = [(1e15, 200.0, 1e16)] * 5 if label == "ideal OTAs" else otas
+        network = build_network(coefficients, drive, capacitors, models, ohms, scale)
+        gain_db = 20 * np.log10(np.abs(network_response(network, frequencies)))
+        quality, frequency = fitted_high_q(network)
+        edge = response.design_edge(frequencies, gain_db)
+        print("\n%s: high Q %.3f (%+.1f%%) at %.4f of the edge" % (
+            label, quality, 100 * (quality / 5.556 - 1), frequency))
+        print("  ripple %.3f dB to %.1f kHz, 1 dB edge %.1f kHz" % (
+            response.ripple(frequencies, gain_db, edge), edge / 1e3,
+            response.ripple_edge(frequencies, gain_db) / 1e3))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,33 @@
+* ==============================================================================
+* dhoflf.sp          Fifth-order Chebyshev FLF low-pass filter, top cell
+* ==============================================================================
+
+.subckt dhoflf vdd vss inp inn outp outn vcm iref en t2 t1 t0
+
+* bias, enable and ready
+Xbias     iref en enb rdy rst ib1 ib2 ib3 ib4 ib5 ic1 ic2 ic3 ic4 ic5 vdd vss
++         bias
+
+* integrators, output is x5
+Xint1     inp inn x2p x2n x3p x3n x4p x4n outp outn x1p x1n s1p s1n
++         vcm ib1 ic1 en enb rst t2 t1 t0 vdd vss                integ1
+Xint2     x2p x2n s2p s2n vcm ib2 ic2 en enb rst t2 t1 t0 vdd vss integ2
+Xint3     x3p x3n s3p s3n vcm ib3 ic3 en enb rst t2 t1 t0 vdd vss integ3
+Xint4     x4p x4n s4p s4n vcm ib4 ic4 en enb rst t2 t1 t0 vdd vss integ4
+Xint5     outp outn s5p s5n vcm ib5 ic5 en enb rst t2 t1 t0 vdd vss integ5
+
+* chain resistors, crossed
+XR2P      x1p  s2p  vss sky130_fd_pr__res_high_po W=5.73 L=278.12 $ 15.85k
+XR2N      x1n  s2n  vss sky130_fd_pr__res_high_po W=5.73 L=278.12
+XR3P      x2p  s3p  vss sky130_fd_pr__res_high_po W=5.73 L=276.88 $ 15.78k, 1590 um2 for 0.05%
+XR3N      x2n  s3n  vss sky130_fd_pr__res_high_po W=5.73 L=276.88
+XR4P      x3p  s4p  vss sky130_fd_pr__res_high_po W=5.73 L=276.88 $ 15.78k
+XR4N      x3n  s4n  vss sky130_fd_pr__res_high_po W=5.73 L=276.88
+XR5P      x4p  s5p  vss sky130_fd_pr__res_high_po W=2.85 L=494.12 $ 56.51k
+XR5N      x4n  s5n  vss sky130_fd_pr__res_high_po W=2.85 L=494.12
+
+* estimated wiring
+Xwire     x1p x1n x2p x2n x3p x3n x4p x4n outp outn s1p s1n s2p s2n s3p s3n
++         s4p s4n s5p s5n vss                                    wire_loads
+
+.ends dhoflf

@@ -1,0 +1,27 @@
+* ==============================================================================
+* integ3.sp          Integrator 3 of the FLF chain
+* ==============================================================================
+* The input resistor sits in the top-level network. Summing node sumn feeds
+* outp and sump feeds outn.
+
+.subckt integ3 outp outn sump sumn vcm bias_ota bias_cm en enb rst t2 t1 t0 vdd vss
+
+* amplifier and common-mode loop
+Xota      sump sumn outp outn cmc bias_ota en enb vdd vss        ota3
+Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb2
+
+* capacitor, two modules a side, each behind its own series resistor
+XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=3.39   $ 265 ohm: 1/(wt C) per module at 30 MHz
+XCP1      mp1  outp t2 t1 t0 vdd vss                             tune_cap
+XRsP2     sumn mp2  vss sky130_fd_pr__res_high_po W=5.73 L=3.39
+XCP2      mp2  outp t2 t1 t0 vdd vss                             tune_cap
+XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=3.39
+XCN1      mn1  outn t2 t1 t0 vdd vss                             tune_cap
+XRsN2     sump mn2  vss sky130_fd_pr__res_high_po W=5.73 L=3.39
+XCN2      mn2  outn t2 t1 t0 vdd vss                             tune_cap
+
+* reset across each capacitor
+XrstP     sumn outp rst vdd vss                                  reset_switch
+XrstN     sump outn rst vdd vss                                  reset_switch
+
+.ends integ3

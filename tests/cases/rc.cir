@@ -1,0 +1,33 @@
+* RC low-pass for the raw-file tests
+* ==============================================================================
+* rc.cir               RC low-pass writing the raw-file test cases
+* ==============================================================================
+* Regenerate with: cd tests/cases && ngspice -b rc.cir
+
+V1 in 0 DC 0 AC 1 PULSE(0 1 1u 1n 1n 1 2)
+R1 in out 1k
+C1 out 0 1n
+
+.control
+set num_threads=1
+
+* ac, binary and ascii
+ac dec 5 1k 10meg
+set filetype=binary
+write rc_ac_binary.raw v(in) v(out)
+set filetype=ascii
+write rc_ac_ascii.raw v(in) v(out)
+
+* transient, binary
+tran 0.1u 6u 0 0.1u
+set filetype=binary
+write rc_tran_binary.raw v(in) v(out)
+
+* both plots in one file
+setplot ac1
+write rc_two_plots.raw v(out)
+set appendwrite
+setplot tran1
+write rc_two_plots.raw v(out)
+.endc
+.end

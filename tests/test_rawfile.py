@@ -1,0 +1,131 @@
+# ==============================================================================
+# test_rawfile.py      Raw-file reader on real ngspice output
+# ==============================================================================
+"""The cases in tests/cases come from rc.cir: 1 kohm and 1 nF, RC = 1 us."""
+
+import math
+import random
+import struct
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError, read_raw, read_raw_plots
+
+CASES = Path(__file__).parent / "cases"
+RC = 1e-6
+
+
+def rc_response(f):
+    return 1 / (1 + 2j * math.pi * f * RC)
+
+
+# ------------------------------------------------------------------------------
+# Good files
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["rc_ac_binary.raw", "rc_ac_ascii.raw"])
+def test_ac_values(name):
+    plot = read_raw(CASES / name)
+    assert plot.name == "AC Analysis"
+    assert plot.axis_name == "frequency"
+    assert plot.is_complex
+    assert plot.axis.size == 21
+    assert plot.axis[0] == pytest.approx(1e3)
+    assert plot.axis[-1] == pytest.approx(10e6)
+    assert np.max(np.abs(plot["V(OUT)"] - rc_response(plot.axis))) < 1e-9
+    assert np.max(np.abs(plot["v(in)"] - 1)) < 1e-12
+
+
+def test_transient_values():
+    plot = read_raw(CASES / "rc_tran_binary.raw")
+    assert plot.name == "Transient Analysis"
+    assert not plot.is_complex
+    assert plot.axis[-1] == pytest.approx(6e-6)
+    assert np.all(plot["v(out)"][plot.axis < 1e-6] == 0)
+    assert plot["v(out)"][-1] == pytest.approx(1 - math.exp(-5), abs=2e-3)
+    assert plot["v(in)"][-1] == pytest.approx(1.0)
+
+
+def test_plot_choice():
+    path = CASES / "rc_two_plots.raw"
+    with pytest.raises(MeasureError, match="2 plots"):
+        read_raw(path)
+    assert read_raw(path, plot="tran").axis_name == "time"
+    assert read_raw(path, plot="ac").is_complex
+    assert [plot.name for plot in read_raw_plots(path)] == ["AC Analysis", "Transient Analysis"]
+    with pytest.raises(MeasureError):
+        read_raw(path, plot="noise")
+
+
+def test_missing_trace():
+    plot = read_raw(CASES / "rc_ac_binary.raw")
+    assert "v(out)" in plot
+    with pytest.raises(MeasureError, match="v\\(outp\\)"):
+        plot["v(outp)"]
+    with pytest.raises(MeasureError, match="v\\(outp\\)"):
+        read_raw(CASES / "rc_ac_binary.raw", names=["v(outp)"])
+
+
+# ------------------------------------------------------------------------------
+# Bad files
+# ------------------------------------------------------------------------------
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="does not exist"):
+        read_raw(tmp_path / "absent.raw")
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_bytes(b"")
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(random.Random(7).randbytes(3000))
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+def test_garbled_ascii_value(tmp_path):
+    text = (CASES / "rc_ac_ascii.raw").read_text()
+    head, values = text.split("Values:\n")
+    path = tmp_path / "garbled.raw"
+    path.write_text(head + "Values:\n" + values.replace("e+00", "x+00", 1))
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("name", ["rc_ac_binary.raw", "rc_ac_ascii.raw",
+                                  "rc_tran_binary.raw", "rc_two_plots.raw"])
+@pytest.mark.parametrize("keep", [0.2, 0.6, 0.95])
+def test_truncated_file(tmp_path, name, keep):
+    data = (CASES / name).read_bytes()
+    path = tmp_path / name
+    path.write_bytes(data[:int(keep * len(data))])
+    with pytest.raises(MeasureError):
+        read_raw(path, plot=0)
+
+
+def test_truncated_last_bytes(tmp_path):
+    for name in ["rc_ac_binary.raw", "rc_tran_binary.raw", "rc_two_plots.raw"]:
+        path = tmp_path / name
+        path.write_bytes((CASES / name).read_bytes()[:-3])
+        with pytest.raises(MeasureError):
+            read_raw_plots(path)
+
+
+def test_nan_trace(tmp_path):
+    data = bytearray((CASES / "rc_tran_binary.raw").read_bytes())
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    row = 10
+    data[start + (3 * row + 2) * 8:start + (3 * row + 3) * 8] = struct.pack("<d", math.nan)
+    path = tmp_path / "nan.raw"
+    path.write_bytes(bytes(data))
+    with pytest.raises(MeasureError, match="v\\(out\\).*NaN"):
+        read_raw(path)
+    assert read_raw(path, names=["v(in)"])["v(in)"][-1] == pytest.approx(1.0)
