@@ -11,10 +11,14 @@
 Vtone1    dif  mid  SIN(0 0.25 50k)
 Vtone2    mid  0    SIN(0 0.25 1meg)
 
+* Every node starts at 0 V (uic): the operating point of the whole filter needs
+* gmin and source stepping and costs minutes, and the filter must start from
+* that state anyway.
+
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 5n 140u 0 10n
+tran 20n 100u 0 25n uic
 write function.raw v(outp) v(outn)
 .endc
 .end

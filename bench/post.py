@@ -16,12 +16,12 @@ from measure.rawfile import read_raw  # noqa: E402
 
 # function mask on the 0.5 Vpp tones
 TONE_AMPLITUDE = 0.25
-WINDOW = (100e-6, 140e-6)
+WINDOW = (60e-6, 100e-6)
 
 # wake-up: 100 mV in, gain Rin/(Rin + 1k) with Rin = 35.58k
 STEP_V = 0.1
 EXPECTED_GAIN = 35.58 / 36.58
-ENABLE_S = 20e-6
+ENABLE_S = 10e-6
 
 
 def differential(name, extra=()):

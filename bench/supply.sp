@@ -11,10 +11,14 @@
 
 Vdc       dif  0    0
 
+* Every node starts at 0 V (uic): the operating point of the whole filter needs
+* gmin and source stepping and costs minutes, and the filter must start from
+* that state anyway.
+
 .control
 set num_threads=1
 save i(vdd) v(sigp) v(sign) v(inp) v(inn)
-tran 20n 140u 0 50n
+tran 20n 140u 0 50n uic
 let input = (v(sigp) - v(inp) + v(sign) - v(inn)) / 1k
 meas tran active avg i(vdd) from=30u to=40u
 meas tran idle avg i(vdd) from=130u to=140u

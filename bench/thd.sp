@@ -9,10 +9,14 @@
 
 Vtone     dif  0    SIN(0 0.5 50k)
 
+* Every node starts at 0 V (uic): the operating point of the whole filter needs
+* gmin and source stepping and costs minutes, and the filter must start from
+* that state anyway.
+
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 5n 140u 0 10n
+tran 20n 100u 0 40n uic
 write thd.raw v(outp) v(outn)
 .endc
 .end

@@ -3,16 +3,20 @@
 * wakeup.sp          Wake-up from power-down with a DC input held
 * ==============================================================================
 
-.param en_start=0 en_end=1 t_en=20u vdd_start={vdd} t_ramp=1n code=3
+.param en_start=0 en_end=1 t_en=10u vdd_start={vdd} t_ramp=1n code=3
 .include bench/levels.inc
 .include bench/fixture.inc
 
 Vdc       dif  0    0.1
 
+* Every node starts at 0 V (uic): the operating point of the whole filter needs
+* gmin and source stepping and costs minutes, and the filter must start from
+* that state anyway.
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.rdy)
-tran 10n 120u 0 20n
+tran 20n 100u 0 50n uic
 write wakeup.raw v(outp) v(outn) v(xdut.rdy)
 .endc
 .end
