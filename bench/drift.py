@@ -5,15 +5,14 @@
 
 import sys
 
-from spice import MeasureError, code_sweep, report, response, trim
+from spice import MeasureError, code_search, code_sweep, report, response, trim
 
-CODES = list(range(8))
 TEMPERATURES = (-40, 85)
 
 
 def main():
     try:
-        code = trim(code_sweep("drift_27c", CODES, ".temp 27"))["code"]
+        code = trim(code_search("drift_27c", ".temp 27"))["code"]
         ripples = {}
         for temperature in TEMPERATURES:
             name = "drift_%dc" % temperature if temperature >= 0 else "drift_m%dc" % -temperature

@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from spice import ROOT, MeasureError, deck_head, read_raw, report, run
+from spice import ROOT, MeasureError, deck_head, read_raw, report, run, run_folder
 
 INTEGRATORS = range(1, 6)
 CODES = (0, 7)
@@ -61,37 +61,49 @@ def main():
         cells = "\n".join(probed_cell(k) for k in INTEGRATORS)
         levels = "\n".join([".include netlist/wire_loads.sp", cells, ".include netlist/dhoflf.sp"])
         zero = " ".join("v%d=0 i%d=0" % (k, k) for k in INTEGRATORS)
-        runs = []
-        for code in CODES:
-            for mode in MODES:
-                for k in INTEGRATORS:
-                    for injection in ("v", "i"):
-                        name = "loop_%s_%d_c%d_%s" % (mode, k, code, injection)
-                        runs.append((name, code, mode, k, injection))
-        control = []
-        for name, code, mode, k, injection in runs:
-            control.append("alterparam code=%d" % code)
-            control.append("alterparam phase=%d" % (180 if mode == "dm" else 0))
-            for j in INTEGRATORS:
-                control.append("alterparam v%d=%d" % (j, 1 if (j == k and injection == "v") else 0))
-                control.append("alterparam i%d=%d" % (j, 1 if (j == k and injection == "i") else 0))
-            control.append("reset")
-            control.append("ac dec 20 1k 2g")
-            control.append("write %s.raw v(xdut.xint%d.oxp) v(xdut.xint%d.oxn) "
-                           "i(v.xdut.xint%d.vprobep) i(v.xdut.xint%d.vproben)"
-                           % (name, k, k, k, k))
-        text = deck_head("loop: in-place loop gain of the five integrators") + """
-.param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=0 phase=0 %s
+        deck = deck_head("loop: in-place loop gain of the five integrators") + """
+.param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d phase=0 %s
 %s
 .include bench/fixture.inc
 Vac       dif  0    DC 0
+%s
 .control
 set num_threads=1
 %s
 .endc
 .end
-""" % (zero, levels, "\n".join(control))
-        folder = run("loop", text, minutes=30)
+"""
+        for code in CODES:
+            # one gmin-stepped operating point, then a nodeset for the 20 runs
+            run("loop_op_c%d" % code, deck % (code, zero, levels, ".option noopiter",
+                                             "op\nwrnodev loop_op_c%d.ic" % code))
+            folder = run_folder()
+            nodes = (folder / ("loop_op_c%d.ic" % code)).read_text().splitlines()
+            nodeset = [line.replace(".ic ", ".nodeset ", 1) for line in nodes
+                       if line.startswith(".ic ")]
+            if not nodeset:
+                raise MeasureError("loop: no operating point was written at code %d" % code)
+            (folder / ("loop_c%d.nodeset" % code)).write_text("\n".join(nodeset) + "\n")
+
+            control = []
+            for mode in MODES:
+                for k in INTEGRATORS:
+                    for injection in ("v", "i"):
+                        name = "loop_%s_%d_c%d_%s" % (mode, k, code, injection)
+                        control.append("alterparam phase=%d" % (180 if mode == "dm" else 0))
+                        for j in INTEGRATORS:
+                            control.append("alterparam v%d=%d"
+                                           % (j, 1 if (j == k and injection == "v") else 0))
+                            control.append("alterparam i%d=%d"
+                                           % (j, 1 if (j == k and injection == "i") else 0))
+                        control.append("reset")
+                        control.append("ac dec 20 1k 2g")
+                        control.append("write %s.raw v(xdut.xint%d.oxp) v(xdut.xint%d.oxn) "
+                                       "i(v.xdut.xint%d.vprobep) i(v.xdut.xint%d.vproben)"
+                                       % (name, k, k, k, k))
+            folder = run("loop_c%d" % code,
+                         deck % (code, zero, levels, ".include loop_c%d.nodeset" % code,
+                                 "\n".join(control)), minutes=30)
 
         # Tian: T = -1 / (1 - 1 / (2 (iv1 vx2 - vx1 iv2) + vx1 + iv2))
         margins = {}

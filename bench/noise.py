@@ -5,18 +5,17 @@
 
 import sys
 
-from spice import MeasureError, code_sweep, deck_head, report, run, trim
+from spice import MeasureError, code_search, deck_head, report, run, trim
 
-CODES = list(range(8))
 
 
 def main():
     try:
-        code = trim(code_sweep("noise_codes", CODES))["code"]
+        code = trim(code_search("noise_codes"))["code"]
 
         # the default sparse solver, because KLU breaks .noise
         text = deck_head("noise: differential output noise at code %d" % code) + """
-.options sparse
+.options sparse noopiter
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
 .include bench/levels.inc
 .include bench/fixture.inc

@@ -64,11 +64,16 @@ def run(name, text, minutes=20):
 
 
 def code_sweep(name, codes, extra=""):
-    """AC response of the whole filter at each tuning code: {code: (f, h)}."""
+    """AC response of the whole filter at each tuning code: {code: (f, h)}.
+
+    Every code needs an operating point of its own, found by gmin stepping
+    (noopiter), because the direct Newton iteration fails on the whole filter.
+    """
     writes = "\n".join(
         "alterparam code=%d\nreset\nac dec 200 1k 3meg\nwrite %s_%d.raw v(outp) v(outn)"
         % (code, name, code) for code in codes)
     text = deck_head("%s: AC response at codes %s" % (name, " ".join(map(str, codes)))) + """
+.option noopiter
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
 .include bench/levels.inc
 .include bench/fixture.inc
@@ -85,6 +90,43 @@ set num_threads=1
     for code in codes:
         plot = read_raw(folder / ("%s_%d.raw" % (name, code)), names=["v(outp)", "v(outn)"])
         responses[code] = (plot.axis, plot["v(outp)"] - plot["v(outn)"])
+    return responses
+
+
+# ------------------------------------------------------------------------------
+# Tuning-code search
+# ------------------------------------------------------------------------------
+
+FIXED_PF = 15.0
+STEP_PF = 1.75
+CODES = range(8)
+
+
+def predicted_code(edge_hz, code):
+    """Code that brings a 3 dB edge measured at code nearest the target."""
+    scale = edge_hz * (FIXED_PF + STEP_PF * code)
+    return min(CODES, key=lambda k: abs(scale / (FIXED_PF + STEP_PF * k) - response.TARGET_HZ))
+
+
+def code_search(name, extra=""):
+    """Responses at the nominal code and around the best one: {code: (f, h)}.
+
+    The edge falls steadily with the code, so the distance to the target has a
+    single minimum. The search starts from the prediction of the nominal code
+    and extends until the best code has a simulated neighbour on each side.
+    """
+    nominal = response.NOMINAL_CODE
+    responses = code_sweep("%s_%d" % (name, nominal), [nominal], extra)
+    f, h = responses[nominal]
+    guess = predicted_code(response.design_edge(f, response.to_db(h)), nominal)
+    wanted = {k for k in (guess - 1, guess, guess + 1) if k in CODES}
+    for _ in CODES:
+        missing = sorted(wanted - set(responses))
+        if not missing:
+            break
+        responses.update(code_sweep("%s_%s" % (name, "_".join(map(str, missing))), missing, extra))
+        best = trim(responses)["code"]
+        wanted = {k for k in (best - 1, best, best + 1) if k in CODES}
     return responses
 
 

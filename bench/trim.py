@@ -5,14 +5,13 @@
 
 import sys
 
-from spice import MeasureError, code_sweep, report, response, trim
+from spice import MeasureError, code_search, report, response, trim
 
-CODES = list(range(8))
 
 
 def main():
     try:
-        responses = code_sweep("trim", CODES)
+        responses = code_search("trim")
         figures = trim(responses)
         f, h = responses[figures["code"]]
         polarity = abs(response.phase_deg(f, h, 1e3))

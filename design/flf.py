@@ -298,6 +298,9 @@ def main():
     # predistortion: series resistor and raised input conductances
     series_ohms = [1 / (2 * math.pi * otas[k][0] * capacitors[k]) for k in range(5)]
     conductance_scale = [1 + summing[k] * OMEGA / (2 * math.pi * otas[k][0]) for k in range(5)]
+    # Integrator 3 keeps its ideal conductance: with it raised, the transistor
+    # filter showed the high-Q pair 8% high (1.57 dB ripple at tt).
+    conductance_scale[2] = 1.0
 
     print("\nDrawn values per side (C at %.0f pF per module)" % (MODULE_NOMINAL_F * 1e12))
     print("  %-5s %-10s %10s %10s %8s %9s %4s %9s" % ("name", "from", "ideal", "drawn", "W um",

@@ -120,7 +120,8 @@ which held for the plan.
      - blocks polarity
      - The wake-up bench also prints the error of its final value against the gain of the
        filter, and the trim bench the phase at 1 kHz.
-     - wakeup_final and polarity rows (own), every corner; planted fault crossed_input
+     - wakeup_final and polarity rows (own), every corner; planted fault crossed_input on
+       wakeup_final
    * - SR2
      - A high Q lost from 5.556 to 4.0 pulls the 1 dB edge down to 0.73 of the design edge, the
        code search retunes around it and reports 1.0 dB.

@@ -19,8 +19,8 @@ Xint5     outp outn s5p s5n vcm ib5 ic5 en enb rst t2 t1 t0 vdd vss integ5
 * chain resistors, crossed
 XR2P      x1p  s2p  vss sky130_fd_pr__res_high_po W=5.73 L=278.12 $ 15.85k
 XR2N      x1n  s2n  vss sky130_fd_pr__res_high_po W=5.73 L=278.12
-XR3P      x2p  s3p  vss sky130_fd_pr__res_high_po W=5.73 L=276.88 $ 15.78k, 1590 um2 for 0.05%
-XR3N      x2n  s3n  vss sky130_fd_pr__res_high_po W=5.73 L=276.88
+XR3P      x2p  s3p  vss sky130_fd_pr__res_high_po W=5.73 L=279.35 $ 15.92k, ideal value, 1590 um2 for 0.05%
+XR3N      x2n  s3n  vss sky130_fd_pr__res_high_po W=5.73 L=279.35
 XR4P      x3p  s4p  vss sky130_fd_pr__res_high_po W=5.73 L=276.88 $ 15.78k
 XR4N      x3n  s4n  vss sky130_fd_pr__res_high_po W=5.73 L=276.88
 XR5P      x4p  s5p  vss sky130_fd_pr__res_high_po W=2.85 L=494.12 $ 56.51k
