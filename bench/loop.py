@@ -4,9 +4,9 @@
 # ==============================================================================
 """Tian's double injection at each OTA output of the whole filter.
 
-A probe (series voltage source and shunt current source) is put between every
-OTA's outputs and the rest of its integrator in a copy of the integrator cells
-in the run folder. Differential loops are driven in antiphase, common-mode
+A probe (series voltage injection and shunt current source) is put between
+every OTA's outputs and the rest of its integrator in a copy of the integrator
+cells in the run folder. Differential loops are driven in antiphase, common-mode
 loops in phase, at the lowest and highest tuning codes.
 """
 
@@ -21,20 +21,29 @@ from spice import ROOT, MeasureError, deck_head, read_raw, report, run, run_fold
 INTEGRATORS = range(1, 6)
 CODES = (0, 7)
 MODES = ("dm", "cm")
+PROBE_OHMS = 0.1
+OUTPUTS = {1: ("xdut.x1p", "xdut.x1n"), 2: ("xdut.x2p", "xdut.x2n"), 3: ("xdut.x3p", "xdut.x3n"),
+           4: ("xdut.x4p", "xdut.x4n"), 5: ("outp", "outn")}
 
 
 def probed_cell(index):
-    """Integrator cell text with a probe between the OTA and its outputs."""
+    """Integrator cell text with a probe between the OTA and its outputs.
+
+    The voltage injection is a Norton source across 0.1 Ohm, because the
+    operating point fails with a zero-volt source between an OTA and its load.
+    """
     text = (ROOT / "netlist" / ("integ%d.sp" % index)).read_text()
     pattern = re.compile(r"^(Xota\s+\S+\s+\S+\s+)outp(\s+)outn", re.MULTILINE)
     text, count = pattern.subn(r"\1oxp\2oxn", text)
     if count != 1:
         raise MeasureError("integ%d.sp: no single OTA instance driving outp and outn" % index)
-    probe = ("Vprobep oxp outp DC 0 AC {v%(k)d}\n"
-             "Vproben oxn outn DC 0 AC {v%(k)d} {phase}\n"
-             "Iprobep 0 oxp DC 0 AC {i%(k)d}\n"
-             "Iproben 0 oxn DC 0 AC {i%(k)d} {phase}\n"
-             ".ends integ%(k)d") % {"k": index}
+    probe = ("Rprobep  oxp  outp %(r)g\n"
+             "Rproben  oxn  outn %(r)g\n"
+             "Ivprobep outp oxp  DC 0 AC {v%(k)d * %(g)g}\n"
+             "Ivproben outn oxn  DC 0 AC {v%(k)d * %(g)g} {phase}\n"
+             "Iprobep  0    oxp  DC 0 AC {i%(k)d}\n"
+             "Iproben  0    oxn  DC 0 AC {i%(k)d} {phase}\n"
+             ".ends integ%(k)d") % {"k": index, "r": PROBE_OHMS, "g": 1 / PROBE_OHMS}
     return text.replace(".ends integ%d" % index, probe)
 
 
@@ -52,14 +61,16 @@ def phase_margin(f, loop):
     span = math.log(magnitude[index]) - math.log(magnitude[index + 1])
     share = math.log(magnitude[index]) / span
     crossing = phase[index] + share * (phase[index + 1] - phase[index])
-    return 180 + crossing
+    # in situ the loop may start from another branch of the phase
+    return (360 + crossing) % 360 - 180
 
 
 def main():
     folder = None
     try:
-        cells = "\n".join(probed_cell(k) for k in INTEGRATORS)
-        levels = "\n".join([".include netlist/wire_loads.sp", cells, ".include netlist/dhoflf.sp"])
+        levels = "\n".join([".include netlist/wire_loads.sp",
+                            "\n".join(probed_cell(k) for k in INTEGRATORS),
+                            ".include netlist/dhoflf.sp"])
         zero = " ".join("v%d=0 i%d=0" % (k, k) for k in INTEGRATORS)
         deck = deck_head("loop: in-place loop gain of the five integrators") + """
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d phase=0 %s
@@ -74,7 +85,7 @@ set num_threads=1
 .end
 """
         for code in CODES:
-            # one gmin-stepped operating point, then a nodeset for the 20 runs
+            # one gmin-stepped operating point, then its nodeset for the 20 runs
             run("loop_op_c%d" % code, deck % (code, zero, levels, ".option noopiter",
                                              "op\nwrnodev loop_op_c%d.ic" % code))
             folder = run_folder()
@@ -99,8 +110,7 @@ set num_threads=1
                         control.append("reset")
                         control.append("ac dec 20 1k 2g")
                         control.append("write %s.raw v(xdut.xint%d.oxp) v(xdut.xint%d.oxn) "
-                                       "i(v.xdut.xint%d.vprobep) i(v.xdut.xint%d.vproben)"
-                                       % (name, k, k, k, k))
+                                       "v(%s) v(%s)" % (name, k, k, *OUTPUTS[k]))
             folder = run("loop_c%d" % code,
                          deck % (code, zero, levels, ".include loop_c%d.nodeset" % code,
                                  "\n".join(control)), minutes=30)
@@ -115,10 +125,14 @@ set num_threads=1
                     for injection in ("v", "i"):
                         name = "loop_%s_%d_c%d_%s" % (mode, k, code, injection)
                         names = ["v(xdut.xint%d.oxp)" % k, "v(xdut.xint%d.oxn)" % k,
-                                 "i(v.xdut.xint%d.vprobep)" % k, "i(v.xdut.xint%d.vproben)" % k]
+                                 "v(%s)" % OUTPUTS[k][0], "v(%s)" % OUTPUTS[k][1]]
                         plot = read_raw(folder / (name + ".raw"), names=names)
                         voltage = (plot[names[0]] + sign * plot[names[1]]) / 2
-                        current = (plot[names[2]] + sign * plot[names[3]]) / 2
+                        # probe current from OTA to load, the injected share taken out
+                        injected = 1.0 if injection == "v" else 0.0
+                        drop = ((plot[names[0]] - plot[names[2]])
+                                + sign * (plot[names[1]] - plot[names[3]])) / 2
+                        current = (drop - injected) / PROBE_OHMS
                         quantities.append((plot.axis, voltage, current))
                     (f, vx1, iv1), (_, vx2, iv2) = quantities
                     loop = -1 / (1 - 1 / (2 * (iv1 * vx2 - vx1 * iv2) + vx1 + iv2))

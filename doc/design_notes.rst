@@ -1,0 +1,88 @@
+.. ==============================================================================
+.. design_notes.rst    Design failures met and their fixes
+.. ==============================================================================
+
+====================
+dhoflf design notes
+====================
+
+1 Circuit
+=========
+
+1.1 Reset switch dead at mid-rail
+---------------------------------
+
+The first reset switch was a transmission gate with its NMOS body at VSS. At slow_cold and
+1.62 V, with both ends near VCM, the NMOS had about 2.6 uS per um of width and the PMOS less,
+so the integrators were not cleared in power-down. The NMOS now sits in an isolated p-well
+(deep n-well to VDD) that is tied to the switch while RST is high and to VSS while it is low.
+The same switch gives about 42 uS per um there. The tuning-array select switches use the
+same well switching.
+
+1.2 Ready level before OTA1 was biased
+--------------------------------------
+
+The first ready detector watched a tap at the head of the bias line, so ``rdy`` could rise
+while the OTA1 mirror, last on the line, was still charging. The reset switches then let go
+of an integrator whose loop through OTA1 was not yet closed (DR2). The replica that the
+detector compares is now fed behind RL and CL, so it always lags ``ib_ota1``.
+
+1.3 Transistors narrower than 0.42 um
+-------------------------------------
+
+Devices drawn narrower than 0.42 um made ngspice stop for want of a model bin of the kit's
+MOSFETs. Every MOSFET is now 0.42 um wide or more.
+
+1.4 CMFB cell names
+-------------------
+
+When the CMFB was split into ``cmfb1`` (integrator 1, 10 uA tail) and ``cmfb2`` (integrators
+2 to 5, 5 uA tail), the integrators still called ``cmfb`` and every whole-filter run stopped on
+an unknown subcircuit. Each integrator now names its own CMFB cell, and the sign-off library
+lists both.
+
+1.5 Passband ripple at the typical corner
+-----------------------------------------
+
+With every integrator predistorted as the design file computes it (series resistor
+1/(wt C) per module and input conductances raised by Gsum/(wt C)), the first whole-filter run
+at tt gave 1.574 dB of ripple (trim bench, code 3). The high-Q peak stood at +0.58 dB near
+235 kHz, so the high-Q pair was about 8% above 5.556. The design file reproduces 1.571 dB
+when it is given the OTA figures from the open-loop block bench at tt (wt 70, 49, 30, 29 and
+10 MHz) and no predistortion at all, so the transistors behave as if the predistortion were
+cancelled by a further lag of the same size that the OTA model does not hold.
+
+Integrator 3 is the most sensitive (+8.8% of high Q for 1% of its gain), so R3 was returned
+to its ideal 15.92 kOhm. Integrators 2 and 1 were also tried with twice their series
+resistance (1.35 and 1.33 dB). With R3 at its ideal value the trim bench gives 1.153 dB at
+tt, code 3. The cause of the extra lag is still open. Until the Verilog-A model holds
+in-situ OTA figures, the design file prints the predistorted response 7.8% low in high Q,
+which is the size of this disagreement.
+
+1.6 Output noise
+----------------
+
+The noise bench gives 264.9 uV at tt against the limit of 200 uV. A run with per-device
+summaries (same deck, ``noise ... 1``) splits it as follows: flicker noise of the OTA input
+pairs and first-stage loads 198 uV, thermal noise of the resistors 134 uV (R3, R2, R4 and R5
+the largest) and thermal noise of the transistors the rest. The input pair of OTA1 alone
+gives 168 uV and that of OTA3 82 uV. Larger pairs and loads in OTA1 and OTA3 are the next
+step, and the row stays pending until then.
+
+2 Simulation
+============
+
+2.1 Operating point of the whole filter
+---------------------------------------
+
+The direct Newton iteration never converges on the whole filter, and dynamic gmin stepping
+fails too. True gmin stepping converges in about 15 s when it is started at once
+(``.option noopiter``), so the AC and noise benches use that. A zero-volt source between an
+OTA and its load makes every method fail, transient operating point included, so the loop
+bench injects its test voltage as a Norton source across 0.1 Ohm. The loop bench finds one
+operating point for each tuning code and hands it to its 20 AC runs as ``.nodeset``, which
+then converge directly.
+
+The transient benches start from every node at 0 V (``uic``). Before this, the function
+bench took 6 min 53 s at tt, mostly on a failed operating point and a 10 ns step limit. It
+now takes 1 min 49 s with a 25 ns step limit and a 100 us record.
