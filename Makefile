@@ -9,7 +9,7 @@ BENCHES  := function wakeup startup trim noise thd supply loop drift
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all characterise test unit signoff design clean
+.PHONY: all characterise late-bias test unit signoff design clean
 
 all: characterise
 
@@ -31,6 +31,11 @@ characterise: $(VENV)/ready
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# wake-up with the bias of OTA1 held off 5 us, recorded outside sign-off
+late-bias: $(VENV)/ready
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0
+	python3 bench/late_bias.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -12,10 +12,15 @@ Vlevel    enl  0    PWL(0 {en_start} {t_en} {en_start} {t_en+1n} {en_end})
 Ben       ens  0    V = v(vdd) * v(enl)
 Ren       ens  en   100
 
-* tuning code, static
-Bt2       t2s  0    V = v(vdd) * {floor(code/4)}
-Bt1       t1s  0    V = v(vdd) * {floor(code/2) - 2*floor(code/4)}
-Bt0       t0s  0    V = v(vdd) * {code - 2*floor(code/2)}
+* tuning code, static, as a fraction of the supply
+* The bits are source values, because alterparam and reset renew those but
+* leave a parameter inside a B-source expression at its first value.
+Vb2       b2   0    {floor(code/4)}
+Vb1       b1   0    {floor(code/2) - 2*floor(code/4)}
+Vb0       b0   0    {code - 2*floor(code/2)}
+Bt2       t2s  0    V = v(vdd) * v(b2)
+Bt1       t1s  0    V = v(vdd) * v(b1)
+Bt0       t0s  0    V = v(vdd) * v(b0)
 Rt2       t2s  t2   100
 Rt1       t1s  t1   100
 Rt0       t0s  t0   100

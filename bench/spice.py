@@ -90,7 +90,18 @@ set num_threads=1
     for code in codes:
         plot = read_raw(folder / ("%s_%d.raw" % (name, code)), names=["v(outp)", "v(outn)"])
         responses[code] = (plot.axis, plot["v(outp)"] - plot["v(outn)"])
+    check_codes_differ(responses)
     return responses
+
+
+def check_codes_differ(responses):
+    """MeasureError when two codes of one run give the same 3 dB edge."""
+    edges = {code: response.design_edge(f, response.to_db(h)) for code, (f, h) in responses.items()}
+    codes = sorted(edges)
+    for first, second in zip(codes, codes[1:]):
+        if abs(edges[first] / edges[second] - 1) < 1e-4:
+            raise MeasureError("codes %d and %d give the same edge, %.6g Hz: the code did not "
+                               "reach the circuit" % (first, second, edges[first]))
 
 
 # ------------------------------------------------------------------------------

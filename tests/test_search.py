@@ -65,3 +65,19 @@ def test_search_matches_exhaustive(monkeypatch, edge_at_zero_hz):
     assert 3 in responses
     assert calls[0] == [3]
     assert sum(len(codes) for codes in calls) <= 5
+
+
+# ------------------------------------------------------------------------------
+# A code that does not reach the circuit
+# ------------------------------------------------------------------------------
+
+def test_equal_responses_fail():
+    f = FREQUENCIES
+    same = {5: (f, chebyshev(f, 237e3)), 6: (f, chebyshev(f, 237e3))}
+    with pytest.raises(spice.MeasureError):
+        spice.check_codes_differ(same)
+
+
+def test_distinct_responses_pass():
+    f = FREQUENCIES
+    spice.check_codes_differ({6: (f, chebyshev(f, 237e3)), 5: (f, chebyshev(f, 254e3))})
