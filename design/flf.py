@@ -297,6 +297,8 @@ def main():
 
     # predistortion: series resistor and raised input conductances
     series_ohms = [1 / (2 * math.pi * otas[k][0] * capacitors[k]) for k in range(5)]
+    # Integrator 2 draws three times as much: its lag in place is larger than the model's.
+    series_ohms[1] *= 3
     conductance_scale = [1 + summing[k] * OMEGA / (2 * math.pi * otas[k][0]) for k in range(5)]
     # Integrator 3 keeps its ideal conductance: with it raised, the transistor
     # filter showed the high-Q pair 8% high (1.57 dB ripple at tt).

@@ -55,11 +55,29 @@ cancelled by a further lag of the same size that the OTA model does not hold.
 Integrator 3 is the most sensitive (+8.8% of high Q for 1% of its gain), so R3 was returned
 to its ideal 15.92 kOhm. Integrators 2 and 1 were also tried with twice their series
 resistance (1.35 and 1.33 dB). With R3 at its ideal value the trim bench gives 1.153 dB at
-tt, code 3. The cause of the extra lag is still open. Until the Verilog-A model holds
-in-situ OTA figures, the design file prints the predistorted response 7.8% low in high Q,
-which is the size of this disagreement.
+tt, code 3.
 
-1.6 Output noise
+The larger Miller capacitors of OTA1 and OTA2 (section 1.6) added lag in integrators 1 and 2
+and raised the ripple at tt to 1.533 dB. Twice and three times the series resistance of
+integrator 2 gave 1.305 and 1.197 dB, and three times is drawn (360 Ohm a module). The
+peak of the middle pair (+0.20 dB at 148 kHz) then sets the ripple.
+
+The cause of the extra lag is still open. The in-situ lag of integrators 1 and 2 is about
+twice what the open-loop OTA figures predict. Until the Verilog-A model holds in-situ OTA
+figures, the design file prints the predistorted response with the high Q 14.7% low, which
+is the size of this disagreement.
+
+1.6 Differential loop margin at fast_cold
+-----------------------------------------
+
+The loop bench at fast_cold gave 53.0 degrees for integrator 1 at code 7 and 56.9 for
+integrator 2, against 55. The open-loop block bench at fast_cold showed OTA1 at 61 and OTA2
+at 52 degrees, and a larger nulling resistor only raised the unity-gain frequency. The Miller
+capacitors were raised from 2.3 to 3.1 pF (OTA1) and from 1.1 to 1.35 pF (OTA2), which gave
+76 and 63 degrees open loop and @PM_FAST_COLD@ degrees in place (integrator 4 is then the
+least).
+
+1.7 Output noise
 ----------------
 
 The noise bench gives 264.9 uV at tt against the limit of 200 uV. A run with per-device
@@ -67,7 +85,7 @@ summaries (same deck, ``noise ... 1``) splits it as follows: flicker noise of th
 pairs and first-stage loads 198 uV, thermal noise of the resistors 134 uV (R3, R2, R4 and R5
 the largest) and thermal noise of the transistors the rest. The input pair of OTA1 alone
 gives 168 uV and that of OTA3 82 uV. Larger pairs and loads in OTA1 and OTA3 are the next
-step, and the row stays pending until then.
+step, and the row stays pending until then. At slow_cold the bench gives 242.6 uV.
 
 2 Simulation
 ============

@@ -11,13 +11,13 @@ Xota      sump sumn outp outn cmc bias_ota en enb vdd vss        ota2
 Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb2
 
 * capacitor, two modules a side, each behind its own series resistor
-XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=1.05   $ 133 ohm: 1/(wt C) per module at 60 MHz
+XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=5.28   $ 360 ohm, three times 1/(wt C) per module: the lag in place is larger
 XCP1      mp1  outp t2 t1 t0 vdd vss                             tune_cap
-XRsP2     sumn mp2  vss sky130_fd_pr__res_high_po W=5.73 L=1.05
+XRsP2     sumn mp2  vss sky130_fd_pr__res_high_po W=5.73 L=5.28
 XCP2      mp2  outp t2 t1 t0 vdd vss                             tune_cap
-XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=1.05
+XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=5.28
 XCN1      mn1  outn t2 t1 t0 vdd vss                             tune_cap
-XRsN2     sump mn2  vss sky130_fd_pr__res_high_po W=5.73 L=1.05
+XRsN2     sump mn2  vss sky130_fd_pr__res_high_po W=5.73 L=5.28
 XCN2      mn2  outn t2 t1 t0 vdd vss                             tune_cap
 
 * reset across each capacitor

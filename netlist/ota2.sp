@@ -39,8 +39,8 @@ XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=96     nf=48  ad=
 * Miller compensation
 XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=11.8                                                         $ 3.00 kOhm puts the zero near the output pole
 XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=11.8
-XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5                                                            $ 1.1 pF sets wt = gm1/Cc
-XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=23.5 L=23.5
+XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=26 L=26                                                            $ 1.35 pF, 1.1 pF left 57 deg in place at fast_cold
+XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=26 L=26
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
