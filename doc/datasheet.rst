@@ -169,10 +169,101 @@ The blocks are listed below with their files.
 
 The table below gives the figures of the schematic (transistors, estimated wire loads). Each
 comes from one run of the named bench with ``signoff sim`` at the corner given, at the commit
-that holds this page. A blank cell was not run at that corner outside sign-off, and the
-sign-off run fills every corner that a row names.
+that holds this page. A blank cell was not run at that corner outside sign-off. ``signoff
+run`` prints every corner that a row names, and those figures are not copied here.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 16 14 28
+
+   * - Row
+     - Limit
+     - tt
+     - Other corner
+     - Bench
+   * - wakeup
+     - at most 60 us
+     - 25.7 us
+     -
+     - wakeup
+   * - wakeup_final
+     - at most 5%
+     - 0.07%
+     -
+     - wakeup
+   * - startup
+     - at most 50 mV
+     - 0.12 mV
+     -
+     - startup
+   * - passband
+     - at most 1.5 dB
+     - 1.197 dB
+     -
+     - trim (code 3)
+   * - band_edge
+     - 230 to 270 kHz
+     - 244.4 kHz
+     -
+     - trim (code 3)
+   * - untuned_edge
+     - printed
+     - 244.4 kHz
+     -
+     - trim
+   * - attenuation_1mhz
+     - printed
+     - 77.1 dB
+     -
+     - trim (code 3)
+   * - polarity
+     - at most 10 deg
+     - 1.09 deg
+     -
+     - trim (code 3)
+   * - noise
+     - at most 200 uV
+     - 265.1 uV, not met
+     -
+     - noise (code 3)
+   * - linearity
+     - at most -60 dBc
+     - -83.4 dBc
+     -
+     - thd
+   * - active_current
+     - at most 1.6 mA
+     - 1.304 mA
+     - 1.313 mA (fast_hot)
+     - supply
+   * - powerdown_current
+     - at most 1 uA at fast_hot
+     - 0.0008 uA
+     - 0.0089 uA (fast_hot)
+     - supply
+   * - function_typical
+     - at least 0 dB
+     - 1.51 dB
+     -
+     - function
+   * - stability_dm
+     - at least 55 deg
+     - 68.4 deg
+     - 61.3 deg (fast_cold)
+     - loop
+   * - stability_cm
+     - at least 45 deg
+     - 59.8 deg
+     - 58.1 deg (fast_cold)
+     - loop
+   * - temperature_drift
+     - at most 1.5 dB, stretch
+     - 1.243 dB
+     -
+     - drift (code 3 held from -40 to 85 C)
+
+With the bias of OTA1 held off for 5 us after EN (``make late-bias``, tt), the filter settles
+in 51.8 us and ends 0.07% from its gain.
 
 6 Curves
 ========
@@ -192,5 +283,5 @@ Both plots are written by ``doc/plots.py`` from the runs of ``make characterise`
 
 The filter is a schematic design. The drawn and extracted core (integrator 1), the
 Verilog-A model and its agreement row, and the planted layout and model faults are not built
-yet. The output noise (264.9 uV at tt) is above its 200 uV limit. Every open item is listed
+yet. The output noise (265.1 uV at tt) is above its 200 uV limit. Every open item is listed
 in ``signoff/pending`` with its reason.

@@ -74,18 +74,29 @@ The loop bench at fast_cold gave 53.0 degrees for integrator 1 at code 7 and 56.
 integrator 2, against 55. The open-loop block bench at fast_cold showed OTA1 at 61 and OTA2
 at 52 degrees, and a larger nulling resistor only raised the unity-gain frequency. The Miller
 capacitors were raised from 2.3 to 3.1 pF (OTA1) and from 1.1 to 1.35 pF (OTA2), which gave
-76 and 63 degrees open loop and @PM_FAST_COLD@ degrees in place (integrator 4 is then the
+76 and 63 degrees open loop and 61.3 degrees in place (integrator 4 is then the
 least).
 
 1.7 Output noise
 ----------------
 
-The noise bench gives 264.9 uV at tt against the limit of 200 uV. A run with per-device
+The noise bench gives 265.1 uV at tt against the limit of 200 uV. A run with per-device
 summaries (same deck, ``noise ... 1``) splits it as follows: flicker noise of the OTA input
 pairs and first-stage loads 198 uV, thermal noise of the resistors 134 uV (R3, R2, R4 and R5
 the largest) and thermal noise of the transistors the rest. The input pair of OTA1 alone
-gives 168 uV and that of OTA3 82 uV. Larger pairs and loads in OTA1 and OTA3 are the next
-step, and the row stays pending until then. At slow_cold the bench gives 242.6 uV.
+gives 168 uV and that of OTA3 82 uV (split taken before the Miller capacitors of section 1.6
+were raised, at 264.9 uV). Larger pairs and loads in OTA1 and OTA3 are the next step, and the
+row stays pending until then.
+
+1.8 Wake-up with the bias of OTA1 late
+--------------------------------------
+
+``make late-bias`` repeats the wake-up run at tt with a switch in the bias line of OTA1 that
+closes 5 us after EN. The ready level does not see this switch, so the reset switches let go
+before OTA1 is biased. The filter still settles, in 51.8 us to 1% against 25.7 us without the
+delay, and ends 0.07% from the gain of the filter. The outer loops do not run away, but the
+margin to the 60 us limit falls to 8 us, so the ready replica must stay behind the OTA1
+mirror in the drawn core.
 
 2 Simulation
 ============

@@ -41,7 +41,7 @@ The first review worked cases through the plan by hand and with behavioural mode
      - risks wakeup
      - BIAS raises rdy only when a replica after OTA1's mirror carries its current; the
        reset switches hold until rdy.
-     - wakeup row, every corner; the recorded run with OTA1's bias 5 us late (design notes)
+     - wakeup row, every corner; the recorded run with OTA1's bias 5 us late, 51.8 us at tt (design notes, section 1.8)
    * - DR3
      - OTA5 at a 30 MHz target cannot drive the 5 pF ADC load with 55 degrees in its budget.
      - blocks stability_dm

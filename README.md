@@ -34,22 +34,23 @@ specification.
 
 | Row | Figure | Limit | Bench |
 |---|---|---|---|
-| wakeup | @WAKEUP@ us | at most 60 us | wakeup |
-| wakeup_final | @WAKEUP_FINAL@ % | at most 5% | wakeup |
-| startup | @STARTUP@ mV | at most 50 mV | startup |
-| passband | @RIPPLE@ dB | at most 1.5 dB | trim, code @CODE@ |
-| band_edge | @EDGE@ kHz | 230 to 270 kHz | trim |
-| attenuation_1mhz | @ATTEN@ dB | printed | trim |
-| polarity | @PHASE@ deg | at most 10 deg | trim |
-| noise | @NOISE@ uV | at most 200 uV | noise |
-| linearity | @THD@ dBc | at most -60 dBc | thd |
-| active_current | @ACTIVE@ mA | at most 1.6 mA | supply |
-| function_typical | @MASK@ dB | at least 0 dB | function |
-| stability_dm | @PMDM@ deg | at least 55 deg | loop |
-| stability_cm | @PMCM@ deg | at least 45 deg | loop |
-| temperature_drift | @DRIFT@ dB | at most 1.5 dB, stretch | drift |
+| wakeup | 25.7 us | at most 60 us | wakeup |
+| wakeup_final | 0.07 % | at most 5% | wakeup |
+| startup | 0.12 mV | at most 50 mV | startup |
+| passband | 1.197 dB | at most 1.5 dB | trim, code 3 |
+| band_edge | 244.4 kHz | 230 to 270 kHz | trim |
+| attenuation_1mhz | 77.1 dB | printed | trim |
+| polarity | 1.09 deg | at most 10 deg | trim |
+| noise | 265.1 uV, not met | at most 200 uV | noise |
+| linearity | -83.4 dBc | at most -60 dBc | thd |
+| active_current | 1.304 mA | at most 1.6 mA | supply |
+| function_typical | 1.51 dB | at least 0 dB | function |
+| stability_dm | 68.4 deg | at least 55 deg | loop |
+| stability_cm | 59.8 deg | at least 45 deg | loop |
+| temperature_drift | 1.243 dB | at most 1.5 dB, stretch | drift |
 
-The power-down current is specified at fast_hot only. What is not met yet, with its reason,
+The power-down current is specified at fast_hot only, where the supply bench gives 0.0089 uA
+(schematic, fast_hot, supply). What is not met yet, with its reason,
 is listed in `signoff/pending`.
 
 ## Use
