@@ -63,31 +63,62 @@ def run(name, text, minutes=20):
     return folder
 
 
+def settled_nodeset(name, code, extra=""):
+    """Write NAME.nodeset, the filter settled 99 us after a wake-up at CODE.
+
+    The DC operating point of the whole filter is ill-conditioned: gmin and
+    source stepping fail on some mismatch samples although the circuit settles.
+    The state that a wake-up reaches is the physical operating point; given as
+    .nodeset, it lets the direct Newton iteration converge at once. The step is
+    coarse, because only the final state is kept. Returns the file name.
+    """
+    text = deck_head("%s: wake-up at code %d, for its operating point" % (name, code)) + """
+.param en_start=0 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
+.include bench/levels.inc
+.include bench/fixture.inc
+Vac       dif  0    DC 0
+%s
+.control
+set num_threads=1
+save v(outp)
+tran 100n 100u 0 200n uic
+wrnodev %s.ic
+.endc
+.end
+""" % (code, extra, name)
+    folder = run(name, text)
+    nodes = (folder / ("%s.ic" % name)).read_text().splitlines()
+    nodeset = [line.replace(".ic ", ".nodeset ", 1) for line in nodes if line.startswith(".ic ")]
+    if not nodeset:
+        raise MeasureError("%s: no node voltages were written" % name)
+    (folder / ("%s.nodeset" % name)).write_text("\n".join(nodeset) + "\n")
+    return "%s.nodeset" % name
+
+
 def code_sweep(name, codes, extra=""):
     """AC response of the whole filter at each tuning code: {code: (f, h)}.
 
-    Every code needs an operating point of its own, found by gmin stepping
-    (noopiter), because the direct Newton iteration fails on the whole filter.
+    Each code's operating point starts from the state a wake-up at that code
+    settles to (settled_nodeset).
     """
-    writes = "\n".join(
-        "alterparam code=%d\nreset\nac dec 200 1k 3meg\nwrite %s_%d.raw v(outp) v(outn)"
-        % (code, name, code) for code in codes)
-    text = deck_head("%s: AC response at codes %s" % (name, " ".join(map(str, codes)))) + """
-.option noopiter
+    responses = {}
+    for code in codes:
+        nodeset = settled_nodeset("%s_c%d_op" % (name, code), code, extra)
+        text = deck_head("%s: AC response at code %d" % (name, code)) + """
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
 .include bench/levels.inc
 .include bench/fixture.inc
+.include %s
 Vac       dif  0    DC 0 AC 1
 %s
 .control
 set num_threads=1
-%s
+ac dec 200 1k 3meg
+write %s_%d.raw v(outp) v(outn)
 .endc
 .end
-""" % (codes[0], extra, writes)
-    folder = run(name, text)
-    responses = {}
-    for code in codes:
+""" % (code, nodeset, extra, name, code)
+        folder = run("%s_c%d" % (name, code), text)
         plot = read_raw(folder / ("%s_%d.raw" % (name, code)), names=["v(outp)", "v(outn)"])
         responses[code] = (plot.axis, plot["v(outp)"] - plot["v(outn)"])
     check_codes_differ(responses)

@@ -206,6 +206,16 @@ run`` prints every corner that a row names, and those figures are not copied her
      - 244.4 kHz
      -
      - trim (code 3)
+   * - passband_mismatch
+     - at most 1.5 dB
+     - 1.317 dB, worst of 10 samples
+     -
+     - trim (best code of each sample)
+   * - band_edge_mismatch
+     - 230 to 270 kHz
+     - 242.9 to 244.8 kHz, 10 samples
+     -
+     - trim (best code of each sample)
    * - untuned_edge
      - printed
      - 244.4 kHz

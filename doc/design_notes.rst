@@ -106,7 +106,8 @@ mirror in the drawn core.
 
 The direct Newton iteration never converges on the whole filter, and dynamic gmin stepping
 fails too. True gmin stepping converges in about 15 s when it is started at once
-(``.option noopiter``), so the AC and noise benches use that. A zero-volt source between an
+(``.option noopiter``), so the AC and noise benches first used that; section 2.2 gives the
+method that replaced it there. The loop bench still uses it. A zero-volt source between an
 OTA and its load makes every method fail, transient operating point included, so the loop
 bench injects its test voltage as a Norton source across 0.1 Ohm. The loop bench finds one
 operating point for each tuning code and hands it to its 20 AC runs as ``.nodeset``, which
@@ -115,3 +116,21 @@ then converge directly.
 The transient benches start from every node at 0 V (``uic``). Before this, the function
 bench took 6 min 53 s at tt, mostly on a failed operating point and a 10 ns step limit. It
 now takes 1 min 49 s with a 25 ns step limit and a 100 us record.
+
+2.2 Operating point lost on one mismatch sample
+-----------------------------------------------
+
+In the whole sign-off run (ten mismatch samples at tt), the trim bench stopped on sample 4:
+at code 4 dynamic and true gmin stepping, source stepping and the transient operating point
+all failed, and so did a ``.nodeset`` taken from the operating point at code 2. The circuit
+itself is sound there: a 100 us wake-up at code 4 on the same sample settles with every
+integrator output near VCM and the filter outputs 33 mV apart (offset of that sample). The
+fault is the conditioning of the DC problem, not the filter.
+
+Fix: the AC and noise benches now take each code's operating point from a wake-up at that
+code (EN rising at 1 us, 100 us with a 200 ns step limit, about 12 s at tt) and give its final
+node voltages as ``.nodeset``; the direct Newton iteration then converges at once. The tt
+figures did not move (trim at tt: 1.197 dB, 244.4 kHz), and sample 4 gives code 3, 1.161 dB
+and 244.7 kHz (trim command on the sample's header and cells, outside signoff). The ten
+samples then give passband ripple from 1.161 to 1.317 dB and band edges from 242.9 to
+244.8 kHz (schematic, tt, ``signoff sim`` of the trim bench with its ten samples).

@@ -49,6 +49,9 @@ specification.
 | stability_cm | 59.8 deg | at least 45 deg | loop |
 | temperature_drift | 1.243 dB | at most 1.5 dB, stretch | drift |
 
+Over the ten fixed-seed mismatch samples at tt, each at its own best code, the passband
+ripple spans 1.161 to 1.317 dB (passband_mismatch, at most 1.5 dB) and the band edge 242.9 to
+244.8 kHz (band_edge_mismatch, 230 to 270 kHz) (schematic, tt, trim, 10 samples).
 The power-down current is specified at fast_hot only, where the supply bench gives 0.0089 uA
 (schematic, fast_hot, supply). What is not met yet, with its reason,
 is listed in `signoff/pending`.
