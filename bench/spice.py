@@ -15,8 +15,10 @@ from measure import response  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
+# "transient op started": every DC method failed and ngspice fell back to a
+# pseudo-transient, whose end state need not be the operating point
 ERROR_MARKERS = ("error", "aborted", "singular matrix", "timestep too small",
-                 "could not find", "unknown subckt", "no such vector")
+                 "could not find", "unknown subckt", "no such vector", "transient op started")
 
 
 def environment(name):

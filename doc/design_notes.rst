@@ -106,8 +106,8 @@ mirror in the drawn core.
 
 The direct Newton iteration never converges on the whole filter, and dynamic gmin stepping
 fails too. True gmin stepping converges in about 15 s when it is started at once
-(``.option noopiter``), so the AC and noise benches first used that; section 2.2 gives the
-method that replaced it there. The loop bench still uses it. A zero-volt source between an
+(``.option noopiter``), so the AC, noise and loop benches first used that; section 2.2 gives
+the method that replaced it. A zero-volt source between an
 OTA and its load makes every method fail, transient operating point included, so the loop
 bench injects its test voltage as a Norton source across 0.1 Ohm. The loop bench finds one
 operating point for each tuning code and hands it to its 20 AC runs as ``.nodeset``, which
@@ -127,10 +127,23 @@ itself is sound there: a 100 us wake-up at code 4 on the same sample settles wit
 integrator output near VCM and the filter outputs 33 mV apart (offset of that sample). The
 fault is the conditioning of the DC problem, not the filter.
 
-Fix: the AC and noise benches now take each code's operating point from a wake-up at that
-code (EN rising at 1 us, 100 us with a 200 ns step limit, about 12 s at tt) and give its final
-node voltages as ``.nodeset``; the direct Newton iteration then converges at once. The tt
+Two more cases had passed unnoticed. The logs of the next whole run showed the loop bench at
+slow_cold (both codes, still on gmin stepping then) meeting the same failure of every DC
+method, after which ngspice had gone on from its transient operating point without an error;
+the noise deck of the earlier method, rerun at slow_cold, did the same. Its end state is not the operating point: for the
+noise run at slow_cold, code 1, it left integrator 2 at 0.51 and 1.11 V and integrator 4 at
+0.52 V, against 0.81 V on every output after a wake-up. The noise printed there, 247.9 uV,
+belonged to that false state; from the settled state it is 242.8 uV. The loop margins at
+slow_cold came out the same from both states (55.8 degrees common mode, 67.4 differential).
+
+Fix: the AC, noise and loop benches now take each code's operating point from a wake-up at
+that code (EN rising at 1 us, 100 us with a 200 ns step limit, about 12 s at tt) and give
+its final node voltages as ``.nodeset``; the direct Newton iteration then converges at once. The tt
 figures did not move (trim at tt: 1.197 dB, 244.4 kHz), and sample 4 gives code 3, 1.161 dB
 and 244.7 kHz (trim command on the sample's header and cells, outside signoff). The ten
 samples then give passband ripple from 1.161 to 1.317 dB and band edges from 242.9 to
 244.8 kHz (schematic, tt, ``signoff sim`` of the trim bench with its ten samples).
+The command benches now treat ngspice's fallback to a transient operating point as a failed
+run, since its end state is undecided. With the fix, the noise at slow_cold is 242.8 uV
+(whole sign-off run) and the loop margins at slow_cold are unchanged (``signoff sim`` of the
+loop bench at slow_cold).
