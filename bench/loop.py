@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from spice import ROOT, MeasureError, deck_head, read_raw, report, run, run_folder
+from spice import ROOT, MeasureError, deck_head, read_raw, report, run, settled_nodeset
 
 INTEGRATORS = range(1, 6)
 CODES = (0, 7)
@@ -73,7 +73,7 @@ def main():
                             ".include netlist/dhoflf.sp"])
         zero = " ".join("v%d=0 i%d=0" % (k, k) for k in INTEGRATORS)
         deck = deck_head("loop: in-place loop gain of the five integrators") + """
-.param en_start=%d en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d phase=0 %s
+.param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d phase=0 %s
 %s
 .include bench/fixture.inc
 Vac       dif  0    DC 0
@@ -85,17 +85,8 @@ set num_threads=1
 .end
 """
         for code in CODES:
-            # the state a wake-up settles to, then its nodeset for the 20 runs
-            run("loop_op_c%d" % code, deck % (0, code, zero, levels, "",
-                                             "save v(outp)\ntran 100n 100u 0 200n uic\n"
-                                             "wrnodev loop_op_c%d.ic" % code))
-            folder = run_folder()
-            nodes = (folder / ("loop_op_c%d.ic" % code)).read_text().splitlines()
-            nodeset = [line.replace(".ic ", ".nodeset ", 1) for line in nodes
-                       if line.startswith(".ic ")]
-            if not nodeset:
-                raise MeasureError("loop: no operating point was written at code %d" % code)
-            (folder / ("loop_c%d.nodeset" % code)).write_text("\n".join(nodeset) + "\n")
+            # the state a wake-up of the probed filter settles to, for the 20 runs
+            nodeset = settled_nodeset(code, ".param phase=0 %s" % zero, levels)
 
             control = []
             for mode in MODES:
@@ -113,7 +104,7 @@ set num_threads=1
                         control.append("write %s.raw v(xdut.xint%d.oxp) v(xdut.xint%d.oxn) "
                                        "v(%s) v(%s)" % (name, k, k, *OUTPUTS[k]))
             folder = run("loop_c%d" % code,
-                         deck % (1, code, zero, levels, ".include loop_c%d.nodeset" % code,
+                         deck % (code, zero, levels, ".include %s" % nodeset,
                                  "\n".join(control)), minutes=30)
 
         # Tian: T = -1 / (1 - 1 / (2 (iv1 vx2 - vx1 iv2) + vx1 + iv2))

@@ -5,32 +5,20 @@
 
 import sys
 
-from spice import MeasureError, code_search, deck_head, report, run, settled_nodeset, trim
-
+from spice import MeasureError, code_search, report, run, settled_deck, trim
 
 
 def main():
     try:
         code = trim(code_search("noise_codes"))["code"]
-        nodeset = settled_nodeset("noise_op", code)
 
+        analysis = "\n".join(["noise v(outp,outn) Vac dec 40 1k 1meg",
+                              "setplot noise2",
+                              "let total_uv = 1e6 * onoise_total",
+                              'echo "vn_uv = $&total_uv"'])
         # the default sparse solver, because KLU breaks .noise
-        text = deck_head("noise: differential output noise at code %d" % code) + """
-.options sparse
-.param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
-.include bench/levels.inc
-.include bench/fixture.inc
-.include %s
-Vac       dif  0    DC 0 AC 1
-.control
-set num_threads=1
-noise v(outp,outn) Vac dec 40 1k 1meg
-setplot noise2
-let total_uv = 1e6 * onoise_total
-echo "vn_uv = $&total_uv"
-.endc
-.end
-""" % (code, nodeset)
+        text = settled_deck("noise: differential output noise at code %d" % code, code,
+                            analysis, options=".options sparse")
         folder = run("noise", text)
         lines = (folder / "noise.log").read_text().splitlines()
         values = [float(line.split("=")[1]) for line in lines if line.startswith("vn_uv =")]

@@ -65,18 +65,27 @@ def run(name, text, minutes=20):
     return folder
 
 
-def settled_nodeset(name, code, extra=""):
-    """Write NAME.nodeset, the filter settled 99 us after a wake-up at CODE.
+_SETTLED = {}
+
+
+def settled_nodeset(code, extra="", levels=".include bench/levels.inc"):
+    """Write a .nodeset file, the filter settled 99 us after a wake-up at CODE.
 
     The DC operating point of the whole filter is ill-conditioned: gmin and
     source stepping fail on some mismatch samples although the circuit settles.
     The state that a wake-up reaches is the physical operating point; given as
     .nodeset, it lets the direct Newton iteration converge at once. The step is
-    coarse, because only the final state is kept. Returns the file name.
+    coarse, because only the final state is kept. EXTRA is added to the deck and
+    LEVELS gives the cells. Returns the file name; a circuit settled once in this
+    process is not settled again.
     """
+    key = (code, extra, levels)
+    if key in _SETTLED:
+        return _SETTLED[key]
+    name = "settled_%d_c%d" % (len(_SETTLED), code)
     text = deck_head("%s: wake-up at code %d, for its operating point" % (name, code)) + """
 .param en_start=0 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
-.include bench/levels.inc
+%s
 .include bench/fixture.inc
 Vac       dif  0    DC 0
 %s
@@ -87,39 +96,43 @@ tran 100n 100u 0 200n uic
 wrnodev %s.ic
 .endc
 .end
-""" % (code, extra, name)
+""" % (code, levels, extra, name)
     folder = run(name, text)
     nodes = (folder / ("%s.ic" % name)).read_text().splitlines()
     nodeset = [line.replace(".ic ", ".nodeset ", 1) for line in nodes if line.startswith(".ic ")]
     if not nodeset:
         raise MeasureError("%s: no node voltages were written" % name)
     (folder / ("%s.nodeset" % name)).write_text("\n".join(nodeset) + "\n")
-    return "%s.nodeset" % name
+    _SETTLED[key] = "%s.nodeset" % name
+    return _SETTLED[key]
 
 
-def code_sweep(name, codes, extra=""):
-    """AC response of the whole filter at each tuning code: {code: (f, h)}.
-
-    Each code's operating point starts from the state a wake-up at that code
-    settles to (settled_nodeset).
-    """
-    responses = {}
-    for code in codes:
-        nodeset = settled_nodeset("%s_c%d_op" % (name, code), code, extra)
-        text = deck_head("%s: AC response at code %d" % (name, code)) + """
+def settled_deck(title, code, analysis, extra="", options=""):
+    """Deck of the enabled filter at CODE, driven by Vac (AC 1) on dif, whose
+    operating point starts from its settled state. ANALYSIS is the control part,
+    EXTRA changes the circuit (a temperature) and OPTIONS only the solver."""
+    return deck_head(title) + """%s
+%s
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
 .include bench/levels.inc
 .include bench/fixture.inc
 .include %s
 Vac       dif  0    DC 0 AC 1
-%s
 .control
 set num_threads=1
-ac dec 200 1k 3meg
-write %s_%d.raw v(outp) v(outn)
+%s
 .endc
 .end
-""" % (code, nodeset, extra, name, code)
+""" % (options, extra, code, settled_nodeset(code, extra), analysis)
+
+
+def code_sweep(name, codes, extra=""):
+    """AC response of the whole filter at each tuning code: {code: (f, h)}."""
+    responses = {}
+    for code in codes:
+        text = settled_deck("%s: AC response at code %d" % (name, code), code,
+                            "ac dec 200 1k 3meg\nwrite %s_%d.raw v(outp) v(outn)"
+                            % (name, code), extra)
         folder = run("%s_c%d" % (name, code), text)
         plot = read_raw(folder / ("%s_%d.raw" % (name, code)), names=["v(outp)", "v(outn)"])
         responses[code] = (plot.axis, plot["v(outp)"] - plot["v(outn)"])

@@ -1,11 +1,14 @@
 # ==============================================================================
 # test_rawfile.py      Raw-file reader on real ngspice output
 # ==============================================================================
-"""The cases in tests/cases come from rc.cir: 1 kohm and 1 nF, RC = 1 us."""
+"""The raw files are written by ngspice from tests/cases/rc.cir (1 kohm and 1 nF,
+RC = 1 us) into a temporary folder once per test session."""
 
 import math
 import random
+import shutil
 import struct
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +16,22 @@ import pytest
 
 from measure import MeasureError, read_raw, read_raw_plots
 
-CASES = Path(__file__).parent / "cases"
+DECK = Path(__file__).parent / "cases" / "rc.cir"
 RC = 1e-6
+RAW_FILES = ("rc_ac_binary.raw", "rc_ac_ascii.raw", "rc_tran_binary.raw", "rc_two_plots.raw")
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    """Folder of the raw files written by ngspice from rc.cir; a failed run fails."""
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(DECK, folder)
+    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name in RAW_FILES:
+        assert (folder / name).stat().st_size > 0, name
+    return folder
 
 
 def rc_response(f):
@@ -26,8 +43,8 @@ def rc_response(f):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["rc_ac_binary.raw", "rc_ac_ascii.raw"])
-def test_ac_values(name):
-    plot = read_raw(CASES / name)
+def test_ac_values(name, cases):
+    plot = read_raw(cases / name)
     assert plot.name == "AC Analysis"
     assert plot.axis_name == "frequency"
     assert plot.is_complex
@@ -38,8 +55,8 @@ def test_ac_values(name):
     assert np.max(np.abs(plot["v(in)"] - 1)) < 1e-12
 
 
-def test_transient_values():
-    plot = read_raw(CASES / "rc_tran_binary.raw")
+def test_transient_values(cases):
+    plot = read_raw(cases / "rc_tran_binary.raw")
     assert plot.name == "Transient Analysis"
     assert not plot.is_complex
     assert plot.axis[-1] == pytest.approx(6e-6)
@@ -48,8 +65,8 @@ def test_transient_values():
     assert plot["v(in)"][-1] == pytest.approx(1.0)
 
 
-def test_plot_choice():
-    path = CASES / "rc_two_plots.raw"
+def test_plot_choice(cases):
+    path = cases / "rc_two_plots.raw"
     with pytest.raises(MeasureError, match="2 plots"):
         read_raw(path)
     assert read_raw(path, plot="tran").axis_name == "time"
@@ -59,13 +76,13 @@ def test_plot_choice():
         read_raw(path, plot="noise")
 
 
-def test_missing_trace():
-    plot = read_raw(CASES / "rc_ac_binary.raw")
+def test_missing_trace(cases):
+    plot = read_raw(cases / "rc_ac_binary.raw")
     assert "v(out)" in plot
     with pytest.raises(MeasureError, match="v\\(outp\\)"):
         plot["v(outp)"]
     with pytest.raises(MeasureError, match="v\\(outp\\)"):
-        read_raw(CASES / "rc_ac_binary.raw", names=["v(outp)"])
+        read_raw(cases / "rc_ac_binary.raw", names=["v(outp)"])
 
 
 # ------------------------------------------------------------------------------
@@ -91,8 +108,8 @@ def test_garbled_file(tmp_path):
         read_raw(path)
 
 
-def test_garbled_ascii_value(tmp_path):
-    text = (CASES / "rc_ac_ascii.raw").read_text()
+def test_garbled_ascii_value(tmp_path, cases):
+    text = (cases / "rc_ac_ascii.raw").read_text()
     head, values = text.split("Values:\n")
     path = tmp_path / "garbled.raw"
     path.write_text(head + "Values:\n" + values.replace("e+00", "x+00", 1))
@@ -103,24 +120,24 @@ def test_garbled_ascii_value(tmp_path):
 @pytest.mark.parametrize("name", ["rc_ac_binary.raw", "rc_ac_ascii.raw",
                                   "rc_tran_binary.raw", "rc_two_plots.raw"])
 @pytest.mark.parametrize("keep", [0.2, 0.6, 0.95])
-def test_truncated_file(tmp_path, name, keep):
-    data = (CASES / name).read_bytes()
+def test_truncated_file(tmp_path, name, keep, cases):
+    data = (cases / name).read_bytes()
     path = tmp_path / name
     path.write_bytes(data[:int(keep * len(data))])
     with pytest.raises(MeasureError):
         read_raw(path, plot=0)
 
 
-def test_truncated_last_bytes(tmp_path):
+def test_truncated_last_bytes(tmp_path, cases):
     for name in ["rc_ac_binary.raw", "rc_tran_binary.raw", "rc_two_plots.raw"]:
         path = tmp_path / name
-        path.write_bytes((CASES / name).read_bytes()[:-3])
+        path.write_bytes((cases / name).read_bytes()[:-3])
         with pytest.raises(MeasureError):
             read_raw_plots(path)
 
 
-def test_nan_trace(tmp_path):
-    data = bytearray((CASES / "rc_tran_binary.raw").read_bytes())
+def test_nan_trace(tmp_path, cases):
+    data = bytearray((cases / "rc_tran_binary.raw").read_bytes())
     start = data.index(b"Binary:\n") + len(b"Binary:\n")
     row = 10
     data[start + (3 * row + 2) * 8:start + (3 * row + 3) * 8] = struct.pack("<d", math.nan)

@@ -2,7 +2,7 @@
 * ==============================================================================
 * rc.cir               RC low-pass writing the raw-file test cases
 * ==============================================================================
-* Regenerate with: cd tests/cases && ngspice -b rc.cir
+* The raw-file tests run it with ngspice in a temporary folder; its output is not kept.
 
 V1 in 0 DC 0 AC 1 PULSE(0 1 1u 1n 1n 1 2)
 R1 in out 1k
