@@ -4,47 +4,85 @@
 # ==============================================================================
 """Tian's double injection at each OTA output of the whole filter.
 
-A probe (series voltage injection and shunt current source) is put between
-every OTA's outputs and the rest of its integrator in a copy of the integrator
-cells in the run folder. Differential loops are driven in antiphase, common-mode
-loops in phase, at the lowest and highest tuning codes.
+Every integrator brings its OTA outputs out on ports of their own (oxp, oxn),
+which the top cell joins to the integrator outputs. In a copy of the top cell
+in the run folder a probe (series voltage injection and shunt current source)
+is put into each of these joins. The integrator cells themselves are never
+copied, so an extracted integrator supplied by signoff is probed the same way.
+Differential loops are driven in antiphase, common-mode loops in phase, at the
+lowest and highest tuning codes.
+
+python3 bench/loop.py [--core]: --core measures the differential loop of
+integrator 1 alone and reports it as the core's figure.
 """
 
+import argparse
 import math
 import re
 import sys
 
 import numpy as np
 
-from spice import ROOT, MeasureError, deck_head, read_raw, report, run, settled_nodeset
+import spice
+from spice import (ROOT, MeasureError, deck_head, levels_text, read_raw, report, run,
+                   settled_nodeset)
 
 INTEGRATORS = range(1, 6)
 CODES = (0, 7)
 MODES = ("dm", "cm")
 PROBE_OHMS = 0.1
-OUTPUTS = {1: ("xdut.x1p", "xdut.x1n"), 2: ("xdut.x2p", "xdut.x2n"), 3: ("xdut.x3p", "xdut.x3n"),
-           4: ("xdut.x4p", "xdut.x4n"), 5: ("outp", "outn")}
+LEVELS = tuple(path for path in spice.LEVELS if not path.endswith("dhoflf.sp"))
 
 
-def probed_cell(index):
-    """Integrator cell text with a probe between the OTA and its outputs.
+def subckt_ports(text, name):
+    """Port names of subcircuit NAME in netlist text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+%s\s+(.*)$" % name, joined, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError("no subcircuit %s" % name)
+    return match.group(1).split()
 
-    The voltage injection is a Norton source across 0.1 Ohm, because the
-    operating point fails with a zero-volt source between an OTA and its load.
+
+def probed_top(indices):
+    """Top-cell text with a probe in the OTA output join of each integrator in INDICES.
+
+    Returns the text and, per integrator, the probe's OTA-side and load-side
+    nets as seen from the testbench. The voltage injection is a Norton source
+    across 0.1 Ohm, because the operating point fails with a zero-volt source
+    between an OTA and its load.
     """
-    text = (ROOT / "netlist" / ("integ%d.sp" % index)).read_text()
-    pattern = re.compile(r"^(Xota\s+\S+\s+\S+\s+)outp(\s+)outn", re.MULTILINE)
-    text, count = pattern.subn(r"\1oxp\2oxn", text)
-    if count != 1:
-        raise MeasureError("integ%d.sp: no single OTA instance driving outp and outn" % index)
-    probe = ("Rprobep  oxp  outp %(r)g\n"
-             "Rproben  oxn  outn %(r)g\n"
-             "Ivprobep outp oxp  DC 0 AC {v%(k)d * %(g)g}\n"
-             "Ivproben outn oxn  DC 0 AC {v%(k)d * %(g)g} {phase}\n"
-             "Iprobep  0    oxp  DC 0 AC {i%(k)d}\n"
-             "Iproben  0    oxn  DC 0 AC {i%(k)d} {phase}\n"
-             ".ends integ%(k)d") % {"k": index, "r": PROBE_OHMS, "g": 1 / PROBE_OHMS}
-    return text.replace(".ends integ%d" % index, probe)
+    text = (ROOT / "netlist" / "dhoflf.sp").read_text()
+    pins = subckt_ports(text, "dhoflf")
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    nets = {}
+    probes = []
+    for k in indices:
+        ports = subckt_ports((ROOT / "netlist" / ("integ%d.sp" % k)).read_text(), "integ%d" % k)
+        found = [n for n, line in enumerate(lines) if re.match(r"Xint%d\s" % k, line)]
+        if len(found) != 1:
+            raise MeasureError("dhoflf.sp: no single instance Xint%d" % k)
+        tokens = lines[found[0]].split()
+        connections = tokens[1:1 + len(ports)]
+        sides = []
+        for side, (ota_port, load_port) in enumerate((("oxp", "outp"), ("oxn", "outn"))):
+            load = connections[ports.index(load_port)]
+            if connections[ports.index(ota_port)] != load:
+                raise MeasureError("Xint%d: %s is not joined to %s" % (k, ota_port, load_port))
+            ota = "o%d%s" % (k, "pn"[side])
+            connections[ports.index(ota_port)] = ota
+            sides.append((ota, load))
+        lines[found[0]] = " ".join([tokens[0]] + connections + tokens[1 + len(ports):])
+        for side, (ota, load) in enumerate(sides):
+            phase = " {phase}" if side else ""
+            probes += ["Rprobe%d%d  %s  %s  %g" % (k, side, ota, load, PROBE_OHMS),
+                       "Ivprobe%d%d %s  %s  DC 0 AC {v%d * %g}%s"
+                       % (k, side, load, ota, k, 1 / PROBE_OHMS, phase),
+                       "Iprobe%d%d  0  %s  DC 0 AC {i%d}%s" % (k, side, ota, k, phase)]
+        nets[k] = [("xdut.%s" % net) if net not in pins else net
+                   for pair in sides for net in pair]
+    end = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
+    lines[end[0]:end[0]] = probes
+    return "\n".join(lines) + "\n", nets
 
 
 def phase_margin(f, loop):
@@ -66,13 +104,19 @@ def phase_margin(f, loop):
 
 
 def main():
-    folder = None
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--core", action="store_true",
+                        help="differential loop of integrator 1 alone")
+    args = parser.parse_args()
+    integrators = (1,) if args.core else INTEGRATORS
+    modes = ("dm",) if args.core else MODES
+
     try:
-        levels = "\n".join([".include netlist/wire_loads.sp",
-                            "\n".join(probed_cell(k) for k in INTEGRATORS),
-                            ".include netlist/dhoflf.sp"])
-        zero = " ".join("v%d=0 i%d=0" % (k, k) for k in INTEGRATORS)
-        deck = deck_head("loop: in-place loop gain of the five integrators") + """
+        top, nets = probed_top(integrators)
+        folder = None
+        levels = "\n".join([levels_text(LEVELS), top])
+        zero = " ".join("v%d=0 i%d=0" % (k, k) for k in integrators)
+        deck = deck_head("loop: in-place loop gain of the integrators") + """
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d phase=0 %s
 %s
 .include bench/fixture.inc
@@ -85,24 +129,24 @@ set num_threads=1
 .end
 """
         for code in CODES:
-            # the state a wake-up of the probed filter settles to, for the 20 runs
+            # the state a wake-up of the probed filter settles to, for the AC runs
             nodeset = settled_nodeset(code, ".param phase=0 %s" % zero, levels)
 
             control = []
-            for mode in MODES:
-                for k in INTEGRATORS:
+            for mode in modes:
+                for k in integrators:
                     for injection in ("v", "i"):
                         name = "loop_%s_%d_c%d_%s" % (mode, k, code, injection)
                         control.append("alterparam phase=%d" % (180 if mode == "dm" else 0))
-                        for j in INTEGRATORS:
+                        for j in integrators:
                             control.append("alterparam v%d=%d"
                                            % (j, 1 if (j == k and injection == "v") else 0))
                             control.append("alterparam i%d=%d"
                                            % (j, 1 if (j == k and injection == "i") else 0))
                         control.append("reset")
                         control.append("ac dec 20 1k 2g")
-                        control.append("write %s.raw v(xdut.xint%d.oxp) v(xdut.xint%d.oxn) "
-                                       "v(%s) v(%s)" % (name, k, k, *OUTPUTS[k]))
+                        control.append("write %s.raw %s" % (
+                            name, " ".join("v(%s)" % net for net in nets[k])))
             folder = run("loop_c%d" % code,
                          deck % (code, zero, levels, ".include %s" % nodeset,
                                  "\n".join(control)), minutes=30)
@@ -110,20 +154,20 @@ set num_threads=1
         # Tian: T = -1 / (1 - 1 / (2 (iv1 vx2 - vx1 iv2) + vx1 + iv2))
         margins = {}
         for code in CODES:
-            for mode in MODES:
-                for k in INTEGRATORS:
+            for mode in modes:
+                for k in integrators:
                     sign = -1 if mode == "dm" else 1
                     quantities = []
                     for injection in ("v", "i"):
                         name = "loop_%s_%d_c%d_%s" % (mode, k, code, injection)
-                        names = ["v(xdut.xint%d.oxp)" % k, "v(xdut.xint%d.oxn)" % k,
-                                 "v(%s)" % OUTPUTS[k][0], "v(%s)" % OUTPUTS[k][1]]
-                        plot = read_raw(folder / (name + ".raw"), names=names)
-                        voltage = (plot[names[0]] + sign * plot[names[1]]) / 2
+                        ota_p, load_p, ota_n, load_n = ["v(%s)" % net for net in nets[k]]
+                        plot = read_raw(folder / (name + ".raw"),
+                                        names=[ota_p, load_p, ota_n, load_n])
+                        voltage = (plot[ota_p] + sign * plot[ota_n]) / 2
                         # probe current from OTA to load, the injected share taken out
                         injected = 1.0 if injection == "v" else 0.0
-                        drop = ((plot[names[0]] - plot[names[2]])
-                                + sign * (plot[names[1]] - plot[names[3]])) / 2
+                        drop = ((plot[ota_p] - plot[load_p])
+                                + sign * (plot[ota_n] - plot[load_n])) / 2
                         current = (drop - injected) / PROBE_OHMS
                         quantities.append((plot.axis, voltage, current))
                     (f, vx1, iv1), (_, vx2, iv2) = quantities
@@ -137,7 +181,8 @@ set num_threads=1
     for (mode, k, code), margin in sorted(margins.items()):
         figures["pm_%s_int%d_code%d_deg" % (mode, k, code)] = margin
     figures["pm_dm_deg"] = min(v for (mode, _, _), v in margins.items() if mode == "dm")
-    figures["pm_cm_deg"] = min(v for (mode, _, _), v in margins.items() if mode == "cm")
+    if not args.core:
+        figures["pm_cm_deg"] = min(v for (mode, _, _), v in margins.items() if mode == "cm")
     report(figures)
     return 0
 

@@ -4,6 +4,7 @@
 """Writes a deck into the run folder, runs ngspice on one thread and checks it."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -44,6 +45,40 @@ def deck_head(title):
     ])
 
 
+# project netlists above the leaf blocks, in order of inclusion
+LEVELS = ("netlist/wire_loads.sp", "netlist/integ1.sp", "netlist/integ2.sp", "netlist/integ3.sp",
+          "netlist/integ4.sp", "netlist/integ5.sp", "netlist/dhoflf.sp")
+LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap",
+          "reset_switch")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+
+
+def supplied_cells():
+    """Names of the subcircuits that signoff supplies in $SIGNOFF_NETLIST."""
+    text = Path(environment("SIGNOFF_NETLIST")).read_text(errors="replace")
+    return {name.lower() for name in SUBCKT.findall(text)}
+
+
+def levels_text(files=LEVELS):
+    """.include lines for the project's cells that signoff does not supply.
+
+    A cell given twice is a silent fault, since ngspice keeps the first
+    definition and only warns, so a cell supplied by signoff (a drawn and
+    extracted one) is never included again. Leaf blocks that signoff does not
+    supply, such as those of the other integrators in the core's configuration,
+    come from their schematics.
+    """
+    supplied = supplied_cells()
+    lines = []
+    for path in ["netlist/%s.sp" % cell for cell in LEAVES] + list(files):
+        names = {name.lower() for name in SUBCKT.findall((ROOT / path).read_text())}
+        if not names:
+            raise MeasureError("%s defines no subcircuit" % path)
+        if not names & supplied:
+            lines.append(".include %s" % path)
+    return "\n".join(lines)
+
+
 def run(name, text, minutes=20):
     """Run deck text as NAME.sp in the run folder; raise on any ngspice error."""
     folder = run_folder()
@@ -68,7 +103,7 @@ def run(name, text, minutes=20):
 _SETTLED = {}
 
 
-def settled_nodeset(code, extra="", levels=".include bench/levels.inc"):
+def settled_nodeset(code, extra="", levels=None):
     """Write a .nodeset file, the filter settled 99 us after a wake-up at CODE.
 
     The DC operating point of the whole filter is ill-conditioned: gmin and
@@ -79,6 +114,7 @@ def settled_nodeset(code, extra="", levels=".include bench/levels.inc"):
     LEVELS gives the cells. Returns the file name; a circuit settled once in this
     process is not settled again.
     """
+    levels = levels_text() if levels is None else levels
     key = (code, extra, levels)
     if key in _SETTLED:
         return _SETTLED[key]
@@ -114,7 +150,7 @@ def settled_deck(title, code, analysis, extra="", options=""):
     return deck_head(title) + """%s
 %s
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
-.include bench/levels.inc
+%s
 .include bench/fixture.inc
 .include %s
 Vac       dif  0    DC 0 AC 1
@@ -123,7 +159,7 @@ set num_threads=1
 %s
 .endc
 .end
-""" % (options, extra, code, settled_nodeset(code, extra), analysis)
+""" % (options, extra, code, levels_text(), settled_nodeset(code, extra), analysis)
 
 
 def code_sweep(name, codes, extra=""):

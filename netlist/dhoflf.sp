@@ -9,12 +9,18 @@ Xbias     iref en enb rdy rst ib1 ib2 ib3 ib4 ib5 ic1 ic2 ic3 ic4 ic5 vdd vss
 +         bias
 
 * integrators, output is x5
-Xint1     inp inn x2p x2n x3p x3n x4p x4n outp outn x1p x1n s1p s1n
+* Each OTA output (oxp, oxn) is a port of its own and is joined to the
+* integrator output here, so that a loop probe can sit between them.
+Xint1     inp inn x2p x2n x3p x3n x4p x4n outp outn x1p x1n x1p x1n s1p s1n
 +         vcm ib1 ic1 en enb rst t2 t1 t0 vdd vss                integ1
-Xint2     x2p x2n s2p s2n vcm ib2 ic2 en enb rst t2 t1 t0 vdd vss integ2
-Xint3     x3p x3n s3p s3n vcm ib3 ic3 en enb rst t2 t1 t0 vdd vss integ3
-Xint4     x4p x4n s4p s4n vcm ib4 ic4 en enb rst t2 t1 t0 vdd vss integ4
-Xint5     outp outn s5p s5n vcm ib5 ic5 en enb rst t2 t1 t0 vdd vss integ5
+Xint2     x2p x2n x2p x2n s2p s2n
++         vcm ib2 ic2 en enb rst t2 t1 t0 vdd vss                integ2
+Xint3     x3p x3n x3p x3n s3p s3n
++         vcm ib3 ic3 en enb rst t2 t1 t0 vdd vss                integ3
+Xint4     x4p x4n x4p x4n s4p s4n
++         vcm ib4 ic4 en enb rst t2 t1 t0 vdd vss                integ4
+Xint5     outp outn outp outn s5p s5n
++         vcm ib5 ic5 en enb rst t2 t1 t0 vdd vss                integ5
 
 * chain resistors, crossed
 XR2P      x1p  s2p  vss sky130_fd_pr__res_high_po W=5.73 L=278.12 $ 15.85k

@@ -4,11 +4,11 @@
 * Summing node sumn feeds outp and sump feeds outn. A direct connection
 * (p to sumn) integrates with a minus sign, a crossed one with a plus sign.
 
-.subckt integ1 inp inn x2p x2n x3p x3n x4p x4n x5p x5n outp outn sump sumn
+.subckt integ1 inp inn x2p x2n x3p x3n x4p x4n x5p x5n outp outn oxp oxn sump sumn
 + vcm bias_ota bias_cm en enb rst t2 t1 t0 vdd vss
 
 * amplifier and common-mode loop
-Xota      sump sumn outp outn cmc bias_ota en enb vdd vss        ota1
+Xota      sump sumn oxp  oxn  cmc bias_ota en enb vdd vss        ota1
 Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb1
 
 * input, crossed

@@ -4,10 +4,10 @@
 * The input resistor sits in the top-level network. Summing node sumn feeds
 * outp and sump feeds outn.
 
-.subckt integ5 outp outn sump sumn vcm bias_ota bias_cm en enb rst t2 t1 t0 vdd vss
+.subckt integ5 outp outn oxp oxn sump sumn vcm bias_ota bias_cm en enb rst t2 t1 t0 vdd vss
 
 * amplifier and common-mode loop
-Xota      sump sumn outp outn cmc bias_ota en enb vdd vss        ota5
+Xota      sump sumn oxp  oxn  cmc bias_ota en enb vdd vss        ota5
 Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb2
 
 * capacitor, one module a side, each behind its own series resistor
