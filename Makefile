@@ -26,11 +26,22 @@ $(VENV)/ready: requirements.txt
 # Typical-corner characterisation of the whole filter
 # ------------------------------------------------------------------------------
 
+# Every bench runs even when an earlier one misses a row; the table holds the
+# row lines of signoff sim, and a miss or a failed run gives the exit status.
 characterise: $(VENV)/ready
 	python3 design/flf.py
+	mkdir -p build/characterise
+	status=0; \
 	for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 \
+	        > build/characterise/$$bench.log 2>&1 || status=1; \
+	    cat build/characterise/$$bench.log; \
+	done; \
+	echo "== rows at tt (schematic)"; \
+	for bench in $(BENCHES); do \
+	    grep -h "^row " build/characterise/$$bench.log || { echo "$$bench: no row line"; status=1; }; \
+	done; \
+	exit $$status
 
 # wake-up with the bias of OTA1 held off 5 us, recorded outside sign-off
 late-bias: $(VENV)/ready

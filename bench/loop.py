@@ -24,8 +24,8 @@ import sys
 import numpy as np
 
 import spice
-from spice import (ROOT, MeasureError, deck_head, levels_text, read_raw, report, run,
-                   settled_nodeset)
+from spice import (ROOT, MeasureError, check_state, deck_head, levels_text, read_raw, report,
+                   run, settled_nodeset)
 
 INTEGRATORS = range(1, 6)
 CODES = (0, 7)
@@ -132,7 +132,7 @@ set num_threads=1
             # the state a wake-up of the probed filter settles to, for the AC runs
             nodeset = settled_nodeset(code, ".param phase=0 %s" % zero, levels)
 
-            control = []
+            control = ["op", "write loop_c%d_op.raw" % code]
             for mode in modes:
                 for k in integrators:
                     for injection in ("v", "i"):
@@ -150,6 +150,7 @@ set num_threads=1
             folder = run("loop_c%d" % code,
                          deck % (code, zero, levels, ".include %s" % nodeset,
                                  "\n".join(control)), minutes=30)
+            check_state(folder, "loop_c%d_op" % code, nodeset)
 
         # Tian: T = -1 / (1 - 1 / (2 (iv1 vx2 - vx1 iv2) + vx1 + iv2))
         margins = {}

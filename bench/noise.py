@@ -5,7 +5,7 @@
 
 import sys
 
-from spice import MeasureError, code_search, report, run, settled_deck, trim
+from spice import MeasureError, code_search, report, settled_deck, settled_run, trim
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
         # the default sparse solver, because KLU breaks .noise
         text = settled_deck("noise: differential output noise at code %d" % code, code,
                             analysis, options=".options sparse")
-        folder = run("noise", text)
+        folder = settled_run("noise", text, code)
         lines = (folder / "noise.log").read_text().splitlines()
         values = [float(line.split("=")[1]) for line in lines if line.startswith("vn_uv =")]
         if len(values) != 1:

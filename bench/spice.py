@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -102,17 +104,21 @@ def run(name, text, minutes=20):
 
 _SETTLED = {}
 
+# largest distance of an operating point from the settled state
+STATE_TOLERANCE_V = 2e-3
+
 
 def settled_nodeset(code, extra="", levels=None):
-    """Write a .nodeset file, the filter settled 99 us after a wake-up at CODE.
+    """Write a .nodeset file, the filter settled 100 us after a wake-up at CODE.
 
     The DC operating point of the whole filter is ill-conditioned: gmin and
     source stepping fail on some mismatch samples although the circuit settles.
-    The state that a wake-up reaches is the physical operating point; given as
-    .nodeset, it lets the direct Newton iteration converge at once. The step is
-    coarse, because only the final state is kept. EXTRA is added to the deck and
-    LEVELS gives the cells. Returns the file name; a circuit settled once in this
-    process is not settled again.
+    The state that a wake-up reaches is the physical operating point. Given as
+    .nodeset to 12 digits it lets Newton or true gmin stepping converge; six
+    digits (wrnodev) left some cases to the transient operating point. Only the
+    last microsecond is written, with every node. EXTRA is added to the deck
+    and LEVELS gives the cells. Returns the file name; a circuit settled once in
+    this process is not settled again.
     """
     levels = levels_text() if levels is None else levels
     key = (code, extra, levels)
@@ -127,26 +133,58 @@ Vac       dif  0    DC 0
 %s
 .control
 set num_threads=1
-save v(outp)
-tran 100n 100u 0 200n uic
-wrnodev %s.ic
+tran 100n 100u 99u 200n uic
+write %s.raw
 .endc
 .end
 """ % (code, levels, extra, name)
     folder = run(name, text)
-    nodes = (folder / ("%s.ic" % name)).read_text().splitlines()
-    nodeset = [line.replace(".ic ", ".nodeset ", 1) for line in nodes if line.startswith(".ic ")]
-    if not nodeset:
-        raise MeasureError("%s: no node voltages were written" % name)
+    state = node_voltages(folder / ("%s.raw" % name))
+    nodeset = [".nodeset %s = %.12g" % (node, value) for node, value in sorted(state.items())]
     (folder / ("%s.nodeset" % name)).write_text("\n".join(nodeset) + "\n")
     _SETTLED[key] = "%s.nodeset" % name
     return _SETTLED[key]
 
 
+def node_voltages(path):
+    """Node voltages at the last point of a raw file, device-internal nodes left out."""
+    plot = read_raw(path)
+    state = {name: float(np.real(values[-1])) for name, values in plot.traces.items()
+             if name.startswith("v(") and "#" not in name}
+    if not state:
+        raise MeasureError("%s: no node voltages" % path)
+    return state
+
+
+def check_state(folder, name, nodeset):
+    """MeasureError unless the operating point written as NAME.raw is the settled state.
+
+    The operating point of an AC, noise or loop run is found again by ngspice for
+    each analysis. Every method it may fall back to can end in another state of
+    this ill-conditioned circuit, so the point is compared node by node with the
+    state that the wake-up reached.
+    """
+    settled = {}
+    for line in (folder / nodeset).read_text().splitlines():
+        node, value = line.split()[1], line.split()[3]
+        settled[node] = float(value)
+    point = node_voltages(folder / ("%s.raw" % name))
+    common = set(settled) & set(point)
+    if len(common) < 0.9 * len(settled):
+        raise MeasureError("%s: only %d of %d settled nodes in the operating point"
+                           % (name, len(common), len(settled)))
+    worst = max(common, key=lambda node: abs(point[node] - settled[node]))
+    error = abs(point[worst] - settled[worst])
+    if error > STATE_TOLERANCE_V:
+        raise MeasureError("%s: the operating point is not the settled state (%s %.4f V "
+                           "against %.4f V)" % (name, worst, point[worst], settled[worst]))
+
+
 def settled_deck(title, code, analysis, extra="", options=""):
     """Deck of the enabled filter at CODE, driven by Vac (AC 1) on dif, whose
-    operating point starts from its settled state. ANALYSIS is the control part,
-    EXTRA changes the circuit (a temperature) and OPTIONS only the solver."""
+    operating point starts from its settled state and is written as op.raw
+    for check_state. ANALYSIS is the control part, EXTRA changes the circuit
+    (a temperature) and OPTIONS only the solver."""
     return deck_head(title) + """%s
 %s
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
@@ -156,10 +194,20 @@ def settled_deck(title, code, analysis, extra="", options=""):
 Vac       dif  0    DC 0 AC 1
 .control
 set num_threads=1
+op
+write op.raw
 %s
 .endc
 .end
 """ % (options, extra, code, levels_text(), settled_nodeset(code, extra), analysis)
+
+
+def settled_run(name, text, code, extra="", minutes=20):
+    """Run a settled deck and check its operating point; returns the run folder."""
+    folder = run(name, text, minutes)
+    (folder / "op.raw").rename(folder / ("%s_op.raw" % name))
+    check_state(folder, "%s_op" % name, settled_nodeset(code, extra))
+    return folder
 
 
 def code_sweep(name, codes, extra=""):
@@ -169,7 +217,7 @@ def code_sweep(name, codes, extra=""):
         text = settled_deck("%s: AC response at code %d" % (name, code), code,
                             "ac dec 200 1k 3meg\nwrite %s_%d.raw v(outp) v(outn)"
                             % (name, code), extra)
-        folder = run("%s_c%d" % (name, code), text)
+        folder = settled_run("%s_c%d" % (name, code), text, code, extra)
         plot = read_raw(folder / ("%s_%d.raw" % (name, code)), names=["v(outp)", "v(outn)"])
         responses[code] = (plot.axis, plot["v(outp)"] - plot["v(outn)"])
     check_codes_differ(responses)

@@ -106,15 +106,22 @@ def _select(plots, plot, path):
 def _extract(plot_data, path, names):
     plot_name = plot_data.get_plot_name()
     trace_names = [trace.lower() for trace in plot_data.get_trace_names()]
-    if not plot_data.has_axis or not trace_names:
+    operating_point = plot_name.lower().startswith("operating point")
+    if not trace_names or not (plot_data.has_axis or operating_point):
         raise MeasureError("%s, plot '%s' has no axis" % (path, plot_name))
     points = plot_data.get_len()
     is_complex = "complex" in str(plot_data.get_raw_property("Flags")).lower()
 
-    # axis
-    axis_name = trace_names[0]
-    axis = np.asarray(plot_data.get_trace(0).get_wave())
-    axis = np.real(axis).astype(float)
+    # axis; an operating point is one point with none, given the axis [0]
+    if operating_point and not plot_data.has_axis:
+        axis_name = "point"
+        axis = np.zeros(1)
+        trace_names = ["point"] + trace_names
+        offset = -1
+    else:
+        axis_name = trace_names[0]
+        axis = np.real(np.asarray(plot_data.get_trace(0).get_wave())).astype(float)
+        offset = 0
     if axis.size == 0 or axis.size != points:
         raise MeasureError("%s, plot '%s': %d axis points, header says %d"
                            % (path, plot_name, axis.size, points))
@@ -130,7 +137,7 @@ def _extract(plot_data, path, names):
         if name not in trace_names:
             raise MeasureError("%s, plot '%s': no trace '%s' (traces: %s)"
                                % (path, plot_name, name, ", ".join(trace_names)))
-        wave = np.asarray(plot_data.get_trace(trace_names.index(name)).get_wave())
+        wave = np.asarray(plot_data.get_trace(trace_names.index(name) + offset).get_wave())
         wave = wave.astype(complex) if is_complex else np.real(wave).astype(float)
         if wave.size != points:
             raise MeasureError("%s, plot '%s': trace '%s' has %d points, header says %d"

@@ -65,6 +65,14 @@ def test_transient_values(cases):
     assert plot["v(in)"][-1] == pytest.approx(1.0)
 
 
+def test_operating_point(cases):
+    plot = read_raw(cases / "rc_op.raw")
+    assert list(plot.axis) == [0.0]
+    assert plot["v(mid)"][0] == pytest.approx(1.0, rel=1e-9)
+    assert plot["v(ref)"][0] == pytest.approx(1.5, rel=1e-9)
+    assert plot["v(out)"][0] == pytest.approx(0.0, abs=1e-12)
+
+
 def test_plot_choice(cases):
     path = cases / "rc_two_plots.raw"
     with pytest.raises(MeasureError, match="2 plots"):

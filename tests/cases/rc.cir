@@ -8,6 +8,11 @@ V1 in 0 DC 0 AC 1 PULSE(0 1 1u 1n 1n 1 2)
 R1 in out 1k
 C1 out 0 1n
 
+* divider for the operating point: mid at 1 V
+V2 ref 0 DC 1.5
+R3 ref mid 1k
+R4 mid 0 2k
+
 .control
 set num_threads=1
 
@@ -22,6 +27,10 @@ write rc_ac_ascii.raw v(in) v(out)
 tran 0.1u 6u 0 0.1u
 set filetype=binary
 write rc_tran_binary.raw v(in) v(out)
+
+* operating point, every node
+op
+write rc_op.raw
 
 * both plots in one file
 setplot ac1
