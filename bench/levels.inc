@@ -3,7 +3,6 @@
 * ==============================================================================
 
 .include netlist/wire_loads.sp
-.include netlist/integ1.sp
 .include netlist/integ2.sp
 .include netlist/integ3.sp
 .include netlist/integ4.sp

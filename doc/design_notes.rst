@@ -98,6 +98,22 @@ delay, and ends 0.07% from the gain of the filter. The outer loops do not run aw
 margin to the 60 us limit falls to 8 us, so the ready replica must stay behind the OTA1
 mirror in the drawn core.
 
+1.9 Outputs at VSS after enable at slow_cold
+---------------------------------------------
+
+At slow_cold both filter outputs fall to VSS within 0.5 us of EN and stay there for about
+3.5 us, and the wake-up reads 34.4 us against 25.7 us at tt (wakeup bench, slow_cold, run
+with the OTA1 and OTA5 gate nodes saved). The sequence is as follows. In power-down the
+second-stage gates (gp, gn) are held at VDD so that the outputs are high-impedance. At EN the
+class-A sinks of the output stages are biased within 0.2 us, while the PMOS drivers are still
+off, so every output is pulled to VSS. The reset switches are still closed until rdy rises
+(2 us later), so each summing node follows its output down and the NMOS input pairs turn off.
+The second-stage gates are then pulled down only by the 0.5 uA start-up sinks, and it takes
+about 3 us before the common-mode loops bring the outputs back to VCM. The row holds with
+26 us of margin. A stronger pull-down of the second-stage gates while the pairs are off, or a
+sink bias that follows the first stage, would keep the outputs near VCM. Both change the OTA
+cells, and the gain in wake-up is bounded by the 9 us between slow_cold and tt.
+
 2 Simulation
 ============
 
@@ -147,3 +163,18 @@ The command benches now treat ngspice's fallback to a transient operating point 
 run, since its end state is undecided. With the fix, the noise at slow_cold is 242.8 uV
 (whole sign-off run) and the loop margins at slow_cold are unchanged (``signoff sim`` of the
 loop bench at slow_cold).
+
+2.3 Operating point checked against the settled state
+-----------------------------------------------------
+
+The core's loop bench (integrator 1 probed alone, schematic, tt) failed at code 7: from the
+settled state written by ``wrnodev`` (six digits) the direct Newton iteration, both gmin
+methods and source stepping failed, and ngspice fell back to its transient operating point,
+which the benches treat as a failed run. The same state written to 12 digits from a raw file
+of the last microsecond of the wake-up lets true gmin stepping converge in 16 s. The
+settled state is therefore taken from that raw file. Because any fallback method can in
+principle end in another state of this ill-conditioned circuit, every AC, noise and loop run
+now writes its operating point and the bench compares it node by node with the settled state
+(2 mV at most). With this the core bench gives 77.3 and 73.4 degrees at codes 0 and 7 at tt
+(schematic), the trim bench at tt is unchanged (1.197 dB, 244.4 kHz), and the loop bench at tt
+gives the same margins as before (68.4 degrees differential, 59.8 common mode).
