@@ -112,10 +112,12 @@ def main():
     modes = ("dm",) if args.core else MODES
 
     try:
-        top, nets = probed_top(integrators)
+        # every join carries its probe, injecting or not, so that the circuit
+        # is the same whichever loop is measured
+        top, nets = probed_top(INTEGRATORS)
         folder = None
         levels = "\n".join([levels_text(LEVELS), top])
-        zero = " ".join("v%d=0 i%d=0" % (k, k) for k in integrators)
+        zero = " ".join("v%d=0 i%d=0" % (k, k) for k in INTEGRATORS)
         deck = deck_head("loop: in-place loop gain of the integrators") + """
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d phase=0 %s
 %s
@@ -138,7 +140,7 @@ set num_threads=1
                     for injection in ("v", "i"):
                         name = "loop_%s_%d_c%d_%s" % (mode, k, code, injection)
                         control.append("alterparam phase=%d" % (180 if mode == "dm" else 0))
-                        for j in integrators:
+                        for j in INTEGRATORS:
                             control.append("alterparam v%d=%d"
                                            % (j, 1 if (j == k and injection == "v") else 0))
                             control.append("alterparam i%d=%d"

@@ -178,3 +178,10 @@ now writes its operating point and the bench compares it node by node with the s
 (2 mV at most). With this the core bench gives 77.3 and 73.4 degrees at codes 0 and 7 at tt
 (schematic), the trim bench at tt is unchanged (1.197 dB, 244.4 kHz), and the loop bench at tt
 gives the same margins as before (68.4 degrees differential, 59.8 common mode).
+
+With integrator 1 probed alone, the other joins being plain nets, the operating point still
+failed at slow_cold, slow_hot and fast_hot: every DC method, the transient one included, ended
+with NaN node voltages, from a 6-digit or a 12-digit state alike (whole run of the core
+configuration, schematic). With the probe resistors in all five joins and only integrator 1
+injecting, as in the filter's own loop bench, the direct iteration converges at once
+(fast_hot: 72.3 and 67.2 degrees). The core bench now keeps every probe in place.

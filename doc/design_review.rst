@@ -136,3 +136,68 @@ which held for the plan.
      - OTA outputs are high-impedance while EN is low, with no path from the inputs to a rail,
        and the power-down figure counts the common-mode current into INP and INN.
      - powerdown_current row at fast_hot
+
+4 Third review
+==============
+
+The third review read the plan for noise, margins, the drawn core and the model, ran short
+single-block runs at one corner, and added two cases from whole-filter runs of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - Four times the gate area of OTA1's pair takes its loop margin at slow_cold from about
+       57 to 30 degrees through the pair's Cgd onto the cascode source, and four times the
+       load area on cmc takes the CM margin to 24 degrees.
+     - blocks stability rows
+     - The cascode node and the compensation are resized with the pair, and load area sits in
+       fixed-bias devices with a small device steering the common mode.
+     - stability_dm and stability_cm rows, every corner; core_stability, every corner
+   * - DR13
+     - Larger pairs in OTA1 and OTA3 alone leave about 204 uV of output noise.
+     - blocks noise
+     - The noise budget is kept device by device, with each attempt recorded with its split.
+     - noise row at tt and slow_cold; design notes, section 3
+   * - DR14
+     - A loop bench that appends its own copy of integrator 1 after the extracted netlist
+       loses its probe, since ngspice keeps the first definition.
+     - blocks stability rows on the extracted core
+     - Every OTA output is a port of its own (oxp, oxn), joined in the top cell, and the loop
+       bench puts its probe in a copy of the top cell only. The benches include no cell that
+       signoff supplies.
+     - loop bench and core bench (core_stability), every corner
+   * - DR15
+     - An OTA-gain fault reaches the model through the same block runs, so the edge
+       agreement cannot catch it.
+     - blocks model fault
+     - The model prints its fitted high-pair Q, held within 3% of 5.556 by a row of the
+       project's own.
+     - not built yet: listed in the pending list with the model
+   * - DR16
+     - The 0.05 dB left for the core's parasitics is about 0.1% of integrator 1's
+       capacitance, and integrators 2 to 5 stay schematic.
+     - risks passband on the extracted core
+     - Top-plate and summing-side wiring is kept off the bottom plates, and the module's
+       extracted parasitics are given to the schematic modules of integrators 2 to 5.
+     - passband row on the extracted core, every corner
+   * - DR17
+     - Ten mismatch samples at slow_hot gave 1.279 to 1.646 dB of ripple while the locked
+       mismatch row runs at tt only.
+     - blocks passband under mismatch
+     - The schematic is held to 1.2 dB at every corner, and ten samples at the worst ripple
+       corner are a row of the project's own.
+     - own mismatch row at the worst ripple corner, 10 samples
+   * - DR18
+     - The in-place lag of integrators 1 and 2 is about twice what open-loop OTA figures
+       predict, and integrator 2's series resistance was set by trial.
+     - risks passband, model_agreement
+     - Each OTA is characterised in place, loaded as in the filter, and the design file
+       predistorts from these figures.
+     - inplace bench, every corner; design file output; design notes, section 5
