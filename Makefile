@@ -9,7 +9,7 @@ BENCHES  := function wakeup startup trim noise thd supply loop drift
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all characterise late-bias test unit signoff design clean
+.PHONY: all characterise late-bias predistort test unit signoff design clean
 
 all: characterise
 
@@ -36,6 +36,11 @@ characterise: $(VENV)/ready
 late-bias: $(VENV)/ready
 	signoff sim $(CONFIG) wakeup --corner tt --samples 0
 	python3 bench/late_bias.py
+
+# in-place OTA figures at every corner, then the predistortion to draw
+predistort: $(VENV)/ready
+	python3 design/collect_inplace.py
+	python3 design/flf.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

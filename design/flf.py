@@ -4,12 +4,17 @@
 # ==============================================================================
 """Follow-the-leader feedback synthesis of the fifth-order 1 dB Chebyshev filter.
 
-Run from the project root: python3 design/flf.py [--otas design/ota_figures.csv]
+Run from the project root: python3 design/flf.py [--inplace FILE] [--apply]
+
+The predistortion is taken from the in-place OTA figures of every corner
+(design/inplace_figures.csv, written by design/collect_inplace.py). --apply
+writes the drawn lengths of the resistors into the netlists.
 """
 
 import argparse
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +23,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import response  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+INPLACE_CSV = "design/inplace_figures.csv"
 
 # ------------------------------------------------------------------------------
 # Specification
@@ -33,15 +41,6 @@ MODULE_NOMINAL_F = 20e-12                   # C(code)/C0 = (60 + 7 code)/80
 Q_TOLERANCE = 0.03                          # high-Q pair within 3%
 WT_SPREAD = 0.30                            # unity-gain frequency over corners
 
-# first-cut OTA figures (typical): unity-gain frequency, gain, second pole
-OTA_TARGETS = [
-    # wt (Hz)   A0 (dB)  p2 (Hz)
-    (100e6,     66.0,    250e6),
-    (60e6,      66.0,    150e6),
-    (30e6,      60.0,    75e6),
-    (30e6,      60.0,    75e6),
-    (10e6,      60.0,    25e6),
-]
 SUMMING_PARASITIC_F = 1.5e-12               # switch junctions and wires per side
 
 # res_high_po geometry (kit model, typical)
@@ -237,22 +236,127 @@ def fitted_high_q(network):
     return abs(best) / (-2 * best.real), abs(best) / OMEGA
 
 
-def read_ota_figures(path):
-    """OTA figures measured by the block benches: wt_hz, a0_db, p2_hz per row."""
+def read_inplace_figures(path):
+    """{corner: [(wt_hz, a0_db, p2_hz) of OTA1 to OTA5]} from the in-place CSV."""
     with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    return [(float(r["wt_hz"]), float(r["a0_db"]), float(r["p2_hz"])) for r in rows]
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    corners = {}
+    for row in rows:
+        corners.setdefault(row["corner"], {})[int(row["ota"])] = (
+            float(row["wt_hz"]), float(row["a0_db"]), float(row["p2_hz"]))
+    for corner, otas in corners.items():
+        if sorted(otas) != [1, 2, 3, 4, 5]:
+            raise SystemExit("%s: corner %s does not hold OTA1 to OTA5" % (path, corner))
+    if not corners:
+        raise SystemExit("%s holds no figures" % path)
+    return {corner: [otas[k] for k in range(1, 6)] for corner, otas in corners.items()}
+
+
+def inverse_gain(ota, omega):
+    """1/A at omega of a two-pole OTA (wt_hz, a0_db, p2_hz)."""
+    wt, gain_db, pole2 = ota
+    gain = 10 ** (gain_db / 20)
+    s = 1j * omega
+    return (1 + s * gain / (2 * math.pi * wt)) * (1 + s / (2 * math.pi * pole2)) / gain
+
+
+def predistortion(inverse, capacitor, summing, parasitic=SUMMING_PARASITIC_F, omega=OMEGA):
+    """Conductance scale and series resistance that make the integrator ideal at omega.
+
+    With Yc = 1/(Rs + 1/(s C)), the integrator is -G/(Yc + (Gsum + Yc + s Cp)/A).
+    It equals -G0/(s C) when G = scale G0 and
+    Yc (1 + 1/A) = scale (s C - Gsum0/A) - s Cp/A, and 1/Yc must then have the
+    imaginary part of 1/(s C). The scale is found by bisection.
+    """
+    s = 1j * omega
+    gsum = summing * omega * capacitor
+
+    def admittance(scale):
+        return (scale * (s * capacitor - gsum * inverse) - s * parasitic * inverse) / (1 + inverse)
+
+    def mismatch(scale):
+        return (1 / admittance(scale)).imag + 1 / (omega * capacitor)
+
+    low, high = 0.8, 1.2
+    if mismatch(low) * mismatch(high) > 0:
+        raise SystemExit("no predistortion between %.2f and %.2f of the conductance" % (low, high))
+    for _ in range(100):
+        middle = (low + high) / 2
+        if mismatch(low) * mismatch(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    scale = (low + high) / 2
+    return scale, (1 / admittance(scale)).real
 
 
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Drawn instances
+# ------------------------------------------------------------------------------
+
+# resistor name: netlist, instance pattern
+INSTANCES = {
+    "Rin": ("netlist/integ1.sp", r"XRin[PN]"),
+    "R11": ("netlist/integ1.sp", r"XR11[PN]"),
+    "R12": ("netlist/integ1.sp", r"XR12[PN]\d"),
+    "R13": ("netlist/integ1.sp", r"XR13[PN]\d"),
+    "R14": ("netlist/integ1.sp", r"XR14[PN]"),
+    "R15": ("netlist/integ1.sp", r"XR15[PN]"),
+    "R2": ("netlist/dhoflf.sp", r"XR2[PN]"),
+    "R3": ("netlist/dhoflf.sp", r"XR3[PN]"),
+    "R4": ("netlist/dhoflf.sp", r"XR4[PN]"),
+    "R5": ("netlist/dhoflf.sp", r"XR5[PN]"),
+}
+# two segments in parallel for each module of integrator 1, one elsewhere
+SERIES_SEGMENTS = [2, 1, 1, 1, 1]
+
+
+def apply_geometry(drawn):
+    """Write W and L of each drawn resistor {(file, pattern): (W, L, count)} into its netlist."""
+    by_file = {}
+    for (path, pattern), geometry in drawn.items():
+        by_file.setdefault(path, []).append((pattern, geometry))
+    for path, entries in by_file.items():
+        lines = (ROOT / path).read_text().splitlines(keepends=True)
+        for pattern, (width, length, count) in entries:
+            found = 0
+            for n, line in enumerate(lines):
+                if re.match(r"(%s)\s" % pattern, line):
+                    new = re.sub(r"W=[\d.]+(\s+)L=[\d.]+",
+                                 lambda m: "W=%.2f%sL=%.2f" % (width, m.group(1), length), line)
+                    lines[n] = new
+                    found += 1
+            if found != count:
+                raise SystemExit("%s: %d instances match %s, %d expected"
+                                 % (path, found, pattern, count))
+        (ROOT / path).write_text("".join(lines))
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def evaluate(coefficients, drive, capacitors, otas, series_ohms, scale, frequencies):
+    network = build_network(coefficients, drive, capacitors, otas, series_ohms, scale)
+    gain_db = 20 * np.log10(np.abs(network_response(network, frequencies)))
+    quality, _ = fitted_high_q(network)
+    edge = response.design_edge(frequencies, gain_db)
+    return quality, response.ripple(frequencies, gain_db, edge), response.ripple_edge(
+        frequencies, gain_db)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--otas", help="CSV of measured OTA figures (wt_hz, a0_db, p2_hz)")
+    parser.add_argument("--inplace", default=INPLACE_CSV,
+                        help="CSV of in-place OTA figures (corner, ota, wt_hz, a0_db, p2_hz)")
+    parser.add_argument("--apply", action="store_true",
+                        help="write the drawn resistor lengths into the netlists")
     args = parser.parse_args()
-    otas = read_ota_figures(args.otas) if args.otas else OTA_TARGETS
+    figures = read_inplace_figures(ROOT / args.inplace)
 
     # prototype
     poles = chebyshev_poles()
@@ -289,51 +393,100 @@ def main():
         print("  %-4d %9.3f %10.0f %7.1f dB %9.1f MHz" % (k + 1, summing[k], q_integrator, a0_min,
                                                         wt_min / 1e6))
 
-    # drawn capacitors and resistors
+    # in-place figures
+    corners = list(figures)
+    print("\nIn-place OTA figures (%s): wt MHz / A0 dB / p2 MHz" % args.inplace)
+    print("  %-10s" % "corner" + "".join("%21s" % ("OTA%d" % (k + 1)) for k in range(5)))
+    for corner in corners:
+        print("  %-10s" % corner + "".join("%8.1f %5.1f %6.2f" % (
+            wt / 1e6, gain, pole / 1e6) for wt, gain, pole in figures[corner]))
+
+    # predistortion at the ripple edge from 1/A, blended from the corner mean
+    # towards the worst corner for the least worst-corner ripple
     capacitors = [m * MODULE_NOMINAL_F for m in MODULES]
+    frequencies = np.logspace(3, 6.3, 1200)
+    mean = [np.mean([inverse_gain(figures[c][k], OMEGA) for c in corners]) for k in range(5)]
+
+    def design(target):
+        values = [predistortion(target[k], capacitors[k], summing[k]) for k in range(5)]
+        return [v[0] for v in values], [v[1] for v in values]
+
+    def worst(scale, ohms):
+        results = {c: evaluate(coefficients, drive, capacitors, figures[c], ohms, scale,
+                               frequencies) for c in corners}
+        corner = max(results, key=lambda c: results[c][1])
+        return corner, results[corner][1]
+
+    worst_corner, _ = worst(*design(mean))
+    search = []
+    for blend in np.linspace(0, 1, 11):
+        target = [(1 - blend) * mean[k] + blend * inverse_gain(figures[worst_corner][k], OMEGA)
+                  for k in range(5)]
+        scale, ohms = design(target)
+        search.append((worst(scale, ohms)[1], blend, scale, ohms))
+    _, blend, conductance_scale, series_ohms = min(search)
+    print("\nPredistortion: 1/A at the edge, %.1f of the way from the mean of %s to %s"
+          % (blend, ", ".join(corners), worst_corner))
+    print("  %-4s %10s %10s %12s %12s %12s" % ("k", "scale", "Rs ohm", "1/(wt C)", "Rs/(1/wt C)",
+                                               "Rs module"))
+    for k in range(5):
+        wt_tt = figures["tt"][k][0] if "tt" in figures else figures[corners[0]][k][0]
+        simple = 1 / (2 * math.pi * wt_tt * capacitors[k])
+        print("  %-4d %10.5f %10.2f %12.2f %12.3f %12.1f" % (
+            k + 1, conductance_scale[k], series_ohms[k], simple, series_ohms[k] / simple,
+            series_ohms[k] * MODULES[k]))
+
+    # drawn resistors
     names = {(0, -1): "Rin", (0, 0): "R11", (0, 1): "R12", (0, 2): "R13", (0, 3): "R14",
              (0, 4): "R15", (1, 0): "R2", (2, 1): "R3", (3, 2): "R4", (4, 3): "R5"}
     sensitive = {"R12", "R13", "R3"}
-
-    # predistortion: series resistor and raised input conductances
-    series_ohms = [1 / (2 * math.pi * otas[k][0] * capacitors[k]) for k in range(5)]
-    # Integrator 2 draws three times as much: its lag in place is larger than the model's.
-    series_ohms[1] *= 3
-    conductance_scale = [1 + summing[k] * OMEGA / (2 * math.pi * otas[k][0]) for k in range(5)]
-    # Integrator 3 keeps its ideal conductance: with it raised, the transistor
-    # filter showed the high-Q pair 8% high (1.57 dB ripple at tt).
-    conductance_scale[2] = 1.0
-
+    drawn = {}
     print("\nDrawn values per side (C at %.0f pF per module)" % (MODULE_NOMINAL_F * 1e12))
     print("  %-5s %-10s %10s %10s %8s %9s %4s %9s" % ("name", "from", "ideal", "drawn", "W um",
                                                        "L um", "n", "sigma %"))
     for (k, j), name in names.items():
         weight = drive[0] if j < 0 else coefficients[k, j]
         ideal = 1 / (abs(weight) * OMEGA * capacitors[k])
-        drawn = float("%.4g" % (ideal / conductance_scale[k]))
+        value = float("%.4g" % (ideal / conductance_scale[k]))
         area = AREA_SENSITIVE_UM2 if name in sensitive else AREA_PLAIN_UM2
-        width, length, segments, sigma = resistor_geometry(drawn, area)
+        width, length, segments, sigma = resistor_geometry(value, area)
+        drawn[INSTANCES[name]] = (width, length, 2 * segments)
         source = "input" if j < 0 else "x%d" % (j + 1)
         print("  %-5s %-10s %10.4g %10.4g %8.2f %9.2f %4d %9.3f" % (
-            name, source, ideal, drawn, width, length, segments, 100 * sigma))
-    print("  %-5s %-10s" % ("Rs", "series") + "".join(" %7.1f" % r for r in series_ohms))
-    print("  %-5s %-10s" % ("C", "pF") + "".join(" %7.1f" % (c * 1e12) for c in capacitors))
+            name, source, ideal, value, width, length, segments, 100 * sigma))
+    for k in range(5):
+        segments = SERIES_SEGMENTS[k]
+        value = float("%.4g" % (series_ohms[k] * MODULES[k] * segments))
+        width = STANDARD_WIDTHS[0]
+        length = round(segment_length(width, value), 2)
+        if length < 1.0:
+            raise SystemExit("series resistor of integrator %d too short: L %.2f um" % (k + 1, length))
+        path = "netlist/integ%d.sp" % (k + 1)
+        drawn[(path, r"XRs[PN]\d")] = (width, length, 2 * MODULES[k] * segments)
+        print("  %-5s %-10s %10s %10.4g %8.2f %9.2f %4d   %d modules" % (
+            "Rs%d" % (k + 1), "series", "", value, width, length, segments, MODULES[k]))
 
-    # full response with the drawn values
-    frequencies = np.logspace(3, 6.3, 1200)
-    for label, scale, ohms in (("ideal OTAs", [1] * 5, [1e-3] * 5),
-                               ("OTAs, no predistortion", [1] * 5, [1e-3] * 5),
-                               ("OTAs, predistorted", conductance_scale, series_ohms)):
-        models = [(1e15, 200.0, 1e16)] * 5 if label == "ideal OTAs" else otas
-        network = build_network(coefficients, drive, capacitors, models, ohms, scale)
-        gain_db = 20 * np.log10(np.abs(network_response(network, frequencies)))
-        quality, frequency = fitted_high_q(network)
-        edge = response.design_edge(frequencies, gain_db)
-        print("\n%s: high Q %.3f (%+.1f%%) at %.4f of the edge" % (
-            label, quality, 100 * (quality / 5.556 - 1), frequency))
-        print("  ripple %.3f dB to %.1f kHz, 1 dB edge %.1f kHz" % (
-            response.ripple(frequencies, gain_db, edge), edge / 1e3,
-            response.ripple_edge(frequencies, gain_db) / 1e3))
+    # full response with the drawn values at each corner
+    ideal = evaluate(coefficients, drive, capacitors, [(1e15, 200.0, 1e16)] * 5, [1e-3] * 5,
+                     [1] * 5, frequencies)
+    print("\nFull response (ripple to the 3 dB edge of the design)")
+    print("  %-24s %8s %8s %9s %10s" % ("case", "high Q", "dQ %", "ripple dB", "edge kHz"))
+    rows = [("ideal OTAs", ideal)]
+    for corner in corners:
+        rows.append(("%s, predistorted" % corner,
+                     evaluate(coefficients, drive, capacitors, figures[corner], series_ohms,
+                              conductance_scale, frequencies)))
+    for corner in corners[:1]:
+        rows.append(("%s, none" % corner,
+                     evaluate(coefficients, drive, capacitors, figures[corner], [1e-3] * 5,
+                              [1] * 5, frequencies)))
+    for label, (quality, ripple, edge) in rows:
+        print("  %-24s %8.3f %+8.1f %9.3f %10.1f" % (label, quality, 100 * (quality / 5.556 - 1),
+                                                    ripple, edge / 1e3))
+
+    if args.apply:
+        apply_geometry(drawn)
+        print("\nResistor lengths written into the netlists")
 
 
 if __name__ == "__main__":
