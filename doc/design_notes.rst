@@ -147,3 +147,371 @@ The command benches now treat ngspice's fallback to a transient operating point 
 run, since its end state is undecided. With the fix, the noise at slow_cold is 242.8 uV
 (whole sign-off run) and the loop margins at slow_cold are unchanged (``signoff sim`` of the
 loop bench at slow_cold).
+
+5 In-place OTA figures and margins
+==================================
+
+5.1 In-place OTA bench
+----------------------
+
+The command bench ``inplace`` (``bench/inplace.py``) places every integrator cell with the
+bias block, the wire loads of ``netlist/wire_loads.sp`` and copies of every resistor that the
+filter hangs on its summing node and its output (the kit's res_high_po, with the widths and
+lengths read from ``netlist/dhoflf.sp`` and ``netlist/integ1.sp``). Resistor ends that sit on
+another state or summing node in the filter end on a quiet node at VCM, because those nodes
+are driven by OTAs of low output impedance. Integrator 5 also carries the 5 pF ADC load.
+Integrators 2 to 5 have no DC path across the capacitor, so an inductor of 1 TH closes their
+DC loop, and the operating point comes from a 100 us wake-up with 1 MOhm in its place,
+given as ``.nodeset``. The direct operating point failed at fast_cold without it.
+
+Each OTA's transfer A = v(out)/v(sum) is fitted with A0/((1 + s/p1)(1 + s/p2)) from 1 Hz to
+500 kHz, where the filter uses it. The fit is linear in 1/A and must hold within 2%. A fit to
+1 or 5 MHz missed by up to 5.8% at the slow corners, because the capacitor feeds the summing
+node forward to the output there. wt is A0 p1. The figures below, at code 3, come from
+``signoff sim signoff/dhoflf.toml inplace`` at each corner (schematic), with the resistor
+values of the first cut. ``design/collect_inplace.py`` writes them into
+``design/inplace_figures.csv``.
+
+.. list-table:: In-place OTA figures, wt (MHz) / A0 (dB) / p2 (MHz)
+   :header-rows: 1
+
+   * - Corner
+     - OTA1
+     - OTA2
+     - OTA3
+     - OTA4
+     - OTA5
+   * - tt
+     - 51.7 / 71.7 / 3.90
+     - 36.3 / 69.3 / 6.38
+     - 27.9 / 69.6 / 4.79
+     - 31.9 / 70.6 / 2.77
+     - 10.6 / 71.9 / 2.52
+   * - slow_cold
+     - 51.3 / 73.8 / 4.07
+     - 37.3 / 71.3 / 6.68
+     - 28.6 / 71.5 / 5.02
+     - 32.4 / 72.4 / 2.86
+     - 10.8 / 74.1 / 3.25
+   * - slow_hot
+     - 39.9 / 70.7 / 3.16
+     - 28.0 / 68.2 / 5.20
+     - 21.5 / 68.4 / 3.87
+     - 24.5 / 69.4 / 2.22
+     - 8.1 / 70.6 / 2.12
+   * - fast_cold
+     - 68.0 / 72.3 / 5.06
+     - 48.0 / 70.2 / 8.17
+     - 37.1 / 70.5 / 6.21
+     - 42.5 / 71.5 / 3.61
+     - 14.2 / 72.9 / 3.21
+   * - fast_hot
+     - 52.3 / 68.5 / 3.99
+     - 35.6 / 66.0 / 6.53
+     - 27.5 / 66.3 / 4.91
+     - 31.6 / 67.4 / 2.86
+     - 10.6 / 68.6 / 2.27
+
+The row ``ota_gain_in_place`` holds the lesser A0 of OTA1 and OTA2 at 66 dB or more. With the
+resistors of the first cut it is met at every corner, with 0.03 dB to spare at fast_hot (OTA2,
+66.03 dB). With the resistors of section 5.3 OTA2 gives 65.93 dB at fast_hot and the row is
+missed by 0.07 dB, because the smaller R12 (4.596 against 4.658 kOhm) and R3 load its output
+more. The gain is set by OTA2's output stage at ff and 85 C, so the fix belongs to the OTA
+(more first-stage gain or longer output devices), and the row stays pending until then.
+
+A second pass of ``design/collect_inplace.py`` with the resistors of section 5.3 moved every
+figure by less than 0.3% and the series resistors by 0.02 um at most, and left every input
+resistor unchanged, so one pass of ``make predistort`` is enough.
+
+5.2 Source of the extra lag
+---------------------------
+
+The open-loop block bench (``bench/block/ota_open.sp``, tt) gives unity-gain frequencies of
+59.6, 43.4, 30.3, 29.2 and 9.8 MHz. Its integrating capacitor ends on a copy of the summing
+node that is held near ground by the summing resistors (1.7 kOhm for OTA1) and 3 pF, so the
+output is unloaded above about 1 MHz, and the crossing is not the gm1/Cc that acts in the
+band. In place, the capacitor ends on the OTA's own input through 20 to 400 Ohm, and two
+effects appear.
+
+- In the band the OTA acts as gm1/Cc, 51.7 MHz for OTA1 and 36.3 MHz for OTA2, 13 to 16% below
+  the open-loop crossings.
+- The integrating capacitor loads the output stage, which puts the second pole at gm2/C,
+  3.9 MHz for OTA1 and 6.4 MHz for OTA2. Its s^2 term in 1/A enters the integrator multiplied by
+  Gsum/(w C), which is 4.62 for integrator 1 and 1 for integrator 2.
+
+The table below gives the lag at 250 kHz of each integrator without a series resistor, from
+the integrator equation H = -G/(Yc + (Gsum + Yc + s Cp)/A) with the figures of section 5.1 at
+tt (design file equations). The A0 lead is included in every column.
+
+.. list-table:: Lag of integrators 1 and 2 at 250 kHz, tt, in mrad
+   :header-rows: 1
+
+   * - Integrator
+     - Open-loop figures
+     - In-place wt
+     - Adding p2
+     - Adding 1.5 pF at the summing node
+   * - 1
+     - 2.94
+     - 3.55
+     - 4.96
+     - 5.05
+   * - 2
+     - 5.39
+     - 6.51
+     - 6.79
+     - 7.05
+
+For integrator 1 the lag in place is 1.7 times the open-loop figure, and half of the excess
+comes from the output pole through the large summing conductance. For integrator 2 it is 1.3
+times, mostly from wt. The summing-node capacitance adds 0.1 to 0.3 mrad. The switch
+resistance of the tuning modules gives a lead of 0.03 mrad at code 3 (``tune_cap_tb``, tt), and
+the CMFB's averaging resistors are part of the fitted output load and were not separated.
+
+The trial values of the first cut are explained by these figures. The series resistors of
+the first cut leave integrator 1 with 2.6 mrad of lag and give integrator 2 a lead of 4.2 mrad
+(three times 1/(wt C)), so integrator 2 was cancelling the high-Q error of integrator 1. The
+design file's model of the filter with the in-place figures gives 1.171 dB at tt and 1.533 dB
+at slow_hot for the first cut, against 1.197 and 1.457 dB from the trim bench.
+
+5.3 Predistortion from the in-place figures
+-------------------------------------------
+
+``design/flf.py`` reads ``design/inplace_figures.csv`` and, for every integrator, finds the
+conductance scale and the series resistance that make the integrator ideal at 250 kHz for a
+given 1/A. 1/A is taken between the mean over the five corners and the worst corner of that
+mean, and the blend with the least worst-corner ripple in the model (0.3 towards slow_hot) is
+drawn. The trial factors are gone: integrator 2's series resistor and integrator 3's input
+conductance follow from the figures like the others. ``make predistort`` reruns the in-place
+bench at the five corners and prints the values to draw, and ``design/flf.py --apply`` writes
+the resistor lengths into the netlists.
+
+The values drawn, per side, are given below (resistors to four digits from 20 pF modules).
+
+.. list-table:: Drawn predistortion
+   :header-rows: 1
+
+   * - Integrator
+     - Conductance scale
+     - Series resistor per module (Ohm)
+     - Input resistors
+   * - 1
+     - 1.0251
+     - 186 (two 372 Ohm)
+     - Rin 35.11k, R11 8.286k, R12 4.596k, R13 7.966k, R14 13.37k, R15 35.11k
+   * - 2
+     - 1.0077
+     - 248
+     - R2 15.79k
+   * - 3
+     - 1.0097
+     - 331
+     - R3 15.76k
+   * - 4
+     - 1.0082
+     - 302.5
+     - R4 15.79k
+   * - 5
+     - 1.0118
+     - 930
+     - R5 56.63k
+
+The trim bench then gives the figures below (schematic, ``signoff sim signoff/dhoflf.toml
+trim --corner CORNER --samples 0``), against 1.197 dB at tt and 1.457 dB at slow_hot before.
+
+.. list-table:: Nominal passband with the in-place predistortion
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Ripple (dB)
+     - Band edge (kHz)
+     - Model ripple (dB)
+   * - tt
+     - 3
+     - 1.101
+     - 246.6
+     - 1.069
+   * - slow_cold
+     - 1
+     - 1.120
+     - 238.1
+     - 1.064
+   * - slow_hot
+     - 0
+     - 1.206
+     - 250.3
+     - 1.263
+   * - fast_cold
+     - 7
+     - 1.256
+     - 250.7
+     - 1.243
+   * - fast_hot
+     - 6
+     - 1.101
+     - 253.5
+     - 1.081
+
+Every band edge lies within 230 to 270 kHz, and every corner meets the 1.5 dB row. The 1.2 dB
+target is missed at fast_cold by 0.056 dB and at slow_hot by 0.006 dB. The cause is the spread
+of the in-place wt over the corners (OTA1 39.9 to 68.0 MHz, OTA2 28.0 to 48.0 MHz), which one
+set of resistors cannot follow: in the model the high Q moves from -5.2% at fast_cold to +3.2%
+at slow_hot. A blend nearer the mean lowers fast_cold and raises slow_hot by about the same
+amount, so the resistors alone leave about 1.24 dB at the worst corner. The target needs a
+smaller wt spread or a higher in-band wt in OTA1 and OTA2.
+
+5.4 Mismatch at the worst corner
+--------------------------------
+
+fast_cold has the largest nominal ripple after the predistortion of section 5.3, so the row
+``passband_mismatch_worst_corner`` (trim.ripple_db at most 1.5 dB, ten fixed-seed samples)
+runs there. ``signoff validate`` accepts ``samples`` together with ``corners``. One run of
+``signoff sim signoff/dhoflf.toml trim --corner fast_cold --samples 10`` (schematic) gave
+ripple from 1.191 to 1.324 dB (sigma 0.041 dB, worst sample 5) and band edges from 249.3 to
+251.9 kHz, so the worst sample adds 0.07 dB to the nominal 1.256 dB and leaves 0.18 dB of
+the row.
+
+slow_hot had given 1.279 to 1.646 dB over ten samples with the first cut. The same run at
+slow_hot (``--samples 10``) now gives 1.074 to 1.396 dB (sigma 0.103 dB) and band edges from
+249.7 to 250.5 kHz. Its spread is two and a half times that of fast_cold, so its worst sample
+is the highest of both corners although its nominal ripple is lower, and the row holds both
+corners.
+
+5.5 Crossings
+-------------
+
+Each block bench in ``bench/block/`` ran once, outside CI, at five crossings of the ranges
+that the five corners do not hold, from a scratch configuration under ``build/`` that holds
+these corners and the block decks as they are (``signoff sim CONFIG BENCH --corner
+CROSSING``, schematic). The in-place bench ran at the same crossings with the resistors of
+section 5.3. The crossings are listed below.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - ss_hv_hot
+     - ss
+     - 1.98
+     - 85
+     - high R and C
+   * - ff_lv_cold
+     - ff
+     - 1.62
+     - -40
+     - low R and C
+   * - ff_lv_hot
+     - ff
+     - 1.62
+     - 85
+     - low R and C
+   * - ss_lowrc
+     - ss
+     - 1.62
+     - 85
+     - low R and C
+   * - ff_highrc
+     - ff
+     - 1.98
+     - -40
+     - high R and C
+
+The figures are given below. Where a bench prints one figure per OTA, the range over OTA1 to
+OTA5 is given. The loop margins are those of ``ota_loop`` (code 1), the power-down current is
+that of one OTA with its CMFB, and the bias figures are OTA1's output current and the time
+from EN to ``rdy``.
+
+.. list-table:: Block figures at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss_hv_hot
+     - ff_lv_cold
+     - ff_lv_hot
+     - ss_lowrc
+     - ff_highrc
+   * - A0, ota_open (dB)
+     - 68.0 to 70.7
+     - 70.1 to 72.6
+     - 66.2 to 68.7
+     - 67.0 to 69.6
+     - 71.7 to 74.5
+   * - A0 of OTA2 in place (dB)
+     - 69.06
+     - 68.47
+     - 65.07
+     - 65.80
+     - 72.40
+   * - wt of OTA1 / OTA2 in place (MHz)
+     - 42.1 / 29.6
+     - 63.8 / 44.9
+     - 49.4 / 33.5
+     - 48.9 / 33.2
+     - 55.0 / 39.9
+   * - Open-loop margin, ota_open (deg)
+     - 75.3 to 91.5
+     - 57.5 to 76.1
+     - 56.3 to 77.2
+     - 56.7 to 77.1
+     - 59.1 to 84.8
+   * - Differential loop margin (deg)
+     - 81.3 to 95.8
+     - 62.7 to 79.0
+     - 62.0 to 80.4
+     - 62.5 to 80.4
+     - 65.5 to 89.6
+   * - Common-mode loop margin (deg)
+     - 64.1 to 85.3
+     - 55.7 to 76.6
+     - 57.5 to 73.2
+     - 56.6 to 72.5
+     - 64.3 to 89.6
+   * - Start-up CM error (mV)
+     - -0.30 to 0.25
+     - 0.40 to 0.58
+     - -1.53 to -0.43
+     - -0.02 to 0.59
+     - -0.10 to 0.18
+   * - Input-pair tail VDS (V)
+     - 0.35 to 0.36
+     - 0.16 to 0.17
+     - 0.23 to 0.24
+     - 0.20 to 0.22
+     - 0.31
+   * - OTA power-down (nA)
+     - 0.23 to 0.50
+     - 0.020
+     - 0.39 to 0.92
+     - 0.21 to 0.48
+     - 0.026
+   * - Bias output (uA), ready (us)
+     - 4.98, 1.73
+     - 5.02, 1.31
+     - 5.02, 1.33
+     - 4.95, 1.28
+     - 5.04, 1.75
+   * - Reset switch off leakage at 1.24 V (pA)
+     - 0.47
+     - -0.81
+     - -2.36
+     - 0.65
+     - -0.99
+   * - Tuning capacitor error, code 3 (%)
+     - +13.4
+     - -12.5
+     - -12.5
+     - -12.5
+     - +13.4
+
+Every block works at every crossing, and the stability (55 and 45 degrees), start-up (50 mV)
+and power-down rows hold there with margin. The in-place gain of OTA2 misses the 66 dB of
+``ota_gain_in_place`` at ff_lv_hot (65.07 dB) and ss_lowrc (65.80 dB), both at 85 C and
+1.62 V, as it does by less at fast_hot (section 5.1). The open-loop bench reads 66.2 dB at
+ff_lv_hot, because its loads are lighter. Hot and at low supply the output stage of OTA2 has
+the least gain, which is the case the OTA fix of section 5.1 must cover. The passband was not
+run at the crossings.
