@@ -11,7 +11,7 @@ filter, it ends on a quiet node at VCM here, because those nodes are driven by
 low-impedance OTAs. Every integrator is driven through its own input resistor
 and A = v(out) / v(sum) is measured and fitted with two poles.
 
-python3 bench/inplace.py [--code N] [--csv FILE]
+python3 bench/inplace.py [--code N]
 """
 
 import argparse

@@ -515,3 +515,12 @@ and power-down rows hold there with margin. The in-place gain of OTA2 misses the
 ff_lv_hot, because its loads are lighter. Hot and at low supply the output stage of OTA2 has
 the least gain, which is the case the OTA fix of section 5.1 must cover. The passband was not
 run at the crossings.
+
+5.6 Loop margins with the new series resistors
+----------------------------------------------
+
+The series resistor of integrator 1 grew from 79 to 186 Ohm a module, so the loop bench was
+rerun (schematic, ``signoff sim signoff/dhoflf.toml loop``). It gives 68.3 degrees
+differential and 60.0 common mode at tt, and 61.3 and 58.3 degrees at fast_cold (integrator 4
+at code 7 and integrator 1 at code 0 are the least), against 55 and 45. The other corners and
+the other whole-filter benches were not rerun with these resistors.
