@@ -5,11 +5,12 @@
 CONFIG   := signoff/dhoflf.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCHES  := function wakeup startup trim noise thd supply loop drift
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all characterise late-bias test unit signoff design clean
+.PHONY: all characterise late-bias layout test unit signoff design clean
 
 all: characterise
 
@@ -38,6 +39,16 @@ late-bias: $(VENV)/ready
 	python3 bench/late_bias.py
 
 # ------------------------------------------------------------------------------
+# Layout of the drawn core
+# ------------------------------------------------------------------------------
+
+layout: build/layout/integ1.gds
+
+build/layout/integ1.gds: layout/integ1.py netlist/integ1.sp netlist/ota1.sp netlist/cmfb1.sp \
+                         netlist/tune_cap.sp netlist/reset_switch.sp
+	$(KLAYOUT_PYTHON) layout/integ1.py
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -46,7 +57,7 @@ test: unit signoff
 unit: $(VENV)/ready
 	python3 -m pytest -q
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done

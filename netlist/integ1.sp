@@ -12,52 +12,52 @@ Xota      sump sumn oxp  oxn  cmc bias_ota en enb vdd vss        ota1
 Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb1
 
 * input, crossed
-XRinP     inp  sump vss sky130_fd_pr__res_high_po W=2.85 L=310.64 $ 35.58k, 885 um2 for 0.07%
-XRinN     inn  sumn vss sky130_fd_pr__res_high_po W=2.85 L=310.64
+XRinP     inp  sump vss sky130_fd_pr__res_high_po_5p73 L=625.89 $ 35.58k, drawn as two strips in series
+XRinN     inn  sumn vss sky130_fd_pr__res_high_po_5p73 L=625.89
 
 * feedback from x1, direct
-XR11P     outp sumn vss sky130_fd_pr__res_high_po W=5.73 L=146.74 $ 8.397k
-XR11N     outn sump vss sky130_fd_pr__res_high_po W=5.73 L=146.74
+XR11P     outp sumn vss sky130_fd_pr__res_high_po_5p73 L=146.74 $ 8.397k
+XR11N     outn sump vss sky130_fd_pr__res_high_po_5p73 L=146.74
 
 * feedback from x2, direct, two segments for 1000 um2
-XR12P1    x2p  sumn vss sky130_fd_pr__res_high_po W=5.73 L=162.94 $ 4.658k as two 9.316k
-XR12P2    x2p  sumn vss sky130_fd_pr__res_high_po W=5.73 L=162.94
-XR12N1    x2n  sump vss sky130_fd_pr__res_high_po W=5.73 L=162.94
-XR12N2    x2n  sump vss sky130_fd_pr__res_high_po W=5.73 L=162.94
+XR12P1    x2p  sumn vss sky130_fd_pr__res_high_po_5p73 L=162.94 $ 4.658k as two 9.316k
+XR12P2    x2p  sumn vss sky130_fd_pr__res_high_po_5p73 L=162.94
+XR12N1    x2n  sump vss sky130_fd_pr__res_high_po_5p73 L=162.94
+XR12N2    x2n  sump vss sky130_fd_pr__res_high_po_5p73 L=162.94
 
 * feedback from x3, direct, two segments for 1000 um2
-XR13P1    x3p  sumn vss sky130_fd_pr__res_high_po W=5.73 L=283.33 $ 8.073k as two 16.15k
-XR13P2    x3p  sumn vss sky130_fd_pr__res_high_po W=5.73 L=283.33
-XR13N1    x3n  sump vss sky130_fd_pr__res_high_po W=5.73 L=283.33
-XR13N2    x3n  sump vss sky130_fd_pr__res_high_po W=5.73 L=283.33
+XR13P1    x3p  sumn vss sky130_fd_pr__res_high_po_5p73 L=283.33 $ 8.073k as two 16.15k
+XR13P2    x3p  sumn vss sky130_fd_pr__res_high_po_5p73 L=283.33
+XR13N1    x3n  sump vss sky130_fd_pr__res_high_po_5p73 L=283.33
+XR13N2    x3n  sump vss sky130_fd_pr__res_high_po_5p73 L=283.33
 
 * feedback from x4 and x5, direct
-XR14P     x4p  sumn vss sky130_fd_pr__res_high_po W=5.73 L=237.57 $ 13.55k
-XR14N     x4n  sump vss sky130_fd_pr__res_high_po W=5.73 L=237.57
-XR15P     x5p  sumn vss sky130_fd_pr__res_high_po W=2.85 L=310.64 $ 35.58k
-XR15N     x5n  sump vss sky130_fd_pr__res_high_po W=2.85 L=310.64
+XR14P     x4p  sumn vss sky130_fd_pr__res_high_po_5p73 L=237.57 $ 13.55k
+XR14N     x4n  sump vss sky130_fd_pr__res_high_po_5p73 L=237.57
+XR15P     x5p  sumn vss sky130_fd_pr__res_high_po_5p73 L=625.89 $ 35.58k
+XR15N     x5n  sump vss sky130_fd_pr__res_high_po_5p73 L=625.89
 
 * capacitor, four modules a side, each behind its own series resistor
-XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=1.50   $ two 158 ohm: 1/(wt C) per module
-XRsP2     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsP3     sumn mp2  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsP4     sumn mp2  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsP5     sumn mp3  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsP6     sumn mp3  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsP7     sumn mp4  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsP8     sumn mp4  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
+XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po_5p73 L=1.50   $ two 158 ohm: 1/(wt C) per module
+XRsP2     sumn mp1  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsP3     sumn mp2  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsP4     sumn mp2  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsP5     sumn mp3  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsP6     sumn mp3  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsP7     sumn mp4  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsP8     sumn mp4  vss sky130_fd_pr__res_high_po_5p73 L=1.50
 XCP1      mp1  outp t2 t1 t0 vdd vss                             tune_cap
 XCP2      mp2  outp t2 t1 t0 vdd vss                             tune_cap
 XCP3      mp3  outp t2 t1 t0 vdd vss                             tune_cap
 XCP4      mp4  outp t2 t1 t0 vdd vss                             tune_cap
-XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsN2     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsN3     sump mn2  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsN4     sump mn2  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsN5     sump mn3  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsN6     sump mn3  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsN7     sump mn4  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
-XRsN8     sump mn4  vss sky130_fd_pr__res_high_po W=5.73 L=1.50
+XRsN1     sump mn1  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsN2     sump mn1  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsN3     sump mn2  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsN4     sump mn2  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsN5     sump mn3  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsN6     sump mn3  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsN7     sump mn4  vss sky130_fd_pr__res_high_po_5p73 L=1.50
+XRsN8     sump mn4  vss sky130_fd_pr__res_high_po_5p73 L=1.50
 XCN1      mn1  outn t2 t1 t0 vdd vss                             tune_cap
 XCN2      mn2  outn t2 t1 t0 vdd vss                             tune_cap
 XCN3      mn3  outn t2 t1 t0 vdd vss                             tune_cap
