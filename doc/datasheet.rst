@@ -116,8 +116,8 @@ integrator, which puts a zero against the phase lag of the OTA.
 3.3 Tuning
 ----------
 
-A module is 15 pF fixed plus 1.75, 3.5 and 7 pF selected by T0, T1 and T2, all built from
-one 0.25 pF MIM unit. The edge moves by the ratio (15 + 1.75 x 3)/(15 + 1.75 x code), from
+A module is 15 pF fixed plus 1.75, 3.5 and 7 pF selected by T0, T1 and T2, built from
+1.75 pF MIM plates (8 fixed and 1, 2 and 4 for the bits) and one 1.00 pF fixed plate. The edge moves by the ratio (15 + 1.75 x 3)/(15 + 1.75 x code), from
 +35% at code 0 to -26% at code 7 against code 3. The best code is the one whose 3 dB
 crossing divided by 1.034 lies nearest 250 kHz. The ripple is judged from DC to that
 frequency, and the ripple edge (the highest frequency 1 dB below the passband maximum) is

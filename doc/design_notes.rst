@@ -147,3 +147,133 @@ The command benches now treat ngspice's fallback to a transient operating point 
 run, since its end state is undecided. With the fix, the noise at slow_cold is 242.8 uV
 (whole sign-off run) and the loop margins at slow_cold are unchanged (``signoff sim`` of the
 loop bench at slow_cold).
+
+4 Drawn core
+============
+
+Integrator 1 is drawn by ``layout/integ1.py`` (``make layout``), which reads the five netlists
+of the cell at run time and writes ``build/layout/integ1.gds``. Transistors are drawn by the
+script itself. Resistors and MIM plates come from Magic's device generators, run headless
+from a Tcl file that the script writes. Every device sits in a row of its own kind, every
+terminal drops on metal 2 into a channel of metal 3 tracks below its row, and nets that leave
+a row, and every port, run on metal 4 trunks at the left edge, where the port labels sit in
+the schematic's order.
+
+.. image:: layout_integ1.png
+   :width: 60%
+
+4.1 Tuning module from large plates
+-----------------------------------
+
+The first module held 109 plates of 0.25 pF, 872 in integrator 1, too many for Magic's
+extraction to stay inside the time of CI. It is now built from plates of 1.75 pF (29.43 um
+square): eight for the fixed part with one 1.00 pF plate (22.21 um square), and one, two and
+four for the bits. The kit's MIM model gives C = 2.0 fF/um^2 (W + 0.15)(L + 0.15) with no
+perimeter term, so each side was sized with the 0.15 um growth. C(code) lies 0.003% below
+20 pF (60 + 7 code)/80 at every code at tt. A module has 16 plates and integrator 1 has 128,
+with 6 more in OTA1 and CMFB1. The switches were left as they were. The whole filter on
+the schematic gives 1.1975 dB of ripple and a 244.36 kHz edge at code 3 (``signoff sim`` of
+the trim bench, tt), against 1.197 dB and 244.4 kHz with the small plates.
+
+4.2 Summing resistors on one strip width
+----------------------------------------
+
+Rin and R15 were 2.85 um strips, the other summing resistors 5.73 um. All are now 5.73 um
+(``res_high_po_5p73``, the name that Magic's extraction gives a drawn strip), so every ratio
+tracks the same width bias and heads. Rin and R15 keep 35.58 kOhm at L = 625.89 um. They
+are drawn as two strips of 312.31 um in series, one head's worth of body (1.04 um) shorter
+than the schematic, because each strip brings its own head; netgen merges the series pair
+within 0.2% of the schematic length. The trim bench gives 1.1978 dB and 244.37 kHz at code 3
+(schematic, tt).
+
+4.3 Placement
+-------------
+
+The matching rules are met as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawing
+   * - OTA1 input pair
+     - two rows of five-finger islands, ABBA over BAAB, a dummy island at each row end
+   * - OTA1 loads, cascodes, output stage
+     - pairs placed mirror-wise about the axis of the rows
+   * - Summing resistors
+     - 5.73 um strips, each P/N pair side by side (P N N P for the split pairs), a dummy at each end
+   * - Series resistors
+     - P and N alternating, a dummy at each end
+   * - Capacitor modules
+     - one column per module in the order P1 N1 N2 P2 P3 N3 N4 P4
+   * - Switches
+     - every module switch and both reset switches in one deep n-well above the array, on
+       the side of the top plates, each isolated p-well split off by n-well
+   * - CMFB1
+     - averaging resistors and error pair mirrored about the axis
+
+The top plates of a module are joined on metal 4 left of its column in a stepped pattern
+(fixed part nearest the plates, bit 2 outermost), so that no top-plate or summing-side wire
+crosses a bottom plate. The bottom plates are joined by the generator's own metal 4 strip on
+the right. Device sizes come from the netlists: a change of W, L or nf in any of the five
+files reaches the layout at the next ``make layout``. A device added or renamed must also be
+put in a row of ``build_rows``, and the script stops with its name if it is not.
+
+4.4 DRC failures met
+--------------------
+
+The first drawing had four kinds of errors, all fixed in the script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Cause
+     - Fix
+   * - capm.2b, capm.2b_a
+     - bottom plates 1.0 um apart in a column
+     - 1.6 um between plates
+   * - capm.11
+     - the via stacks of the OTA's and CMFB's plates, and the next plate in a row, within
+       1.34 um of a MIM plate
+     - via stacks 1.8 um off the plate, 2.0 um between plates in a row
+   * - x.1b, via.1a
+     - pad centres of generated resistors on a 2.5 nm grid, so that vias came out off grid
+       and 5 nm narrow
+     - every box and via centre snapped to 5 nm
+   * - m3.6, m4.4a
+     - single via3 pads and trunks with one track under 0.24 um^2
+     - 0.5 um via3 pads, trunks at least 1.2 um long
+
+4.5 Sign-off of the core
+------------------------
+
+``signoff run signoff/core.toml --only drc,lvs,pex`` passes: zero DRC errors in KLayout and
+Magic, and LVS matches 390 devices and 27 ports. The times on this machine are given below,
+with two other sign-off runs sharing the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Time
+   * - DRC, KLayout and Magic
+     - 84 s
+   * - LVS, Magic extraction and netgen
+     - 26 s
+   * - PEX, capacitance only
+     - 24 s
+   * - the three, wall clock
+     - 1 min 25 s (2 min 22 s of CPU)
+
+4.6 Top-plate coupling in the extraction
+----------------------------------------
+
+The extracted netlist carries a coupling between each module's top-plate net and its bottom
+plate of about 4.5% of the plates on that net (335 fF on bit 2 with four plates, 658 fF on
+a fixed part of 15 pF). It grows with plate area, and appears to be Magic's metal 4 to metal
+3 area term under the generator's metal 4, which covers the whole top plate. It adds to the
+integrating capacitance of integrator 1 alone, far beyond the 0.1% that the plan leaves for
+parasitics, and it must be carried into the schematic modules of integrators 2 to 5 (or
+removed from the drawing) before the extracted core is put back into the filter. Whether the
+coupling is physical was not established here.

@@ -89,7 +89,8 @@ The first review worked cases through the plan by hand and with behavioural mode
      - Unit cells of different sizes in each integrator let the MIM edge term move their gains
        apart at the cap corners.
      - risks passband
-     - Every capacitor is whole copies of one module built from one 0.25 pF unit.
+     - Every capacitor is whole copies of one module, built from 1.75 pF plates and one
+       1.00 pF plate.
      - passband row at the slow and fast corners
    * - DR11
      - The function mask at slow_hot, code 3, left 0.33 dB before any transistor loss.

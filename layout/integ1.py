@@ -126,6 +126,7 @@ class Drawing:
         self.index = {key: self.layout.layer(*value) for key, value in LAYER.items()}
         self.library = {}
         self.target = self.top
+        self.drawn = set()
 
     def box(self, layer, x1, y1, x2, y2):
         x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
@@ -275,6 +276,7 @@ class Row:
 
     def units(self, name, parts=1):
         device = self.devices[name]
+        self.draw.drawn.add(name)
         drain, gate, source, body = device["nets"]
         fingers = int(device["params"].get("nf", 1))
         width = snap(float(device["params"]["w"]) / fingers)
@@ -464,6 +466,7 @@ def capacitor_array(draw, devices, left, top):
             cy = snap(top - (index + 0.5) * pitch)
             dy = snap(cy - draw.load(cell).dbbox().center().y)
             draw.place(cell, dx, dy)
+            draw.drawn.add(device["name"])
             plate = sorted(draw.shapes_of(cell, "met4"), key=lambda b: -b.area())[0].moved(dx, dy)
             group = [g for g, _ in groups].index(net)
             draw.box("met4", line_x[group] - 0.2, cy - 1.0, plate.left + 1.0, cy + 1.0)
@@ -582,6 +585,7 @@ def build_rows(draw, devices, strips):
                     middle = member + "/middle"
                     nets = (first, middle) if half == "a" else (middle, second)
                     current.resistor(strips[member], *nets)
+                    draw.drawn.add(member)
             index += 2
         else:
             place_passive(current, devices, strips, name)
@@ -624,6 +628,7 @@ def build_rows(draw, devices, strips):
 
 def place_passive(row, devices, strips, name):
     device = devices[name]
+    row.draw.drawn.add(name)
     if "cap_mim" in device["model"]:
         row.capacitor(mim_cell(device["params"]["w"], device["params"]["l"]), *device["nets"][:2])
     else:
@@ -666,6 +671,9 @@ def main():
     draw.target = draw.top
     lines = capacitor_array(draw, devices, left, cursor)
     extra = {"switches": [(net, x, "line") for net, x, _ in lines]}
+    missing = sorted(set(devices) - draw.drawn)
+    if missing:
+        sys.exit(f"integ1.py: no place in the floorplan for {', '.join(missing)}")
     channels, ends = wire(draw, placed, extra, ports, left - 3.0)
     tracks = channels[-1][1]
     for net, x, low in lines:
