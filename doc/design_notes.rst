@@ -277,3 +277,17 @@ integrating capacitance of integrator 1 alone, far beyond the 0.1% that the plan
 parasitics, and it must be carried into the schematic modules of integrators 2 to 5 (or
 removed from the drawing) before the extracted core is put back into the filter. Whether the
 coupling is physical was not established here.
+
+A lone 29.43 um plate extracted in Magic from its own cell shows 76 fF of this coupling with
+the generator's default contact cover and 18 fF with ``ccov 20``, but the GDS that the
+generator writes with ``ccov 20`` keeps its full via3 array, and the core extracted from it
+kept 657 fF on a fixed part. The setting was therefore left at its default.
+
+4.7 Planted fault and loop margin
+---------------------------------
+
+The layout fault ``array_line_via`` leaves out the via3 that lands each capacitor-array line
+on its channel track. ``signoff run signoff/core.toml --only faults`` catches it in LVS (the
+plates of every module float). The row core_stability was not measured: the core bench on the
+extracted core at tt stopped at code 0, where ngspice fell back to a transient operating
+point and failed with a time step too small (``signoff sim signoff/core.toml core --corner tt``).
