@@ -186,6 +186,180 @@ configuration, schematic). With the probe resistors in all five joins and only i
 injecting, as in the filter's own loop bench, the direct iteration converges at once
 (fast_hot: 72.3 and 67.2 degrees). The core bench now keeps every probe in place.
 
+3 Output noise
+==============
+
+3.1 Split by device
+-------------------
+
+``bench/noise_split.py`` reruns the deck that the noise bench leaves in its run folder
+(``build/signoff/dhoflf.sim.noise/spec/noise/CORNER``) with per-device summaries, and adds
+the contributions in power by device group. It runs outside sign-off in about 5 s, because
+the operating point comes from the nodeset of the bench. With ``--netlist`` it takes the
+leaf cells from ``netlist/`` instead of the run folder, so that a size change can be judged
+before the bench runs again. Such a figure still uses the nodeset of the old sizes and is a
+guide only. The split of the first cut at tt (noise bench at code 3, 265.1 uV) is given
+below, in uV rms from 1 kHz to 1 MHz, where each group holds both halves of a pair.
+
+============================  =========  =========  =========
+Group                         Flicker    Thermal    Total
+============================  =========  =========  =========
+OTA1 input pair               155.9      66.6       169.5
+OTA3 input pair               70.5       42.8       82.4
+OTA1 first-stage loads        62.1       40.7       74.2
+R3                            0.0        74.2       74.2
+OTA2 input pair               46.4       34.9       58.0
+R2                            0.0        56.5       56.5
+OTA4 input pair               43.2       27.9       51.4
+All resistors                 0.0        136.2      136.2
+All MOSFETs                   199.3      109.5      227.0
+============================  =========  =========  =========
+
+The resistors alone take 136 uV. For 180 uV the transistors may add 118 uV in all, and for
+the specification's 200 uV 147 uV, against 227 uV in the first cut. The thermal noise of the
+transistors alone (110 uV) is therefore close to the whole allowance at 180 uV.
+
+3.2 Attempt 1: larger input pairs in OTA1 and OTA3
+--------------------------------------------------
+
+The pair of OTA1 went from W/L 240/1 to 480/2 (nf 40) and that of OTA3 from 105/1.5 to
+210/3 (nf 20), four times the area at the same current density. The split script with the
+new cells gives 219.4 uV at tt: OTA1 pair 102.7 uV (flicker 79.0), R3 74.2, OTA1 loads 72.3,
+OTA2 pair 58.0, OTA3 pair 56.1. The loop bench then gave 39.2 degrees differential margin at
+slow_cold (integrator 1, code 7) and 33.5 at fast_cold (integrator 3, code 7), with 58.6 and
+58.1 degrees common mode. The row needs 55 degrees. Wake-up and supply were not run. Both
+larger pairs cost the margin of their own integrator, as DR12 foresaw.
+
+3.3 Attempt 2: Miller capacitors, and OTA2 and OTA4 pairs
+---------------------------------------------------------
+
+The Miller capacitors of OTA1 (3.1 to 4.7 pF) and OTA3 (1.8 to 2.7 pF) were raised by half,
+and the pairs of OTA2 and OTA4 went from 105/1.5 to 150/2.1, twice the area. The split
+script gives 217.1 uV at tt. Integrators 1 and 3 recovered (53.1 and 66.5 degrees at
+slow_cold, 55.0 and 56.0 at fast_cold), but integrators 2 and 4 fell from about 70 to 49.9
+degrees at slow_cold and 46.0 at fast_cold (code 7), so every larger pair needs its Miller
+capacitor raised with it.
+
+3.4 Attempt 3: longer OTA1 loads, best stable figure
+---------------------------------------------------
+
+The loads of OTA1 went from W/L 90/0.75 at 0.5 uA per square to 60/1.5 at 1.5 uA per
+square, with about the same gate area on ``cmc``, so their gm falls from 790 to 540 uS at tt.
+The CMFB1 diodes follow at L 1.5. The Miller capacitors were 6.0 pF (OTA1), 2.0 pF
+(OTA2), 3.0 pF (OTA3) and 2.4 pF (OTA4). The loads cannot go further towards strong
+inversion while their gate sits on ``cmc``, because the kit's pfet_01v8 needs a high VSG
+(one diode-connected device at 60 uA, ngspice operating point on the kit's tt and ss
+models, outside the benches):
+
+=====================  ============  ============  ============
+W/L (um)               VSG, tt       VSG, ss -40C  gm, tt (uS)
+=====================  ============  ============  ============
+90/0.75                1.10 V        1.22 V        790
+60/1.5                 1.23 V        1.32 V        540
+30/2.25                1.39 V        1.47 V        321
+40/4                   1.46 V        1.53 V        276
+=====================  ============  ============  ============
+
+At slow_cold and 1.62 V the 60/1.5 loads leave ``cmc`` at 0.31 V, 0.16 V above the source of
+the CMFB1 error pair. Longer loads would put that device in triode.
+
+With the first CMFB1 diodes (W 10, six times smaller than the loads) the start-up bench gave
+27.1 mV of common-mode error on integrator 1 at tt and 33.3 mV at slow_cold, against 0.12 mV
+in the first cut. The operating point showed the CMFB1 error pair off balance (``cmc``
+0.584 V, ``dref`` 0.603 V at tt), because the loads ran at a VSD about 0.12 V lower than
+the VSG of their diode and a long PMOS at high current density still shows channel-length
+modulation. The diodes were made W 9, a ratio of 6.7, which gives 0.96 mV at tt and 5.7 mV at
+slow_cold (start-up bench; 3.5 mV at slow_cold for the first cut).
+
+The figures of this state follow, all from ``signoff sim`` on the schematic.
+
+======================================  =====================  ========================================
+Figure                                  Value                  Run
+======================================  =====================  ========================================
+Noise, tt (code 3)                      214.2 uV               noise, tt
+Noise, slow_cold (code 1)               190.0 uV               noise, slow_cold
+Largest at tt                           OTA1 pair 104.6 uV     split of the noise run, tt
+                                        (flicker 79.8),
+                                        R3 75.5, R2 58.9,
+                                        OTA3 pair 57.1,
+                                        OTA1 loads 56.4,
+                                        OTA2 pair 49.9
+Largest at slow_cold                    OTA1 pair 91.5 uV,     split of the noise run, slow_cold
+                                        R3 68.6, R2 53.4,
+                                        OTA1 loads 49.2,
+                                        OTA3 pair 48.6
+Differential margin, slow_cold          59.8 deg (int. 1,      loop, slow_cold
+                                        code 7)
+Common-mode margin, slow_cold           60.4 deg (int. 1)      loop, slow_cold
+Differential margin, fast_cold          61.5 deg (int. 3,      loop, fast_cold
+                                        code 7)
+Common-mode margin, fast_cold           57.4 deg (int. 1)      loop, fast_cold
+Wake-up, tt                             31.0 us                wakeup, tt
+Active current, tt                      1.304 mA               supply, tt
+Start-up CM error                       0.96 mV tt,            startup, tt and slow_cold
+                                        5.7 mV slow_cold
+Ripple and edge, tt (code 3)            2.272 dB, 243.5 kHz    trim, tt
+======================================  =====================  ========================================
+
+The larger Miller capacitors add lag in integrators 1 to 4, and the ripple at tt rose from
+1.197 to 2.272 dB, so the predistortion must be redone for these OTAs. The extra peaking
+also raises the resistor noise (136.2 to 139.5 uV at tt), which the predistortion will partly
+give back.
+
+3.5 Attempt 4: more current in OTA1 and OTA3
+--------------------------------------------
+
+The first stages of OTA1 (tail 120 to 180 uA) and OTA3 (40 to 60 uA) were given 1.5 times
+their current for the thermal noise of their pairs, with the pairs at six times their first
+area at the same current density (720/2 and 315/3), the cascodes and loads scaled with them
+and the Miller capacitors raised to 9.0 and 4.5 pF. The split script gives 198.5 uV at tt,
+with 80 uA more supply current. The loop bench gave 35.3 degrees differential at slow_cold
+(integrator 1, code 7). With 12 pF and 5.4 pF the split script gives 201.3 uV and the loop
+bench 37.2 degrees at slow_cold but 71.0 at fast_cold, so the loss at slow_cold is not a
+matter of the unity-gain frequency. The operating point of OTA1 was the same as in
+attempt 3 (cascode VDS 0.107 V at slow_cold, in both). The attempt was dropped and the
+netlists went back to attempt 3.
+
+3.6 What is left
+----------------
+
+The row is not met at tt. The remaining levers, with the noise each could give back at tt
+(estimated from the split of attempt 3, 214.1 uV or 45800 uV^2), are these:
+
+========================================  ==========  ==============================================
+Lever                                     uV^2 back   Cost or hazard
+========================================  ==========  ==============================================
+OTA1 and OTA3 at 1.5 times the current    about 6400  OTA1 margin at slow_cold (section 3.5)
+OTA1 loads on a fixed bias                about 2000  the all-VSS state no longer starts (below)
+OTA2 to OTA5 loads longer                 about 1700  the CMFB2 diode is shared by four OTAs
+Predistortion redone                      about 900   resistor noise back to 136 uV
+========================================  ==========  ==============================================
+
+Fixed-bias loads carry most of the first-stage current whatever the common mode. In the
+state with every node at VSS the input pairs are off, and the 0.5 uA start-up sinks can no
+longer pull the second-stage gates below the fixed loads, so the outputs stay at VSS. Such
+loads need start-up sinks as strong as the loads, or their gate tied to ``cmc`` until the
+outputs have risen.
+
+Together these levers would give about 190 uV at tt by the split, so the analysis does not
+show 200 uV to be out of reach within 1.6 mA. It does show that 180 uV is not reachable with
+the resistors as they are: they take 136 to 140 uV, which leaves 114 to 118 uV for every
+transistor, less than their thermal noise today. The resistor noise falls only with larger
+integrating capacitors and smaller resistors, as in the architecture's lever table.
+
+3.7 Attempts not taken into the filter
+--------------------------------------
+
+The drawn OTAs and CMFBs are still those of the first cut, so the noise row reads 265.1 uV at
+tt. Attempt 3 raised the trim bench's ripple at tt from 1.197 to 2.272 dB before the
+predistortion was redone. With its cells, the in-place bench at the five corners and the
+design file (``make predistort``) give OTA1 an in-place wt of 22 to 39 MHz against about 52 MHz
+at tt before, because of the 6 pF Miller capacitor, and the best predistortion the design file
+finds predicts 1.525 dB of ripple at fast_cold and 1.449 dB at slow_hot. That misses the
+passband row, so attempt 3 was not adopted. A quieter OTA1 must keep its in-place wt, which
+means a larger second-stage transconductance with the larger compensation capacitor, within
+the current left of the 1.6 mA budget.
+
 4 Drawn core
 ============
 
@@ -331,7 +505,8 @@ extracted core at tt stopped at code 0, where ngspice fell back to a transient o
 point and failed with a time step too small (``signoff sim signoff/core.toml core --corner tt``).
 
 5 In-place OTA figures and margins
-===========================
+==================================
+
 5.1 In-place OTA bench
 ----------------------
 
@@ -705,4 +880,3 @@ rerun (schematic, ``signoff sim signoff/dhoflf.toml loop``). It gives 68.3 degre
 differential and 60.0 common mode at tt, and 61.3 and 58.3 degrees at fast_cold (integrator 4
 at code 7 and integrator 1 at code 0 are the least), against 55 and 45. The other corners and
 the other whole-filter benches were not rerun with these resistors.
-=======
