@@ -136,12 +136,13 @@ def segment_length(width, ohms):
     return (ohms - HEAD_OHM_UM / (weff + 0.1558)) * weff / SHEET_OHM - 0.247
 
 
-def resistor_geometry(ohms, area_um2):
+def resistor_geometry(ohms, area_um2, width=None):
     """Parallel segments of one kit width giving the value with enough body area.
 
     Returns (width, length, segments, sigma).  Each segment is its own instance.
     """
-    width = STANDARD_WIDTHS[0] if ohms <= 20e3 else STANDARD_WIDTHS[1]
+    if width is None:
+        width = STANDARD_WIDTHS[0] if ohms <= 20e3 else STANDARD_WIDTHS[1]
     segments = 1
     while True:
         length = segment_length(width, ohms * segments)
@@ -326,8 +327,21 @@ def apply_geometry(drawn):
             found = 0
             for n, line in enumerate(lines):
                 if re.match(r"(%s)\s" % pattern, line):
-                    new = re.sub(r"W=[\d.]+(\s+)L=[\d.]+",
-                                 lambda m: "W=%.2f%sL=%.2f" % (width, m.group(1), length), line)
+                    # a fixed-width device of the drawn core carries its width in its name
+                    fixed = re.search(r"res_high_po_(\d)p(\d\d)\s+L=[\d.]+", line)
+                    if fixed:
+                        if abs(float("%s.%s" % fixed.groups()) - width) > 0.005:
+                            raise SystemExit("%s: %s is drawn %s.%s um wide, the design "
+                                             "gives %.2f" % (path, line.split()[0],
+                                                            *fixed.groups(), width))
+                        new = re.sub(r"(res_high_po_\dp\d\d\s+)L=[\d.]+",
+                                     lambda m: "%sL=%.2f" % (m.group(1), length), line)
+                    else:
+                        new = re.sub(r"W=[\d.]+(\s+)L=[\d.]+",
+                                     lambda m: "W=%.2f%sL=%.2f" % (width, m.group(1), length),
+                                     line)
+                    if new == line and "L=%.2f" % length not in line:
+                        raise SystemExit("%s: no resistor geometry in %s" % (path, line.split()[0]))
                     lines[n] = new
                     found += 1
             if found != count:
@@ -449,7 +463,10 @@ def main():
         ideal = 1 / (abs(weight) * OMEGA * capacitors[k])
         value = float("%.4g" % (ideal / conductance_scale[k]))
         area = AREA_SENSITIVE_UM2 if name in sensitive else AREA_PLAIN_UM2
-        width, length, segments, sigma = resistor_geometry(value, area)
+        # the drawn core takes every summing resistor from one strip width
+        core = INSTANCES[name][0] == "netlist/integ1.sp"
+        width, length, segments, sigma = resistor_geometry(
+            value, area, STANDARD_WIDTHS[0] if core else None)
         drawn[INSTANCES[name]] = (width, length, 2 * segments)
         source = "input" if j < 0 else "x%d" % (j + 1)
         print("  %-5s %-10s %10.4g %10.4g %8.2f %9.2f %4d %9.3f" % (
