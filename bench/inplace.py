@@ -20,7 +20,8 @@ import sys
 
 import spice
 from loop import subckt_ports
-from spice import ROOT, MeasureError, deck_head, levels_text, report, run
+from spice import (OPTRAN, ROOT, MeasureError, check_state, deck_head, levels_text, report,
+                   run)
 
 sys.path.insert(0, str(ROOT))
 
@@ -171,11 +172,15 @@ def measure(code):
     if not nodeset:
         raise MeasureError("%s: no node voltages were written" % name)
 
+    (folder / ("%s.nodeset" % name)).write_text("\n".join(nodeset) + "\n")
+
     saved = " ".join("v(o%dp) v(o%dn) v(s%dp) v(s%dn)" % (k, k, k, k) for k in INTEGRATORS)
-    control = "op\nac dec 40 1 100meg\nwrite inplace.raw %s" % saved
+    control = "%s\nop\nwrite inplace_op.raw\nac dec 40 1 100meg\nwrite inplace.raw %s" % (
+        OPTRAN, saved)
     text = deck(code, ("L", SERVO_HENRY), control).replace(
-        ".control", "\n".join(nodeset) + "\n\n.control", 1)
-    folder = run("inplace_c%d" % code, text)
+        ".control", ".include %s.nodeset\n\n.control" % name, 1)
+    folder = run("inplace_c%d" % code, text, checked_state=True)
+    check_state(folder, "inplace_op", "%s.nodeset" % name)
     transfers = inplace.ota_transfers(folder / "inplace.raw", INTEGRATORS)
     figures = {}
     for k in INTEGRATORS:

@@ -22,6 +22,13 @@ from measure.rawfile import read_raw  # noqa: E402
 # pseudo-transient, whose end state need not be the operating point
 ERROR_MARKERS = ("error", "aborted", "singular matrix", "timestep too small",
                  "could not find", "unknown subckt", "no such vector", "transient op started")
+TRANSIENT_OP = "transient op started"
+
+# Operating point of the whole filter: Newton from the settled state, then a
+# 100 us pseudo-transient. gmin and source stepping are skipped, because with
+# the extracted core they end in states 10 mV off the settled one or never
+# finish. The caller compares the result with the settled state (check_state).
+OPTRAN = "optran 1 0 0 100n 100u 0"
 
 
 def environment(name):
@@ -50,7 +57,7 @@ def deck_head(title):
 # project netlists above the leaf blocks, in order of inclusion
 LEVELS = ("netlist/wire_loads.sp", "netlist/integ1.sp", "netlist/integ2.sp", "netlist/integ3.sp",
           "netlist/integ4.sp", "netlist/integ5.sp", "netlist/dhoflf.sp")
-LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap",
+LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap", "tune_cap_est",
           "reset_switch")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
@@ -81,8 +88,12 @@ def levels_text(files=LEVELS):
     return "\n".join(lines)
 
 
-def run(name, text, minutes=20):
-    """Run deck text as NAME.sp in the run folder; raise on any ngspice error."""
+def run(name, text, minutes=20, checked_state=False):
+    """Run deck text as NAME.sp in the run folder; raise on any ngspice error.
+
+    CHECKED_STATE: the deck finds its operating point with OPTRAN and the caller
+    checks that point, so the pseudo-transient is allowed.
+    """
     folder = run_folder()
     (folder / ".spiceinit").write_text(
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -94,7 +105,8 @@ def run(name, text, minutes=20):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=60 * minutes)
     lines = log.read_text(errors="replace").lower().splitlines()
-    bad = [line for line in lines if any(marker in line for marker in ERROR_MARKERS)
+    markers = [marker for marker in ERROR_MARKERS if not (checked_state and marker == TRANSIENT_OP)]
+    bad = [line for line in lines if any(marker in line for marker in markers)
            and "warning" not in line]
     if result.returncode != 0 or bad:
         raise MeasureError("ngspice failed on %s (exit %d): %s"
@@ -194,17 +206,18 @@ def settled_deck(title, code, analysis, extra="", options=""):
 Vac       dif  0    DC 0 AC 1
 .control
 set num_threads=1
+%s
 op
 write op.raw
 %s
 .endc
 .end
-""" % (options, extra, code, levels_text(), settled_nodeset(code, extra), analysis)
+""" % (options, extra, code, levels_text(), settled_nodeset(code, extra), OPTRAN, analysis)
 
 
 def settled_run(name, text, code, extra="", minutes=20):
     """Run a settled deck and check its operating point; returns the run folder."""
-    folder = run(name, text, minutes)
+    folder = run(name, text, minutes, checked_state=True)
     (folder / "op.raw").rename(folder / ("%s_op.raw" % name))
     check_state(folder, "%s_op" % name, settled_nodeset(code, extra))
     return folder

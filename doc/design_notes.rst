@@ -504,6 +504,82 @@ plates of every module float). The row core_stability was not measured: the core
 extracted core at tt stopped at code 0, where ngspice fell back to a transient operating
 point and failed with a time step too small (``signoff sim signoff/core.toml core --corner tt``).
 
+4.8 Operating point of the filter with the extracted core
+---------------------------------------------------------
+
+With the extracted core in place, Newton did not converge from the settled state given as
+``.nodeset`` (12 digits), dynamic and true gmin stepping and source stepping failed, and the
+transient operating point of ngspice (10 us by default) did not finish within the 10 minutes of
+the core bench (tt, slow_cold and fast_cold). A 400 us wake-up showed that the settled state is
+settled: the differential output falls from 1 mV at 20 us to 0.2 nV at 200 us. Solver options
+were tried on a copy of the loop deck at tt, code 0 (``op`` only). ``gmin=1e-10``, and
+``itl1=1000 itl2=1000`` with true gmin stepping, converged to a state with 12 mV of
+differential offset at the outputs, which the state check rejects. ``rshunt=1e12`` gave
+outputs of 0.777 and 1.023 V. ``reltol=1e-6``, tighter ``abstol`` and ``vntol``, ``pivrel``
+of 0.1 to 0.9 and ``noopiter`` left Newton failing as before. The same deck with every
+parasitic capacitor taken out of the extracted netlist converged at the first Newton
+attempt, so the failure depends on the parasitic capacitors, which should not enter a DC
+solution. The cause inside ngspice was not found.
+
+The fix is in the benches (``bench/spice.py``, ``bench/loop.py``): every operating point of a
+settled deck is taken with ``optran 1 0 0 100n 100u 0``, which tries Newton from the settled
+state, skips gmin and source stepping and then runs a 100 us pseudo-transient from that state.
+The result is compared node by node with the settled state (2 mV), as before. At tt, code 0,
+the pseudo-transient took 26 s and ended within 0.1 mV of the settled state on every node. The
+option is given again after every ``reset``, which restores the defaults. In one test with the
+output parasitics taken out, the pseudo-transient did not finish in 15 minutes, so a run can
+still end at its time limit, and then fails.
+
+4.9 Loop margin of OTA1 on the extracted core
+---------------------------------------------
+
+Once the operating point was found, the core bench gave 53.9 degrees at tt on the extracted
+core against 72.2 degrees on the schematic of integrator 1 (``signoff sim signoff/core.toml
+core``, tt, with and without ``--schematic``), so core_stability was missed. Copies of the
+extracted netlist were run through ``bench/loop.py --core`` at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted netlist
+     - Least margin, codes 0 and 7 (deg)
+   * - as extracted
+     - 54.7
+   * - every parasitic capacitor removed
+     - 72.5
+   * - capacitors on OTA1's inner nets removed
+     - 61.0
+   * - nulling resistor 1.5 times longer
+     - 54.1
+   * - nulling resistor 2 times longer
+     - 43.2
+   * - output stage 1.3 times wider
+     - 56.7
+   * - Miller capacitors 1.2 times, output stage 1.3 times
+     - 64.2
+   * - Miller capacitors 1.3 times
+     - 65.4
+
+The devices are as in the schematic, and the loss comes from the parasitic capacitance: about
+7 degrees from OTA1's inner nets (119 fF between gp and gn, 117 fF between the cascode nodes,
+146 fF from the tail to one of them) and the rest from the 1.04 pF that the bottom plates and
+the wiring put on each output. At fast_cold the extracted core gave 49.6 degrees as drawn and
+58.8 degrees with the larger Miller capacitors and output stage (header of that corner, same
+bench). The Miller capacitors of OTA1 were raised from 3.1 to 4.0 pF (two 32 um plates a
+side), which costs no current. The lower wt of OTA1 is taken up by the predistortion from the
+in-place figures (section 5.3).
+
+4.10 Module parasitics in integrators 2 to 5
+--------------------------------------------
+
+The top-to-bottom coupling of section 4.6 is 4.5% of each plate, and the extraction also gives
+each plate about 0.5% of its capacitance from the top plate to ground and 0.75% from the bottom
+plate to ground. ``netlist/gen_tune_cap.py`` writes a second module, ``tune_cap_est``, with
+these three capacitors beside every plate, and integrators 2 to 5 use it, so that all five
+integrators carry the same capacitance at every code and the ripple shape is kept. The summing
+node wire loads of integrator 1 and half of its output wire load were dropped from
+``netlist/wire_loads.sp``, since that wiring is now drawn and extracted.
+
 5 In-place OTA figures and margins
 ==================================
 
