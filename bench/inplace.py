@@ -15,6 +15,7 @@ python3 bench/inplace.py [--code N]
 """
 
 import argparse
+import math
 import re
 import sys
 
@@ -32,11 +33,11 @@ CODE = 3
 A0_ROWS = (1, 2)
 LEVELS = tuple(path for path in spice.LEVELS if not path.endswith("dhoflf.sp"))
 
-# Integrators 2 to 5 hold no resistor across the capacitor, so an inductor of
-# 1 TH closes their DC loop. It is 6 TOhm at 1 Hz and leaves the AC transfer alone.
-# A transient cannot use it, so the wake-up that gives the operating point
-# closes the same loop with 1 MOhm.
-SERVO_HENRY = 1e12
+# Integrators 2 to 5 hold no resistor across the capacitor, so 1 MOhm from each
+# output to the crossed summing node closes their DC loop. The OTA's transfer is
+# read as the ratio of its own output and input nodes, which the servo changes
+# only by its load, 1 MOhm beside tens of kOhm. An inductor in its place left the
+# operating point to the pseudo-transient of the extracted core, where it is open.
 SERVO_OHMS = 1e6
 
 
@@ -177,7 +178,7 @@ def measure(code):
     saved = " ".join("v(o%dp) v(o%dn) v(s%dp) v(s%dn)" % (k, k, k, k) for k in INTEGRATORS)
     control = "%s\nop\nwrite inplace_op.raw\nac dec 40 1 100meg\nwrite inplace.raw %s" % (
         OPTRAN, saved)
-    text = deck(code, ("L", SERVO_HENRY), control).replace(
+    text = deck(code, ("R", SERVO_OHMS), control).replace(
         ".control", ".include %s.nodeset\n\n.control" % name, 1)
     folder = run("inplace_c%d" % code, text, checked_state=True)
     check_state(folder, "inplace_op", "%s.nodeset" % name)
@@ -185,12 +186,14 @@ def measure(code):
     figures = {}
     for k in INTEGRATORS:
         f, a = transfers[k]
-        fit = inplace.fit_two_pole(f, a)
+        # the fit error is a row of its own, so that a poor fit is listed, not a crash
+        fit = inplace.fit_two_pole(f, a, tolerance=math.inf)
         figures["ota%d_wt_hz" % k] = fit["wt_hz"]
         figures["ota%d_a0_db" % k] = fit["a0_db"]
         figures["ota%d_p2_hz" % k] = fit["p2_hz"]
         figures["ota%d_fit_error_pct" % k] = 100 * fit["fit_error"]
     figures["a0_min_db"] = min(figures["ota%d_a0_db" % k] for k in A0_ROWS)
+    figures["fit_error_max_pct"] = max(figures["ota%d_fit_error_pct" % k] for k in INTEGRATORS)
     return figures
 
 
