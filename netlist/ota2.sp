@@ -23,8 +23,8 @@ XM13   ncas  ncas  tail  vss  sky130_fd_pr__nfet_01v8 L=4    W=1      nf=1   ad=
 XMB6   ncas  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about 1 uA into the cascode bias diode
 
 * first-stage loads
-XM3    gp    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=40     nf=4   ad=5.8     as=8.7     pd=21.16   ps=31.74   $ 20 uA, 4.0x the CMFB diode
-XM4    gn    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=40     nf=4   ad=5.8     as=8.7     pd=21.16   ps=31.74  
+XM3    gp    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=1.15 W=50     nf=4   ad=7.25    as=10.875  pd=26.16   ps=39.24   $ 20 uA, 4.0x the CMFB diode at tt, L 1.15 for in-place gain
+XM4    gn    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=1.15 W=50     nf=4   ad=7.25    as=10.875  pd=26.16   ps=39.24  
 
 * start-up sinks
 XM9    gp    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58   $ 0.5 uA pulls the second stage on while the pair is off
