@@ -600,9 +600,10 @@ Each OTA's transfer A = v(out)/v(sum) is fitted with A0/((1 + s/p1)(1 + s/p2)) f
 500 kHz, where the filter uses it. The fit is linear in 1/A and must hold within 2%. A fit to
 1 or 5 MHz missed by up to 5.8% at the slow corners, because the capacitor feeds the summing
 node forward to the output there. wt is A0 p1. The figures below, at code 3, come from
-``signoff sim signoff/dhoflf.toml inplace`` at each corner (schematic), with the resistor
-values of the first cut. ``design/collect_inplace.py`` writes them into
-``design/inplace_figures.csv``.
+``signoff sim signoff/dhoflf.toml inplace`` at each corner (schematic), with the resistors of
+section 5.3 and the OTA2 loads of section 5.7. ``design/collect_inplace.py`` runs the bench at
+the five corners and generates ``design/inplace_figures.csv`` from its output (``make
+predistort``).
 
 .. list-table:: In-place OTA figures, wt (MHz) / A0 (dB) / p2 (MHz)
    :header-rows: 1
@@ -614,42 +615,42 @@ values of the first cut. ``design/collect_inplace.py`` writes them into
      - OTA4
      - OTA5
    * - tt
-     - 51.7 / 71.7 / 3.90
-     - 36.3 / 69.3 / 6.38
-     - 27.9 / 69.6 / 4.79
-     - 31.9 / 70.6 / 2.77
-     - 10.6 / 71.9 / 2.52
+     - 51.7 / 71.6 / 3.92
+     - 36.2 / 70.6 / 6.38
+     - 27.9 / 69.5 / 4.80
+     - 31.8 / 70.6 / 2.77
+     - 10.6 / 71.8 / 2.51
    * - slow_cold
-     - 51.3 / 73.8 / 4.07
-     - 37.3 / 71.3 / 6.68
-     - 28.6 / 71.5 / 5.02
-     - 32.4 / 72.4 / 2.86
-     - 10.8 / 74.1 / 3.25
+     - 51.2 / 73.8 / 4.13
+     - 37.3 / 72.2 / 6.76
+     - 28.5 / 71.4 / 5.08
+     - 32.4 / 72.4 / 2.90
+     - 10.8 / 74.0 / 3.27
    * - slow_hot
-     - 39.9 / 70.7 / 3.16
-     - 28.0 / 68.2 / 5.20
-     - 21.5 / 68.4 / 3.87
-     - 24.5 / 69.4 / 2.22
-     - 8.1 / 70.6 / 2.12
+     - 39.9 / 70.6 / 3.20
+     - 27.9 / 69.3 / 5.21
+     - 21.5 / 68.4 / 3.92
+     - 24.4 / 69.4 / 2.25
+     - 8.1 / 70.6 / 2.13
    * - fast_cold
-     - 68.0 / 72.3 / 5.06
-     - 48.0 / 70.2 / 8.17
-     - 37.1 / 70.5 / 6.21
-     - 42.5 / 71.5 / 3.61
-     - 14.2 / 72.9 / 3.21
+     - 67.9 / 72.3 / 5.02
+     - 48.2 / 71.6 / 8.18
+     - 37.0 / 70.4 / 6.15
+     - 42.4 / 71.4 / 3.58
+     - 14.2 / 72.8 / 3.16
    * - fast_hot
-     - 52.3 / 68.5 / 3.99
-     - 35.6 / 66.0 / 6.53
-     - 27.5 / 66.3 / 4.91
-     - 31.6 / 67.4 / 2.86
-     - 10.6 / 68.6 / 2.27
+     - 52.2 / 68.4 / 3.96
+     - 35.5 / 67.4 / 6.45
+     - 27.5 / 66.2 / 4.87
+     - 31.6 / 67.3 / 2.84
+     - 10.6 / 68.5 / 2.24
 
 The row ``ota_gain_in_place`` holds the lesser A0 of OTA1 and OTA2 at 66 dB or more. With the
-resistors of the first cut it is met at every corner, with 0.03 dB to spare at fast_hot (OTA2,
-66.03 dB). With the resistors of section 5.3 OTA2 gives 65.93 dB at fast_hot and the row is
-missed by 0.07 dB, because the smaller R12 (4.596 against 4.658 kOhm) and R3 load its output
-more. The gain is set by OTA2's output stage at ff and 85 C, so the fix belongs to the OTA
-(more first-stage gain or longer output devices), and the row stays pending until then.
+resistors of the first cut it was met at every corner, with 0.03 dB to spare at fast_hot (OTA2,
+66.03 dB). With the resistors of section 5.3 OTA2 gave 65.93 dB at fast_hot, because the
+smaller R12 (4.596 against 4.658 kOhm) and R3 load its output more. The longer first-stage
+loads of section 5.7 give OTA2 67.35 dB there, and the row is met at every corner, with OTA2
+still the lesser of the two.
 
 A second pass of ``design/collect_inplace.py`` with the resistors of section 5.3 moved every
 figure by less than 0.3% and the series resistors by 0.02 um at most, and left every input
@@ -732,9 +733,9 @@ The values drawn, per side, are given below (resistors to four digits from 20 pF
      - 186 (two 372 Ohm)
      - Rin 35.11k, R11 8.286k, R12 4.596k, R13 7.966k, R14 13.37k, R15 35.11k
    * - 2
-     - 1.0077
-     - 248
-     - R2 15.79k
+     - 1.0076
+     - 250
+     - R2 15.80k
    * - 3
      - 1.0097
      - 331
@@ -745,7 +746,7 @@ The values drawn, per side, are given below (resistors to four digits from 20 pF
      - R4 15.79k
    * - 5
      - 1.0118
-     - 930
+     - 931
      - R5 56.63k
 
 The trim bench then gives the figures below (schematic, ``signoff sim signoff/dhoflf.toml
@@ -944,8 +945,8 @@ Every block works at every crossing, and the stability (55 and 45 degrees), star
 and power-down rows hold there with margin. The in-place gain of OTA2 misses the 66 dB of
 ``ota_gain_in_place`` at ff_lv_hot (65.07 dB) and ss_lowrc (65.80 dB), both at 85 C and
 1.62 V, as it does by less at fast_hot (section 5.1). The open-loop bench reads 66.2 dB at
-ff_lv_hot, because its loads are lighter. Hot and at low supply the output stage of OTA2 has
-the least gain, which is the case the OTA fix of section 5.1 must cover. The passband was not
+ff_lv_hot, because its loads are lighter. OTA2 has the least gain at 85 C and low supply,
+with the loads of the first cut (section 5.7 gives the fix). The passband was not
 run at the crossings.
 
 5.6 Loop margins with the new series resistors
@@ -956,3 +957,97 @@ rerun (schematic, ``signoff sim signoff/dhoflf.toml loop``). It gives 68.3 degre
 differential and 60.0 common mode at tt, and 61.3 and 58.3 degrees at fast_cold (integrator 4
 at code 7 and integrator 1 at code 0 are the least), against 55 and 45. The other corners and
 the other whole-filter benches were not rerun with these resistors.
+
+5.7 In-place gain of OTA2
+-------------------------
+
+With the resistors of section 5.3, OTA2 gave 65.93 dB in place at fast_hot, 65.07 dB at ff,
+1.62 V and 85 C (``--at vdd=1.62`` on fast_hot) and 65.80 dB at ss_lowrc, against the 66 dB of
+``ota_gain_in_place``. The operating point of OTA2 in the in-place deck at ff, 1.62 V and 85 C
+gives the split below.
+
+========================  =============  ================================================
+Stage                     gm             Conductance at the stage output
+========================  =============  ================================================
+First (pair into gp)      350 uS         0.74 uS: load XM3 0.59, input cascode 0.12,
+                                         start-up sink 0.03
+Second (XM5 into outp)    1.32 mS        350 uS: XM5 and XM7 27, R12, R3 and the CMFB
+                                         averaging resistors the rest
+========================  =============  ================================================
+
+The output is loaded by the filter's resistors, so longer output devices can give 0.4 dB at
+most. The load of the first stage sets the gain. The attempts below were run with the in-place
+bench at ff, 1.62 V and 85 C and the loop bench at fast_cold and slow_cold (schematic).
+
+=======================================  ==========  ================================================
+Change                                   A0 (dB)     Loop margin of integrator 2
+=======================================  ==========  ================================================
+None                                     65.07       DM 66.7 fast_cold, CM 63.8 fast_cold
+XM5, XM6 W 100 to 400 (L 0.5)            66.85       DM 55.6 fast_cold
+Same, nulling resistor L 8 or 15 um      not run     DM 55.1 or 47.8 fast_cold
+XM5 W 300, XM7, XM8 and XMB5 at L 1      66.95       66.67 with W 300 alone, and the sinks carry
+                                                     3% more, as the mirror is more exact at L 1
+XM3, XM4 at L 1.5, W 73                  68.43       CM 45.8 fast_cold, 48.7 slow_cold
+XM3, XM4 at L 1.2, W 53.4                66.77       CM 56.8 fast_cold
+XM3, XM4 at L 1.15 with XM5 W 150        67.22       DM 62.7 slow_cold
+XM3, XM4 at L 1.15, W 50                 66.41       CM 58.6 fast_cold, DM 71.6 slow_cold
+=======================================  ==========  ================================================
+
+A wider XM5 adds gate capacitance at gp, which with the 3 kOhm nulling resistor puts a pole
+near the crossing of the differential loop. Longer loads add gate capacitance on ``cmc`` and
+lower the pole of the CMFB2 diode in the common-mode loop. The least margins of the filter are
+those of integrator 1 in common mode (58.15 degrees at fast_cold) and in differential mode at
+slow_cold (67.8 degrees), so the last row is drawn: XM3 and XM4 at L 1.15 and W 50. Their width
+gives 4.00 times the current of the CMFB2 diode at tt. The ratio spreads from 0.983 (ff, -40 C)
+to 1.016 (ss, 85 C), from a lone load and diode at 5 uA in the diode (ngspice operating point
+on the kit's corners). CMFB2 and the loads of OTA3 to OTA5 are unchanged.
+
+``make predistort`` was rerun with the new loads and ``design/flf.py --apply`` wrote the
+resistors of section 5.3 again. Only the series resistors of integrators 2, 3 and 5 and R2
+moved (integrator 2 from 248 to 250 Ohm a module). The design file asked for 0.02 um changes in
+Rin, R15 and the series resistors of integrator 1, which were left as drawn. The in-place wt of
+OTA2 moved by less than 1% at every corner. The figures of the drawn state are given below
+(schematic, ``signoff sim signoff/dhoflf.toml BENCH --corner CORNER --samples 0``). The block
+benches ``ota_open`` and ``ota_swing``, both runs at ss_lowrc, and the runs of the wake-up,
+start-up, supply and noise benches on the netlists before the change used scratch
+configurations under ``build/``, as in section 5.5. The trim figures before the change are
+those of section 5.3.
+
+=====================================  ====================  ============  ============
+Figure                                 Bench, corner         Before        After
+=====================================  ====================  ============  ============
+A0 of OTA2 in place                    inplace, fast_hot     65.93 dB      67.35 dB
+A0 of OTA2 in place                    inplace, fast_hot     65.07 dB      66.41 dB
+                                       at 1.62 V
+A0 of OTA2 in place                    inplace, ss_lowrc     65.80 dB      67.02 dB
+Differential margin (row)              loop, fast_cold       61.24 deg     61.17 deg
+Common-mode margin (row)               loop, fast_cold       58.15 deg     58.25 deg
+Differential margin (row)              loop, slow_cold       67.83 deg     67.81 deg
+Common-mode margin (row)               loop, slow_cold       56.14 deg     56.35 deg
+Ripple, band edge                      trim, tt              1.101 dB,     1.088 dB,
+                                                             246.6 kHz     246.6 kHz
+Ripple, band edge                      trim, fast_cold       1.256 dB,     1.245 dB,
+                                                             250.7 kHz     248.2 kHz
+Wake-up                                wakeup, tt            25.54 us      25.39 us
+Active current                         supply, tt            1.3035 mA     1.3036 mA
+Start-up CM error (row)                startup, all five     3.48 mV       5.91 mV
+                                                             (slow_cold)   (fast_cold)
+Output noise                           noise, tt             262.2 uV      262.0 uV
+OTA2 noise at 1 kHz                    ota_open, tt          116.6 nV      113.2 nV
+OTA2 open-loop margin                  ota_open, fast_cold   63.0 deg      63.0 deg
+OTA2 output at 2 mV, differential      ota_swing, tt         0.834 V       0.835 V
+OTA2 output at 2 mV, differential      ota_swing, slow_cold  0.856 V       0.860 V
+=====================================  ====================  ============  ============
+
+The swing of OTA2 is set by its class-A sinks (outputs low at 0.489 V at tt and 0.391 V at
+slow_cold, unchanged), and it stays below the 0.86 V that ``ota_swing`` searches for, so the
+bench's gain-drop figure for OTA2 comes from a failed search. The two swing rows above are read
+from the DC sweep of the same deck with OTA2 alone (ngspice, outside sign-off).
+
+The start-up error of integrator 2 rises with the spread of the load ratio, to 5.9 mV at
+fast_cold against the 50 mV of the row. The differential row at fast_cold is set by
+integrator 4 (code 7), which moved by 0.07 degrees with the new loads. The target of 66.5 dB at
+ff, 1.62 V and 85 C is missed by 0.09 dB. More gain costs either the differential margin at
+slow_cold (wider output devices) or the common-mode margin at fast_cold (longer loads). A
+cascoded first-stage load would leave both gate nodes as they are, but it needs a bias branch
+of its own.
