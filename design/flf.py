@@ -38,6 +38,7 @@ OMEGA = 2 * math.pi * EDGE_HZ
 SCALE = [1.8, 1.8, 1.8, 1.8, 1.0]          # state swing scale factors s1..s5
 MODULES = [4, 2, 2, 2, 1]                   # tuning-capacitor modules per side
 MODULE_NOMINAL_F = 20e-12                   # C(code)/C0 = (60 + 7 code)/80
+MODULE_COUPLING = 0.045                     # top to bottom plate, extraction of integrator 1
 Q_TOLERANCE = 0.03                          # high-Q pair within 3%
 WT_SPREAD = 0.30                            # unity-gain frequency over corners
 
@@ -316,14 +317,29 @@ INSTANCES = {
 SERIES_SEGMENTS = [2, 1, 1, 1, 1]
 
 
+def annotate(line, total, segment):
+    """Line with the values in its comment set to TOTAL and SEGMENT ohms."""
+    if "$" not in line:
+        return line
+    body, comment = line.split("$", 1)
+    comment = re.sub(r"^ two [\d.]+ ohm", " two %.0f ohm" % segment, comment)
+    comment = re.sub(r"^ [\d.]+ ohm", " %.0f ohm" % segment, comment)
+    comment = re.sub(r"^ [\d.]+k", " %.4gk" % (total / 1e3), comment)
+    comment = re.sub(r"as two [\d.]+k", "as two %.4gk" % (segment / 1e3), comment)
+    return body + "$" + comment
+
+
 def apply_geometry(drawn):
-    """Write W and L of each drawn resistor {(file, pattern): (W, L, count)} into its netlist."""
+    """Write W and L of each drawn resistor into its netlist, with the values in its comment.
+
+    DRAWN is {(file, pattern): (W, L, count, total ohms, segment ohms)}.
+    """
     by_file = {}
     for (path, pattern), geometry in drawn.items():
         by_file.setdefault(path, []).append((pattern, geometry))
     for path, entries in by_file.items():
         lines = (ROOT / path).read_text().splitlines(keepends=True)
-        for pattern, (width, length, count) in entries:
+        for pattern, (width, length, count, total, segment) in entries:
             found = 0
             for n, line in enumerate(lines):
                 if re.match(r"(%s)\s" % pattern, line):
@@ -342,7 +358,7 @@ def apply_geometry(drawn):
                                      line)
                     if new == line and "L=%.2f" % length not in line:
                         raise SystemExit("%s: no resistor geometry in %s" % (path, line.split()[0]))
-                    lines[n] = new
+                    lines[n] = annotate(new, total, segment)
                     found += 1
             if found != count:
                 raise SystemExit("%s: %d instances match %s, %d expected"
@@ -417,7 +433,7 @@ def main():
 
     # predistortion at the ripple edge from 1/A, blended from the corner mean
     # towards the worst corner for the least worst-corner ripple
-    capacitors = [m * MODULE_NOMINAL_F for m in MODULES]
+    capacitors = [m * MODULE_NOMINAL_F * (1 + MODULE_COUPLING) for m in MODULES]
     frequencies = np.logspace(3, 6.3, 1200)
     mean = [np.mean([inverse_gain(figures[c][k], OMEGA) for c in corners]) for k in range(5)]
 
@@ -467,7 +483,7 @@ def main():
         core = INSTANCES[name][0] == "netlist/integ1.sp"
         width, length, segments, sigma = resistor_geometry(
             value, area, STANDARD_WIDTHS[0] if core else None)
-        drawn[INSTANCES[name]] = (width, length, 2 * segments)
+        drawn[INSTANCES[name]] = (width, length, 2 * segments, value, value * segments)
         source = "input" if j < 0 else "x%d" % (j + 1)
         print("  %-5s %-10s %10.4g %10.4g %8.2f %9.2f %4d %9.3f" % (
             name, source, ideal, value, width, length, segments, 100 * sigma))
@@ -479,7 +495,8 @@ def main():
         if length < 1.0:
             raise SystemExit("series resistor of integrator %d too short: L %.2f um" % (k + 1, length))
         path = "netlist/integ%d.sp" % (k + 1)
-        drawn[(path, r"XRs[PN]\d")] = (width, length, 2 * MODULES[k] * segments)
+        drawn[(path, r"XRs[PN]\d")] = (width, length, 2 * MODULES[k] * segments,
+                                       value / segments, value)
         print("  %-5s %-10s %10s %10.4g %8.2f %9.2f %4d   %d modules" % (
             "Rs%d" % (k + 1), "series", "", value, width, length, segments, MODULES[k]))
 
