@@ -21,8 +21,7 @@ import sys
 
 import spice
 from loop import subckt_ports
-from spice import (OPTRAN, ROOT, MeasureError, check_state, deck_head, levels_text, report,
-                   run)
+from spice import ROOT, MeasureError, check_state, deck_head, levels_text, report, run
 
 sys.path.insert(0, str(ROOT))
 
@@ -36,8 +35,8 @@ LEVELS = tuple(path for path in spice.LEVELS if not path.endswith("dhoflf.sp"))
 # Integrators 2 to 5 hold no resistor across the capacitor, so 1 MOhm from each
 # output to the crossed summing node closes their DC loop. The OTA's transfer is
 # read as the ratio of its own output and input nodes, which the servo changes
-# only by its load, 1 MOhm beside tens of kOhm. An inductor in its place left the
-# operating point to the pseudo-transient of the extracted core, where it is open.
+# only by its load, 1 MOhm beside tens of kOhm. With the same servo in the wake-up
+# and in the AC deck, the operating point can be checked against the settled state.
 SERVO_OHMS = 1e6
 
 
@@ -176,11 +175,10 @@ def measure(code):
     (folder / ("%s.nodeset" % name)).write_text("\n".join(nodeset) + "\n")
 
     saved = " ".join("v(o%dp) v(o%dn) v(s%dp) v(s%dn)" % (k, k, k, k) for k in INTEGRATORS)
-    control = "%s\nop\nwrite inplace_op.raw\nac dec 40 1 100meg\nwrite inplace.raw %s" % (
-        OPTRAN, saved)
+    control = "op\nwrite inplace_op.raw\nac dec 40 1 100meg\nwrite inplace.raw %s" % saved
     text = deck(code, ("R", SERVO_OHMS), control).replace(
         ".control", ".include %s.nodeset\n\n.control" % name, 1)
-    folder = run("inplace_c%d" % code, text, checked_state=True)
+    folder = run("inplace_c%d" % code, text)
     check_state(folder, "inplace_op", "%s.nodeset" % name)
     transfers = inplace.ota_transfers(folder / "inplace.raw", INTEGRATORS)
     figures = {}

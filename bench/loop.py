@@ -134,7 +134,9 @@ set num_threads=1
             # the state a wake-up of the probed filter settles to, for the AC runs
             nodeset = settled_nodeset(code, ".param phase=0 %s" % zero, levels)
 
-            control = [spice.OPTRAN, "op", "write loop_c%d_op.raw" % code]
+            # only the extracted core needs the pseudo-transient operating point
+            pseudo = [spice.OPTRAN] if args.core else []
+            control = pseudo + ["op", "write loop_c%d_op.raw" % code]
             for mode in modes:
                 for k in integrators:
                     for injection in ("v", "i"):
@@ -146,13 +148,13 @@ set num_threads=1
                             control.append("alterparam i%d=%d"
                                            % (j, 1 if (j == k and injection == "i") else 0))
                         control.append("reset")
-                        control.append(spice.OPTRAN)
+                        control.extend(pseudo)
                         control.append("ac dec 20 1k 2g")
                         control.append("write %s.raw %s" % (
                             name, " ".join("v(%s)" % net for net in nets[k])))
             folder = run("loop_c%d" % code,
                          deck % (code, zero, levels, ".include %s" % nodeset,
-                                 "\n".join(control)), minutes=30, checked_state=True)
+                                 "\n".join(control)), minutes=30, checked_state=args.core)
             check_state(folder, "loop_c%d_op" % code, nodeset)
 
         # Tian: T = -1 / (1 - 1 / (2 (iv1 vx2 - vx1 iv2) + vx1 + iv2))

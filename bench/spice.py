@@ -24,10 +24,10 @@ ERROR_MARKERS = ("error", "aborted", "singular matrix", "timestep too small",
                  "could not find", "unknown subckt", "no such vector", "transient op started")
 TRANSIENT_OP = "transient op started"
 
-# Operating point of the whole filter: Newton from the settled state, then a
-# 100 us pseudo-transient. gmin and source stepping are skipped, because with
-# the extracted core they end in states 10 mV off the settled one or never
-# finish. The caller compares the result with the settled state (check_state).
+# Operating point with the extracted core: Newton from the settled state, then a
+# 100 us pseudo-transient of a wake-up with EN high. gmin and source stepping are
+# skipped, because there they end in states 10 mV off the settled one. The
+# caller compares the result with the settled state (check_state).
 OPTRAN = "optran 1 0 0 100n 100u 0"
 
 
@@ -57,7 +57,7 @@ def deck_head(title):
 # project netlists above the leaf blocks, in order of inclusion
 LEVELS = ("netlist/wire_loads.sp", "netlist/integ1.sp", "netlist/integ2.sp", "netlist/integ3.sp",
           "netlist/integ4.sp", "netlist/integ5.sp", "netlist/dhoflf.sp")
-LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap", "tune_cap_est",
+LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap",
           "reset_switch")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
@@ -206,18 +206,17 @@ def settled_deck(title, code, analysis, extra="", options=""):
 Vac       dif  0    DC 0 AC 1
 .control
 set num_threads=1
-%s
 op
 write op.raw
 %s
 .endc
 .end
-""" % (options, extra, code, levels_text(), settled_nodeset(code, extra), OPTRAN, analysis)
+""" % (options, extra, code, levels_text(), settled_nodeset(code, extra), analysis)
 
 
 def settled_run(name, text, code, extra="", minutes=20):
     """Run a settled deck and check its operating point; returns the run folder."""
-    folder = run(name, text, minutes, checked_state=True)
+    folder = run(name, text, minutes)
     (folder / "op.raw").rename(folder / ("%s_op.raw" % name))
     check_state(folder, "%s_op" % name, settled_nodeset(code, extra))
     return folder

@@ -38,7 +38,6 @@ OMEGA = 2 * math.pi * EDGE_HZ
 SCALE = [1.8, 1.8, 1.8, 1.8, 1.0]          # state swing scale factors s1..s5
 MODULES = [4, 2, 2, 2, 1]                   # tuning-capacitor modules per side
 MODULE_NOMINAL_F = 20e-12                   # C(code)/C0 = (60 + 7 code)/80
-MODULE_COUPLING = 0.045                     # top to bottom plate, extraction of integrator 1
 Q_TOLERANCE = 0.03                          # high-Q pair within 3%
 WT_SPREAD = 0.30                            # unity-gain frequency over corners
 
@@ -433,7 +432,7 @@ def main():
 
     # predistortion at the ripple edge from 1/A, blended from the corner mean
     # towards the worst corner for the least worst-corner ripple
-    capacitors = [m * MODULE_NOMINAL_F * (1 + MODULE_COUPLING) for m in MODULES]
+    capacitors = [m * MODULE_NOMINAL_F for m in MODULES]
     frequencies = np.logspace(3, 6.3, 1200)
     mean = [np.mean([inverse_gain(figures[c][k], OMEGA) for c in corners]) for k in range(5)]
 
