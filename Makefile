@@ -6,11 +6,11 @@ CONFIG   := signoff/dhoflf.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BENCHES  := function wakeup startup trim noise thd supply loop drift
+BENCHES  := function wakeup startup trim noise thd supply loop drift inplace model
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all characterise late-bias predistort layout test unit signoff design clean
+.PHONY: all characterise late-bias predistort layout model model-sweeps test unit signoff design clean
 
 all: characterise
 
@@ -29,7 +29,7 @@ $(VENV)/ready: requirements.txt
 
 # Every bench runs even when an earlier one misses a row; the table holds the
 # row lines of signoff sim, and a miss or a failed run gives the exit status.
-characterise: $(VENV)/ready
+characterise: $(VENV)/ready model
 	python3 design/flf.py
 	mkdir -p build/characterise
 	status=0; \
@@ -65,6 +65,28 @@ build/layout/integ1.gds: layout/integ1.py netlist/integ1.sp netlist/ota1.sp netl
 	$(KLAYOUT_PYTHON) layout/integ1.py
 
 # ------------------------------------------------------------------------------
+# Verilog-A model of the filter
+# ------------------------------------------------------------------------------
+
+model: build/model/dhoflf_model.osdi
+
+build/model/dhoflf_model.osdi: model/dhoflf_model.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# runs too long for CI, on the model: every code at every corner and the
+# wake-up at every code; results in build/sweeps, recorded in the datasheet
+model-sweeps: $(VENV)/ready model
+	mkdir -p build/sweeps
+	status=0; \
+	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	        > build/sweeps/model_$$corner.log 2>&1 || status=1; \
+	    grep -h "^model $$corner" build/sweeps/model_$$corner.log || status=1; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -73,7 +95,7 @@ test: unit signoff
 unit: $(VENV)/ready
 	python3 -m pytest -q
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout model
 	for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done

@@ -66,11 +66,35 @@ integrator k > 1 takes x(k-1) through Rk. The design file scales the states x1 t
 and leaves x5 at the output level. The DC gain is Rin/(Rin + 1 kOhm source) for the bench source,
 0.973, and the output is in phase with the input.
 
-Fully differential signals replace the inverting stages that a single-ended FLF needs for
-its signs. A positive coefficient is a crossed pair of resistors and a negative one a direct
-pair, so no amplifier is added. Each OTA then needs a common-mode loop of its own.
+3.2 Changes from the single-ended FLF
+-------------------------------------
 
-3.2 Drawn values
+The textbook FLF filter is single-ended, with ideal integrators and inverters for its signs.
+dhoflf departs from it in five ways.
+
+- **Fully differential path.** A positive coefficient is a crossed pair of resistors and a
+  negative one a direct pair, so no inverting amplifier is added and even-order distortion and
+  supply noise cancel. Every OTA then holds its output common mode with a loop of its own
+  (CMFB1 in integrator 1, CMFB2 shared by OTA2 to OTA5), which the loop bench checks with the
+  differential loops.
+- **Predistortion from in-place OTA figures.** Each OTA is characterised in place, loaded by
+  its capacitor modules, series resistors, summing node and the next stage exactly as in the
+  filter (inplace bench). Its A0, wt and second pole at every corner set the conductance of
+  each integrator's resistors and the series resistor of each module, so that the high pole
+  pair keeps its Q over the corners.
+- **Capacitor modules and tuning.** Every integrating capacitor is built from identical
+  modules (15 pF fixed, 1.75, 3.5 and 7 pF switched by T0 to T2), each behind its own series
+  resistor. One static 3-bit code tunes all five integrators together against the spread of
+  the poly resistors and the MIM capacitors.
+- **Ready-gated reset.** Reset switches short every integrating capacitor while EN is low and
+  open only when the bias block's ready level rises, after a replica of OTA1's bias has
+  settled. The filter then starts from zero states, which makes the wake-up repeatable.
+- **Split OTA outputs of the drawn core.** Every integrator brings its OTA outputs (oxp, oxn)
+  out as ports of their own, joined to the integrator outputs in the top cell. In the drawn
+  integrator 1 the two pins sit side by side, so that a loop probe can be put between them on
+  the flat extracted netlist.
+
+3.3 Drawn values
 ----------------
 
 The design file (``design/flf.py``) derives every value below from the prototype, with the
@@ -98,22 +122,26 @@ per side.
      - 1
      -
    * - Rin, R15
-     - 35.58 kOhm
+     - 35.11 kOhm
      -
      - raised conductance for OTA1
    * - R11, R12, R13, R14
-     - 8.397, 4.658, 8.073, 13.55 kOhm
+     - 8.286, 4.596, 7.966, 13.37 kOhm
      -
      - raised conductance for OTA1
    * - R2, R3, R4, R5
-     - 15.85, 15.92, 15.78, 56.51 kOhm
+     - 15.80, 15.76, 15.79, 56.63 kOhm
      -
-     - R3 at its ideal value (design notes 1.5)
+     -
+   * - Rs1 to Rs5, per module
+     - 186, 250, 331, 303, 932 Ohm
+     -
+     - from the in-place OTA figures
 
 Each capacitor module sits behind its own series resistor of about 1/(wt C) of its
 integrator, which puts a zero against the phase lag of the OTA.
 
-3.3 Tuning
+3.4 Tuning
 ----------
 
 A module is 15 pF fixed plus 1.75, 3.5 and 7 pF selected by T0, T1 and T2, built from
@@ -123,7 +151,7 @@ crossing divided by 1.034 lies nearest 250 kHz. The ripple is judged from DC to 
 frequency, and the ripple edge (the highest frequency 1 dB below the passband maximum) is
 reported at the same code.
 
-3.4 Power-down and wake-up
+3.5 Power-down and wake-up
 --------------------------
 
 While EN is 0 every OTA and CMFB is off with its outputs at high impedance, IREF is pulled to

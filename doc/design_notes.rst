@@ -515,28 +515,29 @@ settled: the differential output falls from 1 mV at 20 us to 0.2 nV at 200 us. S
 were tried on a copy of the loop deck at tt, code 0 (``op`` only). ``gmin=1e-10``, and
 ``itl1=1000 itl2=1000`` with true gmin stepping, converged to a state with 12 mV of
 differential offset at the outputs, which the state check rejects. ``rshunt=1e12`` gave
-outputs of 0.777 and 1.023 V. ``reltol=1e-6``, tighter ``abstol`` and ``vntol``, ``pivrel``
-of 0.1 to 0.9 and ``noopiter`` left Newton failing as before. The same deck with every
-parasitic capacitor taken out of the extracted netlist converged at the first Newton
-attempt, so the failure depends on the parasitic capacitors, which should not enter a DC
-solution. The cause inside ngspice was not found.
+outputs of 0.777 and 1.023 V. ``reltol`` of 1e-6 and 1e-7 with tighter ``abstol`` and
+``vntol``, ``pivrel`` of 0.1 to 0.9, ``noopiter`` and a run without ``ngbehavior=hsa`` left
+Newton failing as before. The same deck with every parasitic capacitor taken out of the
+extracted netlist converged at the first Newton attempt, so the failure depends on the
+parasitic capacitors, which should not enter a DC solution. The cause inside ngspice was not
+found.
 
-The fix is in the benches (``bench/spice.py``, ``bench/loop.py``): every operating point of a
-settled deck is taken with ``optran 1 0 0 100n 100u 0``, which tries Newton from the settled
-state, skips gmin and source stepping and then runs a 100 us pseudo-transient from that state.
-The result is compared node by node with the settled state (2 mV), as before. At tt, code 0,
-the pseudo-transient took 26 s and ended within 0.1 mV of the settled state on every node. The
-option is given again after every ``reset``, which restores the defaults. In one test with the
-output parasitics taken out, the pseudo-transient did not finish in 15 minutes, so a run can
-still end at its time limit, and then fails.
+``optran 1 0 0 100n 100u 0`` tries Newton, skips gmin and source stepping and then runs a
+100 us pseudo-transient. The pseudo-transient does not start from the node set (a 1 us one
+left plates at 2.5 V) but is a wake-up with EN high from the start. On the core bench it ended
+within 0.1 mV of the settled state in 26 s at tt, and the core bench uses it, with the state
+check after it. On the whole-filter benches it failed with a time step too small (model bench,
+tt) or ran for more than 10 minutes (trim bench, fast_cold, and a loop deck with the output
+parasitics taken out). The whole-filter configuration therefore still simulates the schematic
+of integrator 1, and the item stays pending.
 
 4.9 Loop margin of OTA1 on the extracted core
 ---------------------------------------------
 
-Once the operating point was found, the core bench gave 53.9 degrees at tt on the extracted
-core against 72.2 degrees on the schematic of integrator 1 (``signoff sim signoff/core.toml
-core``, tt, with and without ``--schematic``), so core_stability was missed. Copies of the
-extracted netlist were run through ``bench/loop.py --core`` at tt.
+With the pseudo-transient operating point, the core bench gave 53.9 degrees at tt on the
+extracted core against 72.2 degrees on the schematic of integrator 1 (``signoff sim
+signoff/core.toml core``, tt, with and without ``--schematic``), so core_stability was missed.
+Copies of the extracted netlist were run through ``bench/loop.py --core`` at tt.
 
 .. list-table::
    :header-rows: 1
@@ -565,20 +566,29 @@ The devices are as in the schematic, and the loss comes from the parasitic capac
 146 fF from the tail to one of them) and the rest from the 1.04 pF that the bottom plates and
 the wiring put on each output. At fast_cold the extracted core gave 49.6 degrees as drawn and
 58.8 degrees with the larger Miller capacitors and output stage (header of that corner, same
-bench). The Miller capacitors of OTA1 were raised from 3.1 to 4.0 pF (two 32 um plates a
-side), which costs no current. The lower wt of OTA1 is taken up by the predistortion from the
-in-place figures (section 5.3).
+bench).
 
-4.10 Module parasitics in integrators 2 to 5
---------------------------------------------
+Three attempts are recorded: a longer nulling resistor, which gave nothing or lost margin, a
+1.3 times wider output stage, which gained 2 degrees for 90 uA, and Miller capacitors of
+4.0 pF. The last gave 61.0 degrees at fast_cold on the extracted core (``signoff sim
+signoff/core.toml core --corner fast_cold``), but OTA1's in-place wt fell from 48.6 to
+37.9 MHz at tt, and with the extracted core in the filter the predistortion then needed series
+resistors of 559 instead of 372 Ohm in integrator 1. The lead of a series resistor scales with
+the selected capacitance, and the trim bench gave 2.15 dB of ripple at slow_hot (code 0) and
+3.06 dB at fast_cold (code 7), against 1.5 dB. The Miller capacitors were put back to 3.1 pF
+and core_stability stays pending. A fix that does not slow OTA1 lies in the drawing: the gp and
+gn lines and the cascode nodes of OTA1 routed apart, which was worth about 7 degrees above.
 
-The top-to-bottom coupling of section 4.6 is 4.5% of each plate, and the extraction also gives
-each plate about 0.5% of its capacitance from the top plate to ground and 0.75% from the bottom
-plate to ground. ``netlist/gen_tune_cap.py`` writes a second module, ``tune_cap_est``, with
-these three capacitors beside every plate, and integrators 2 to 5 use it, so that all five
-integrators carry the same capacitance at every code and the ripple shape is kept. The summing
-node wire loads of integrator 1 and half of its output wire load were dropped from
-``netlist/wire_loads.sp``, since that wiring is now drawn and extracted.
+4.10 Module parasitics
+----------------------
+
+The top-to-bottom coupling of section 4.6 is 4.5% of each plate, and the extraction gives each
+plate about 0.5% of its capacitance from the top plate to ground and 0.75% from the bottom plate
+to ground. For the filter with the extracted core these were given to the modules of
+integrators 2 to 5 as plain capacitors beside each plate, the summing-node wire loads of
+integrator 1 were dropped, and the design file took the module capacitance 4.5% higher. All of
+this was taken back with the extracted core (section 4.8), since the schematic of integrator 1
+carries none of it.
 
 5 In-place OTA figures and margins
 ==================================
@@ -1051,3 +1061,52 @@ ff, 1.62 V and 85 C is missed by 0.09 dB. More gain costs either the differentia
 slow_cold (wider output devices) or the common-mode margin at fast_cold (longer loads). A
 cascoded first-stage load would leave both gate nodes as they are, but it needs a bias branch
 of its own.
+
+5.8 Servo of the in-place bench and the fit row
+-----------------------------------------------
+
+The in-place bench closed the DC loops of integrators 2 to 5 with 1 MOhm in the wake-up and
+with 1 TH in the AC deck, so the two decks had different operating points, and at slow_cold
+the AC deck's point lay 3.3 mV from the settled state on the summing node of integrator 2.
+Both decks now use 1 MOhm, and the operating point of the AC deck is checked against the
+settled state. At tt the figures moved by less than 0.3% (OTA2 36.1 against 36.2 MHz, same A0),
+because the servo only adds its load.
+
+A two-pole fit that missed by more than 2% used to stop the bench, so the gain row was left
+unmeasured. The worst fit error is now a row of its own, ``inplace_fit`` (at most 2%), and the
+bench always prints its figures. With the extracted core and estimated module parasitics
+(section 4.10), OTA5 missed by 2.06% at slow_hot, the error growing towards 500 kHz.
+
+6 Model
+=======
+
+6.1 Equations and parameters
+----------------------------
+
+``model/dhoflf_model.va`` is the half circuit of the filter. Each integrator has a summing
+node, solved from its resistor currents, a series resistor and capacitor to the state, and an
+OTA with two poles, x = -A0 s / ((1 + s tau1)(1 + s tau2)) with tau1 = A0/(2 pi wt) and
+tau2 = 1/(2 pi p2). It uses ``ddt`` only, so OpenVAF compiles it as it stands. The model bench
+(``bench/model.py``) first trims the transistors as the trim bench does. It then takes, at the
+same corner, the in-place OTA figures at the transistors' best code (inplace bench), the value
+of every resistor group from a DC run of the kit's devices with the netlists' lengths, and
+the capacitance of one tuning module at every code from its admittance at 100 kHz. The model
+is swept over the eight codes, and its ripple edge at the transistors' best code is compared
+with theirs. The Q of the high pole pair comes from the eigenvalues of the same equations in
+Python, which must match the compiled model's AC response within 0.1% up to 1 MHz.
+
+6.2 First results
+-----------------
+
+The first cut ran at every corner (``signoff sim signoff/dhoflf.toml model``, schematic, OTA
+figures at code 3). The edge error ran from 1.63% (slow_hot) to 3.21% (fast_cold), always
+with the model below the transistors, and the Q at the best code from 5.265 (fast_cold,
+code 7) to 5.707 (slow_hot, code 0). Taking the OTA figures at the best code instead moved
+fast_cold to 3.12% and Q 5.276. Both rows stay pending at fast_cold, and the edge row at
+fast_hot (3.07%).
+
+The Q falls steadily with the code at every corner (5.87 at code 0 to 5.28 at code 7 at
+fast_cold), because the lead of each module's series resistor is omega Rs C and C grows with
+the code while the OTA lag does not. The design file predistorts at the nominal code. A
+series resistor that shrinks with the code, or one per switched plate, would remove this, and
+the model shows it directly.

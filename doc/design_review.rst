@@ -178,9 +178,11 @@ single-block runs at one corner, and added two cases from whole-filter runs of t
      - An OTA-gain fault reaches the model through the same block runs, so the edge
        agreement cannot catch it.
      - blocks model fault
-     - The model prints its fitted high-pair Q, held within 3% of 5.556 by a row of the
-       project's own.
-     - not built yet: listed in the pending list with the model
+     - The model prints the Q of its high pole pair, from the eigenvalues of the same
+       equations that the compiled model is checked against, held within 3% of 5.556 by a row
+       of the project's own.
+     - model bench, row model_q at every corner; planted fault chain_r3_slip (R3 14% short),
+       aimed at model_q
    * - DR16
      - The 0.05 dB left for the core's parasitics is about 0.1% of integrator 1's
        capacitance, and integrators 2 to 5 stay schematic.

@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py             Verilog-A model against the transistors
+# ==============================================================================
+"""Fits the FLF model at the corner and compares it with the transistors.
+
+The transistors are trimmed as in the trim bench. The model's parameters then
+come from runs at this corner: the in-place OTA figures (inplace bench) at the
+transistors' best code, the resistors of the netlists and the capacitance of
+one tuning module at each code. The model is swept over the codes and compared
+with the transistors at their best code. Needs build/model/dhoflf_model.osdi
+(make model).
+"""
+
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+import inplace as inplace_bench
+import spice
+from spice import ROOT, MeasureError, deck_head, read_raw, report, response, run
+
+OSDI = ROOT / "build" / "model" / "dhoflf_model.osdi"
+MODULES = {1: 4, 2: 2, 3: 2, 4: 2, 5: 1}
+Q_TARGET = 5.556
+CHECK_HZ = 1e6
+MATCH_TOLERANCE = 1e-3
+PROBE_HZ = 100e3
+PROBE_VOLTS = 0.1
+STEP_VOLTS = 0.1
+
+# resistor groups of one side: netlist, instance pattern
+GROUPS = {
+    "rin": ("netlist/integ1.sp", r"XRinP\d*"),
+    "r11": ("netlist/integ1.sp", r"XR11P\d*"),
+    "r12": ("netlist/integ1.sp", r"XR12P\d*"),
+    "r13": ("netlist/integ1.sp", r"XR13P\d*"),
+    "r14": ("netlist/integ1.sp", r"XR14P\d*"),
+    "r15": ("netlist/integ1.sp", r"XR15P\d*"),
+    "r2": ("netlist/dhoflf.sp", r"XR2P\d*"),
+    "r3": ("netlist/dhoflf.sp", r"XR3P\d*"),
+    "r4": ("netlist/dhoflf.sp", r"XR4P\d*"),
+    "r5": ("netlist/dhoflf.sp", r"XR5P\d*"),
+    "rs1": ("netlist/integ1.sp", r"XRsP\d*"),
+    "rs2": ("netlist/integ2.sp", r"XRsP\d*"),
+    "rs3": ("netlist/integ3.sp", r"XRsP\d*"),
+    "rs4": ("netlist/integ4.sp", r"XRsP\d*"),
+    "rs5": ("netlist/integ5.sp", r"XRsP\d*"),
+}
+
+
+# ------------------------------------------------------------------------------
+# Parameters from block runs
+# ------------------------------------------------------------------------------
+
+def resistor_devices():
+    """{group: [device text after the nets]} of the parallel segments of each group."""
+    devices = {}
+    for group, (path, pattern) in GROUPS.items():
+        lines = inplace_bench.resistor_lines(path, pattern)
+        if not lines:
+            raise MeasureError("%s: no resistor %s" % (path, pattern))
+        for name, (first, second, rest) in sorted(lines.items()):
+            devices.setdefault(group, []).append(rest.split(None, 1)[1])
+    return devices
+
+
+def resistances():
+    """Value of each resistor group at the corner, segments in parallel (Ohm)."""
+    devices = resistor_devices()
+    lines, names = [], []
+    for group, segments in devices.items():
+        for index, device in enumerate(segments):
+            name = "%s_%d" % (group, index)
+            names.append((group, name))
+            lines += ["V%s  a_%s  mid  DC %g" % (name, name, PROBE_VOLTS),
+                      "X%s  a_%s  mid  0  %s" % (name, name, device)]
+    text = deck_head("model: resistors at the corner") + """
+Vmid  mid  0  {vdd/2}
+%s
+.control
+set num_threads=1
+op
+print %s > resistors.txt
+.endc
+.end
+""" % ("\n".join(lines), " ".join("i(v%s)" % name for _, name in names))
+    folder = run("model_resistors", text)
+    printed = {}
+    for line in (folder / "resistors.txt").read_text().splitlines():
+        match = re.match(r"\s*i\(v(\S+)\)\s*=\s*(\S+)", line, re.IGNORECASE)
+        if match:
+            printed[match.group(1).lower()] = float(match.group(2))
+    values = {}
+    for group, name in names:
+        if name.lower() not in printed:
+            raise MeasureError("model_resistors: no current for %s" % name)
+        values[group] = values.get(group, 0.0) + abs(printed[name.lower()]) / PROBE_VOLTS
+    return {group: 1 / conductance for group, conductance in values.items()}
+
+
+def module_capacitance():
+    """Capacitance of one tuning module (tune_cap) at each code, from its admittance."""
+    lines = []
+    for code in spice.CODES:
+        bits = [("vdd" if code >> bit & 1 else "0") for bit in (2, 1, 0)]
+        lines += ["Va%d  a%d  mid  DC 0 AC 1" % (code, code),
+                  "Xc%d  a%d  mid  %s  vdd  0  tune_cap" % (code, code, "  ".join(bits))]
+    text = deck_head("model: tuning module at each code") + """
+.include netlist/tune_cap.sp
+Vdd   vdd  0  {vdd}
+Vmid  mid  0  {vdd/2}
+%s
+.control
+set num_threads=1
+ac lin 1 %g %g
+print %s > modules.txt
+.endc
+.end
+""" % ("\n".join(lines), PROBE_HZ, PROBE_HZ,
+       " ".join("imag(i(va%d))" % code for code in spice.CODES))
+    folder = run("model_modules", text)
+    printed = {}
+    for line in (folder / "modules.txt").read_text().splitlines():
+        match = re.match(r"\s*imag\(i\(va(\d)\)\)\s*=\s*(\S+)", line, re.IGNORECASE)
+        if match:
+            printed[int(match.group(1))] = abs(float(match.group(2))) / (2 * math.pi * PROBE_HZ)
+    if sorted(printed) != list(spice.CODES):
+        raise MeasureError("model_modules: capacitance printed for codes %s" % sorted(printed))
+    return printed
+
+
+def parameters(ota, ohms, farads, code):
+    """Model parameters at CODE."""
+    values = dict(ohms)
+    for k in range(1, 6):
+        values["c%d" % k] = MODULES[k] * farads[code]
+        values["a0%d" % k] = 10 ** (ota["ota%d_a0_db" % k] / 20)
+        values["wt%d" % k] = ota["ota%d_wt_hz" % k]
+        values["p2%d" % k] = ota["ota%d_p2_hz" % k]
+    return values
+
+
+# ------------------------------------------------------------------------------
+# The model's equations, for its poles
+# ------------------------------------------------------------------------------
+
+def state_space(p):
+    """(A, b, c) of the model's half circuit, states m1..m5, w1..w5, x1..x5.
+
+    The same equations as the Verilog-A source: each summing node is solved
+    from its currents, then
+      C (m' - x') = (s - m) / rs
+      tau1 w'     = -w - A0 s
+      tau2 x'     = w - x
+    """
+    n = 5
+    size = 3 * n
+    m, w, x = (lambda k: k - 1), (lambda k: n + k - 1), (lambda k: 2 * n + k - 1)
+
+    # s_k = sum(g y) / sum(g), y a state or the input u (column -1)
+    inputs = {1: [("u", -1.0, p["rin"])] + [(x(j), 1.0, p["r1%d" % j]) for j in range(1, 6)]}
+    for k in range(2, 6):
+        inputs[k] = [(x(k - 1), -1.0, p["r%d" % k])]
+    s_rows, s_input = np.zeros((n, size)), np.zeros(n)
+    for k in range(1, 6):
+        rs = max(p["rs%d" % k], 1e-3)
+        total = 1 / rs + sum(1 / r for _, _, r in inputs[k])
+        s_rows[k - 1, m(k)] += 1 / rs / total
+        for source, sign, r in inputs[k]:
+            if source == "u":
+                s_input[k - 1] += sign / r / total
+            else:
+                s_rows[k - 1, source] += sign / r / total
+
+    a, b = np.zeros((size, size)), np.zeros(size)
+    for k in range(1, 6):
+        tau1 = p["a0%d" % k] / (2 * math.pi * p["wt%d" % k])
+        tau2 = 1 / (2 * math.pi * p["p2%d" % k])
+        rs = max(p["rs%d" % k], 1e-3)
+        a[w(k)] = -p["a0%d" % k] * s_rows[k - 1] / tau1
+        a[w(k), w(k)] -= 1 / tau1
+        b[w(k)] = -p["a0%d" % k] * s_input[k - 1] / tau1
+        a[x(k), w(k)] += 1 / tau2
+        a[x(k), x(k)] -= 1 / tau2
+        a[m(k)] = a[x(k)] + (s_rows[k - 1] / (rs * p["c%d" % k]))
+        a[m(k), m(k)] -= 1 / (rs * p["c%d" % k])
+        b[m(k)] = b[x(k)] + s_input[k - 1] / (rs * p["c%d" % k])
+    c = np.zeros(size)
+    c[x(5)] = 1.0
+    return a, b, c
+
+
+def transfer(p, f):
+    """Differential gain of the equations, out (outp - outn) over in (inp - inn)."""
+    a, b, c = state_space(p)
+    identity = np.eye(len(b))
+    # u is half the differential input, x5 half the differential output
+    return np.array([c @ np.linalg.solve(2j * math.pi * fk * identity - a, b) for fk in f])
+
+
+def high_pair_q(p):
+    """Q of the highest-Q pole pair below 1 MHz."""
+    poles = np.linalg.eigvals(state_space(p)[0])
+    pairs = [pole for pole in poles if pole.imag > 0 and abs(pole) < 2 * math.pi * CHECK_HZ]
+    if not pairs:
+        raise MeasureError("the model has no complex pole pair below 1 MHz")
+    return max(abs(pole) / (-2 * pole.real) for pole in pairs)
+
+
+# ------------------------------------------------------------------------------
+# Runs of the compiled model
+# ------------------------------------------------------------------------------
+
+def model_sweep(by_code):
+    """AC response of the compiled model at each code: {code: (f, h)}."""
+    if not OSDI.exists():
+        raise MeasureError("%s is missing: run make model" % OSDI)
+    lines = []
+    for code, values in by_code.items():
+        settings = " ".join("%s=%.8g" % (name, value) for name, value in sorted(values.items()))
+        lines += [".model flf%d dhoflf_model %s" % (code, settings),
+                  "Vin%d  inp%d  inn%d  DC 0 AC 1" % (code, code, code),
+                  "Rref%d inn%d  0  1" % (code, code),
+                  "N%d    inp%d  inn%d  outp%d  outn%d  vcm  flf%d" % ((code,) * 6)]
+    saved = " ".join("v(outp%d) v(outn%d)" % (code, code) for code in by_code)
+    text = """* model: Verilog-A FLF model at each code
+.option reltol=1e-6
+Vcm  vcm  0  0.9
+%s
+.control
+set num_threads=1
+pre_osdi %s
+ac dec 200 1k 3meg
+write model_sweep.raw %s
+.endc
+.end
+""" % ("\n".join(lines), OSDI, saved)
+    folder = run("model_sweep", text)
+    names = [name for code in by_code for name in ("v(outp%d)" % code, "v(outn%d)" % code)]
+    plot = read_raw(folder / "model_sweep.raw", names=names)
+    return {code: (plot.axis, plot["v(outp%d)" % code] - plot["v(outn%d)" % code])
+            for code in by_code}
+
+
+def model_wakeup(by_code):
+    """Settling of the compiled model to 1% after a 100 mV input step, us per code.
+
+    The model is linear and starts from rest, so this is the filter's own
+    settling without the start-up of the bias and the common-mode loops.
+    """
+    lines = []
+    for code, values in by_code.items():
+        settings = " ".join("%s=%.8g" % (name, value) for name, value in sorted(values.items()))
+        lines += [".model flf%d dhoflf_model %s" % (code, settings),
+                  "Vin%d  inp%d  inn%d  PWL(0 0 10n %g)" % (code, code, code, STEP_VOLTS),
+                  "Rref%d inn%d  0  1" % (code, code),
+                  "N%d    inp%d  inn%d  outp%d  outn%d  vcm  flf%d" % ((code,) * 6)]
+    saved = " ".join("v(outp%d) v(outn%d)" % (code, code) for code in by_code)
+    text = """* model: step response of the Verilog-A FLF model at each code
+.option reltol=1e-6
+Vcm  vcm  0  0.9
+%s
+.control
+set num_threads=1
+pre_osdi %s
+tran 10n 100u 0 20n uic
+write model_step.raw %s
+.endc
+.end
+""" % ("\n".join(lines), OSDI, saved)
+    folder = run("model_step", text)
+    names = [name for code in by_code for name in ("v(outp%d)" % code, "v(outn%d)" % code)]
+    plot = read_raw(folder / "model_step.raw", names=names)
+    times = {}
+    for code in by_code:
+        out = np.real(plot["v(outp%d)" % code] - plot["v(outn%d)" % code])
+        final = out[-1]
+        outside = np.nonzero(np.abs(out - final) > 0.01 * abs(final))[0]
+        if final == 0 or outside.size == 0 or outside[-1] + 1 >= len(out) - 1:
+            raise MeasureError("model_step: code %d does not settle within 100 us" % code)
+        times[code] = float(np.real(plot.axis[outside[-1] + 1])) * 1e6
+    return times
+
+
+def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    try:
+        # the transistors' best code first, so the OTAs are characterised at it
+        transistors = spice.code_search("model_tr")
+        chosen = spice.trim(transistors)
+        code = chosen["code"]
+        ota = inplace_bench.measure(code)
+        ohms = resistances()
+        farads = module_capacitance()
+        by_code = {code: parameters(ota, ohms, farads, code) for code in spice.CODES}
+        model = model_sweep(by_code)
+
+        # the compiled model must be the equations whose poles are taken
+        for code, (f, h) in model.items():
+            band = f <= CHECK_HZ
+            mismatch = np.max(np.abs(transfer(by_code[code], f[band]) / h[band] - 1))
+            if mismatch > MATCH_TOLERANCE:
+                raise MeasureError("code %d: the compiled model departs from its equations "
+                                   "by %.2g" % (code, mismatch))
+
+        f, h = model[code]
+        gain_db = response.to_db(h)
+        model_edge = response.ripple_edge(f, gain_db)
+        model_trim = spice.trim(model)
+        q = high_pair_q(by_code[code])
+        settling = model_wakeup(by_code)
+    except MeasureError as error:
+        print("model: %s" % error, file=sys.stderr)
+        return 1
+
+    figures = {
+        "code":              code,
+        "edge_khz":          model_edge / 1e3,
+        "transistor_edge_khz": chosen["edge_khz"],
+        "edge_error_pct":    abs(model_edge / 1e3 / chosen["edge_khz"] - 1) * 100,
+        "ripple_db":         response.ripple(f, gain_db, response.design_edge(f, gain_db)),
+        "transistor_ripple_db": chosen["ripple_db"],
+        "model_code":        model_trim["code"],
+        "q_high":            q,
+        "q_error_pct":       abs(q / Q_TARGET - 1) * 100,
+    }
+    for sweep_code, (fk, hk) in sorted(model.items()):
+        db = response.to_db(hk)
+        figures["edge_code%d_khz" % sweep_code] = response.ripple_edge(fk, db) / 1e3
+        figures["q_code%d" % sweep_code] = high_pair_q(by_code[sweep_code])
+        figures["settle_code%d_us" % sweep_code] = settling[sweep_code]
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -67,13 +67,16 @@ make characterise
 make test
 ```
 
-Both need `signoff`, the sign-off command of this machine, together with ngspice and the
-SKY130 kit under `$PDK_ROOT`. `signoff` is not part of this project. Its last line is the
+Both need `signoff`, the sign-off command of this machine, together with ngspice, OpenVAF,
+KLayout, Magic, Netgen and the SKY130 kit under `$PDK_ROOT`. `signoff` is not part of this project. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list.
 
 `make late-bias` repeats the wake-up run at tt with the bias of OTA1 held off for 5 us after
-EN, outside sign-off.
+EN, outside sign-off. `make model` compiles the Verilog-A model of the filter with OpenVAF,
+and `make model-sweeps` runs the model bench at every corner, with every tuning code and the
+step response at every code, outside sign-off. `make layout` draws integrator 1 into
+`build/layout/`.
 
 ## Layout of the project
 
@@ -82,6 +85,8 @@ EN, outside sign-off.
 | `netlist/` | one SPICE subcircuit per block, and the integrators and top cell above them |
 | `bench/` | ngspice decks and the scripts of the command benches |
 | `design/` | the design file, which derives the coefficients and every drawn value |
+| `model/` | the Verilog-A model of the filter |
+| `layout/` | the layout script of the drawn core, integrator 1 |
 | `measure/` | measurement code that reads ngspice raw files |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and the planted faults |
