@@ -4,12 +4,11 @@
 # ==============================================================================
 """Fits the FLF model at the corner and compares it with the transistors.
 
-The transistors are trimmed as in the trim bench. The model's parameters then
-come from runs at this corner: the in-place OTA figures (inplace bench) at the
-transistors' best code, the resistors of the netlists and the capacitance of
-one tuning module at each code. The model is swept over the codes and compared
-with the transistors at their best code. Needs build/model/dhoflf_model.osdi
-(make model).
+The model's parameters come from runs at this corner: the in-place OTA
+figures of the inplace bench (code 3), the resistors of the netlists and the
+capacitance of one tuning module at each code. The model is swept over the
+codes, the transistors are trimmed as in the trim bench, and both are compared
+at the transistors' best code. Needs build/model/dhoflf_model.osdi (make model).
 """
 
 import argparse
@@ -289,11 +288,7 @@ write model_step.raw %s
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     try:
-        # the transistors' best code first, so the OTAs are characterised at it
-        transistors = spice.code_search("model_tr")
-        chosen = spice.trim(transistors)
-        code = chosen["code"]
-        ota = inplace_bench.measure(code)
+        ota = inplace_bench.measure(inplace_bench.CODE)
         ohms = resistances()
         farads = module_capacitance()
         by_code = {code: parameters(ota, ohms, farads, code) for code in spice.CODES}
@@ -307,6 +302,9 @@ def main():
                 raise MeasureError("code %d: the compiled model departs from its equations "
                                    "by %.2g" % (code, mismatch))
 
+        transistors = spice.code_search("model_tr")
+        chosen = spice.trim(transistors)
+        code = chosen["code"]
         f, h = model[code]
         gain_db = response.to_db(h)
         model_edge = response.ripple_edge(f, gain_db)

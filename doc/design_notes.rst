@@ -1102,8 +1102,11 @@ The first cut ran at every corner (``signoff sim signoff/dhoflf.toml model``, sc
 figures at code 3). The edge error ran from 1.63% (slow_hot) to 3.21% (fast_cold), always
 with the model below the transistors, and the Q at the best code from 5.265 (fast_cold,
 code 7) to 5.707 (slow_hot, code 0). Taking the OTA figures at the best code instead moved
-fast_cold to 3.12% and Q 5.276. Both rows stay pending at fast_cold, and the edge row at
-fast_hot (3.07%).
+fast_cold to 3.12% and Q 5.276, but in the whole sign-off run (``.ci/run``, commit 792849b) it
+gave 46.8% at slow_hot and a Q of 5.12 at slow_cold, where the best codes are 0 and 1, so the
+model takes the inplace bench's own figures at code 3 again. Both rows stay pending at
+fast_cold, and the edge row at fast_hot (3.07%). The planted fault chain_r3_slip aims at
+model_q, and signoff does not count it while the unfaulted filter misses that row.
 
 The Q falls steadily with the code at every corner (5.87 at code 0 to 5.28 at code 7 at
 fast_cold), because the lead of each module's series resistor is omega Rs C and C grows with

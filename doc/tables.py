@@ -2,11 +2,12 @@
 # ==============================================================================
 # tables.py            Results tables from a whole sign-off run
 # ==============================================================================
-"""python3 doc/tables.py [--rst]: one line a row, one column a corner.
+"""python3 doc/tables.py [--rst] [--sweep]: one line a row, one column a corner.
 
 Reads spec/values.csv that `signoff run` leaves for each configuration in
 build/signoff/, so the tables in the README and datasheet are made from one
-whole run. Mismatch rows give the least and greatest sample.
+whole run. Mismatch rows give the least and greatest sample. --sweep gives
+the model bench's figures at every code instead, from its printed lines.
 """
 
 import argparse
@@ -46,6 +47,34 @@ def cells(rows):
     return table
 
 
+def sweep_lines(root):
+    """reStructuredText table of the model's edge, Q and settling per code and corner."""
+    figures = {}
+    for corner in CORNERS:
+        log = root / "build" / "signoff" / "dhoflf" / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit("tables: %s is missing" % log)
+        values = {}
+        for line in log.read_text().splitlines():
+            name, _, value = line.partition(" = ")
+            if value:
+                values[name.strip()] = float(value)
+        figures[corner] = values
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Code"]
+    lines.extend("     - " + corner for corner in CORNERS)
+    for code in range(8):
+        lines.append("   * - %d" % code)
+        for corner in CORNERS:
+            values = figures[corner]
+            try:
+                lines.append("     - %.1f / %.3f / %.1f" % (
+                    values["edge_code%d_khz" % code], values["q_code%d" % code],
+                    values["settle_code%d_us" % code]))
+            except KeyError as error:
+                raise SystemExit("tables: the model bench at %s printed no %s" % (corner, error))
+    return lines
+
+
 def text(value):
     if isinstance(value, tuple):
         return "%.4g to %.4g" % value
@@ -56,7 +85,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rst", action="store_true", help="reStructuredText list-table")
     parser.add_argument("--root", type=Path, default=ROOT, help="checkout that ran signoff")
+    parser.add_argument("--sweep", action="store_true", help="model figures at every code")
     args = parser.parse_args()
+    if args.sweep:
+        print("\n".join(sweep_lines(args.root)))
+        return 0
 
     lines = []
     header = ["Row", "Unit", "Netlist"] + list(CORNERS)
