@@ -195,131 +195,389 @@ The blocks are listed below with their files.
 5 Characteristics
 =================
 
-The table below gives the figures of the schematic (transistors, estimated wire loads). Each
-comes from one run of the named bench with ``signoff sim`` at the corner given, at the commit
-that holds this page. A blank cell was not run at that corner outside sign-off. ``signoff
-run`` prints every corner that a row names, and those figures are not copied here.
+The table below gives every row of both configurations at every corner, from one whole
+sign-off run, ``.ci/run`` on a clean clone of commit b0bf903 (``signoff run signoff/core.toml``
+and ``signoff run signoff/dhoflf.toml``). The netlist column says whether a figure comes from
+the schematic (transistors with estimated wire loads), the extracted core, or the model
+bench, whose figures come from the Verilog-A model next to the schematic. A mismatch row
+gives the least and greatest of its ten fixed-seed samples. The limits are those of the
+specification and of the project's own rows, and the pending list gives every row that is
+not met.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 16 14 28
 
    * - Row
      - Limit
+     - Unit
+     - From
      - tt
-     - Other corner
-     - Bench
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
    * - wakeup
-     - at most 60 us
-     - 25.7 us
-     -
-     - wakeup
-   * - wakeup_final
-     - at most 5%
-     - 0.07%
-     -
-     - wakeup
+     - at most 60
+     - us
+     - schematic
+     - 25.38
+     - 35.79
+     - 30.75
+     - 19.12
+     - 18.08
    * - startup
-     - at most 50 mV
-     - 0.12 mV
-     -
-     - startup
+     - at most 50
+     - mV
+     - schematic
+     - 0.5556
+     - 5.314
+     - 4.264
+     - 5.91
+     - 2.424
    * - passband
-     - at most 1.5 dB
-     - 1.197 dB
-     -
-     - trim (code 3)
-   * - band_edge
-     - 230 to 270 kHz
-     - 244.4 kHz
-     -
-     - trim (code 3)
+     - at most 1.5
+     - dB
+     - schematic
+     - 1.088
+     - 1.102
+     - 1.25
+     - 1.245
+     - 1.075
    * - passband_mismatch
-     - at most 1.5 dB
-     - 1.317 dB, worst of 10 samples
-     -
-     - trim (best code of each sample)
-   * - band_edge_mismatch
-     - 230 to 270 kHz
-     - 242.9 to 244.8 kHz, 10 samples
-     -
-     - trim (best code of each sample)
+     - at most 1.5
+     - dB
+     - schematic
+     - 1.039 to 1.164
+     - 
+     - 
+     - 
+     - 
+   * - band_edge
+     - at least 230, at most 270
+     - kHz
+     - schematic
+     - 246.6
+     - 240.6
+     - 252.8
+     - 248.2
+     - 250.9
    * - untuned_edge
-     - printed
-     - 244.4 kHz
-     -
-     - trim
+     - printed, stretch
+     - kHz
+     - schematic
+     - 246.6
+     - 198
+     - 187
+     - 336.7
+     - 316.4
    * - attenuation_1mhz
-     - printed
-     - 77.1 dB
-     -
-     - trim (code 3)
-   * - polarity
-     - at most 10 deg
-     - 1.09 deg
-     -
-     - trim (code 3)
+     - printed, stretch
+     - dB
+     - schematic
+     - 76.89
+     - 78.26
+     - 75.65
+     - 76.6
+     - 75.85
    * - noise
-     - at most 200 uV
-     - 265.1 uV, not met
-     -
-     - noise (code 3)
+     - at most 200
+     - uV
+     - schematic
+     - 262
+     - 240.8
+     - 
+     - 
+     - 
    * - linearity
-     - at most -60 dBc
-     - -83.4 dBc
-     -
-     - thd
+     - at most -60
+     - dBc
+     - schematic
+     - -83.16
+     - -85.29
+     - 
+     - 
+     - 
    * - active_current
-     - at most 1.6 mA
-     - 1.304 mA
-     - 1.313 mA (fast_hot)
-     - supply
+     - at most 1.6
+     - mA
+     - schematic
+     - 1.304
+     - 
+     - 
+     - 
+     - 
    * - powerdown_current
-     - at most 1 uA at fast_hot
-     - 0.0008 uA
-     - 0.0089 uA (fast_hot)
-     - supply
-   * - function_typical
-     - at least 0 dB
-     - 1.51 dB
-     -
-     - function
-   * - stability_dm
-     - at least 55 deg
-     - 68.4 deg
-     - 61.3 deg (fast_cold)
-     - loop
-   * - stability_cm
-     - at least 45 deg
-     - 59.8 deg
-     - 58.1 deg (fast_cold)
-     - loop
+     - at most 1
+     - uA
+     - schematic
+     - 
+     - 
+     - 
+     - 
+     - 0.008859
    * - temperature_drift
-     - at most 1.5 dB, stretch
-     - 1.243 dB
-     -
-     - drift (code 3 held from -40 to 85 C)
+     - at most 1.5, stretch
+     - dB
+     - schematic
+     - 1.156
+     - 1.25
+     - 1.25
+     - 1.245
+     - 1.245
+   * - function_typical
+     - at least 0
+     - dB
+     - schematic
+     - 1.494
+     - 
+     - 
+     - 
+     - 
+   * - function
+     - at least 0
+     - dB
+     - schematic
+     - 1.494
+     - 1.346
+     - 1.322
+     - 1.704
+     - 1.67
+   * - stability_dm
+     - at least 55
+     - deg
+     - schematic
+     - 68.28
+     - 67.81
+     - 74.79
+     - 61.17
+     - 60.35
+   * - stability_cm
+     - at least 45
+     - deg
+     - schematic
+     - 59.94
+     - 56.35
+     - 60
+     - 58.25
+     - 57.54
+   * - model_agreement
+     - at most 3
+     - %
+     - model, schematic
+     - 2.323
+     - 1.841
+     - 1.631
+     - 3.215
+     - 3.071
+   * - model_q
+     - at least 5.389, at most 5.723
+     - 
+     - model, schematic
+     - 5.436
+     - 5.428
+     - 5.706
+     - 5.265
+     - 5.425
+   * - wakeup_final
+     - at most 5
+     - %
+     - schematic
+     - 0.1086
+     - 0.1684
+     - 0.2939
+     - 0.6668
+     - 0.5064
+   * - polarity
+     - at most 10
+     - deg
+     - schematic
+     - 1.097
+     - 1.121
+     - 1.074
+     - 1.082
+     - 1.081
+   * - band_edge_mismatch
+     - at least 230, at most 270
+     - kHz
+     - schematic
+     - 245.8 to 247.5
+     - 
+     - 
+     - 
+     - 
+   * - passband_mismatch_worst_corner
+     - at most 1.5
+     - dB
+     - schematic
+     - 
+     - 
+     - 1.079 to 1.466
+     - 1.159 to 1.31
+     - 
+   * - ota_gain_in_place
+     - at least 66
+     - dB
+     - schematic
+     - 70.56
+     - 72.31
+     - 69.29
+     - 71.57
+     - 67.34
+   * - inplace_fit
+     - at most 2
+     - %
+     - schematic
+     - 1.198
+     - 1.565
+     - 1.899
+     - 0.6842
+     - 0.6516
 
-With the bias of OTA1 held off for 5 us after EN (``make late-bias``, tt), the filter settles
-in 51.8 us and ends 0.07% from its gain.
+The core configuration's row core_stability left no figure in this run, because the core
+bench did not finish at four of the five corners. On the extracted core it read 53.9 degrees
+at tt (``signoff sim signoff/core.toml core --corner tt``), against at least 55. DRC, LVS and
+the planted layout fault passed in the same run.
 
-6 Curves
+6 Model
+=======
+
+6.1 Equations
+-------------
+
+The Verilog-A model (``model/dhoflf_model.va``, compiled with OpenVAF by ``make model``) is the
+half circuit of the filter, with u and x half the differential voltages. For integrator k, with
+summing node s, module node m and OTA node w:
+
+- the summing node takes the currents of its resistors, (y - s)/R for a direct resistor and
+  (-y - s)/R for a crossed one, and the current (s - m)/Rs of its modules,
+- the modules integrate, C d(m - x)/dt = (s - m)/Rs,
+- the OTA has two poles, tau1 dw/dt = -w - A0 s and tau2 dx/dt = w - x, with
+  tau1 = A0/(2 pi wt) and tau2 = 1/(2 pi p2).
+
+6.2 Parameters
+--------------
+
+The model bench (``bench/model.py``) takes every parameter from runs at the corner of the
+transistors that it is compared with. It trims the transistors as the trim bench does, then
+characterises every OTA in place at their best code (A0, wt and p2 of the inplace bench),
+measures each resistor group from a DC run of the kit's devices with the netlists' lengths,
+and measures one tuning module's capacitance at every code from its admittance at 100 kHz.
+The Q of the high pole pair comes from the eigenvalues of the same equations, which must match
+the compiled model's response within 0.1% up to 1 MHz.
+
+6.3 Sweeps on the model
+-----------------------
+
+The table below gives the model's ripple edge (kHz), the Q of its high pole pair and its
+settling to 1% after a 100 mV input step (us) at every code and corner, from the model bench
+runs of the same sign-off run. The step response is the model's alone, from zero states, and
+leaves out the start-up of the bias and the common-mode loops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - 0
+     - 327.6 / 5.756 / 16.1
+     - 264.8 / 5.528 / 18.1
+     - 248.7 / 5.706 / 21.2
+     - 446.4 / 5.831 / 11.8
+     - 418.3 / 6.111 / 13.8
+   * - 1
+     - 293.1 / 5.621 / 17.8
+     - 236.2 / 5.428 / 20.2
+     - 222.6 / 5.578 / 21.6
+     - 398.9 / 5.687 / 13.2
+     - 373.9 / 5.918 / 14.2
+   * - 2
+     - 264.7 / 5.518 / 18.1
+     - 213.0 / 5.350 / 22.3
+     - 201.1 / 5.479 / 23.9
+     - 360.5 / 5.576 / 13.4
+     - 338.0 / 5.772 / 15.6
+   * - 3
+     - 240.9 / 5.436 / 19.8
+     - 194.0 / 5.287 / 24.3
+     - 183.1 / 5.400 / 26.1
+     - 327.8 / 5.488 / 14.6
+     - 308.5 / 5.657 / 17.0
+   * - 4
+     - 220.9 / 5.369 / 21.5
+     - 178.1 / 5.236 / 26.4
+     - 168.1 / 5.336 / 28.3
+     - 300.5 / 5.417 / 15.9
+     - 283.7 / 5.565 / 17.0
+   * - 5
+     - 204.0 / 5.313 / 23.2
+     - 164.5 / 5.193 / 28.5
+     - 155.3 / 5.282 / 30.4
+     - 277.3 / 5.357 / 17.1
+     - 261.9 / 5.489 / 18.3
+   * - 6
+     - 189.5 / 5.266 / 24.9
+     - 152.8 / 5.157 / 30.5
+     - 144.2 / 5.237 / 32.6
+     - 257.5 / 5.308 / 18.3
+     - 243.2 / 5.425 / 19.6
+   * - 7
+     - 176.8 / 5.226 / 26.5
+     - 142.6 / 5.125 / 32.5
+     - 134.6 / 5.198 / 34.8
+     - 240.2 / 5.265 / 19.6
+     - 226.9 / 5.371 / 21.0
+
+The model is linear and carries no noise sources, so THD against amplitude and frequency and
+the noise spectrum are not run on it. THD comes from the transistor thd bench at one amplitude
+and frequency, and the noise spectrum of section 8 from the transistor noise bench.
+
+7 Layout
 ========
 
-The response at the codes that the trim search simulated at tt is shown below.
+Integrator 1 is drawn by ``layout/integ1.py`` on klayout.db into ``build/layout/integ1.gds``
+(never committed): 390 devices and 134 MIM unit plates. It has zero DRC errors in KLayout and
+in Magic, and LVS matches, in the sign-off run above. The extracted core loses 18 degrees of
+OTA1's loop margin to its parasitic capacitance (53.9 degrees at tt against 72.2 on the
+schematic), so core_stability is not met, and at four corners the core bench's operating
+point did not finish within its 10 minutes. ngspice finds no operating point of the whole
+filter with the extracted core, so the filter rows run on the schematic of integrator 1. Both
+items are in the pending list.
 
-.. image:: response_tt.png
+.. image:: layout_integ1.png
+
+8 Curves
+========
+
+The response at each corner's best code is shown below.
+
+.. image:: response_corners.png
 
 The wake-up with 100 mV held at the input, with the ready level, is shown below.
 
 .. image:: wakeup_tt.png
 
-Both plots are written by ``doc/plots.py`` from the runs of ``make characterise``.
+The differential output noise density at tt, best code, is shown below.
 
-7 Status
+.. image:: noise_tt.png
+
+The three plots are written by ``doc/plots.py`` from the runs of the sign-off run above.
+
+9 Status
 ========
 
-The filter is a schematic design. The drawn and extracted core (integrator 1), the
-Verilog-A model and its agreement row, and the planted layout and model faults are not built
-yet. The output noise (265.1 uV at tt) is above its 200 uV limit. Every open item is listed
-in ``signoff/pending`` with its reason.
+Every row of the specification is built and run at every corner. The rows below are not met,
+and each stands in ``signoff/pending`` with its reason.
+
+- noise: 262.0 uV at tt and 240.8 uV at slow_cold against 200 uV. Three attempts are recorded
+  in the design notes.
+- core_stability: OTA1 in the drawn and extracted core keeps 53.9 degrees at tt against 55, and
+  at four corners the core bench's operating point did not finish within its 10 minutes.
+- model_agreement and model_q: the model's edge lies up to 3.2% below the transistors', and
+  its high-pair Q falls with the code to 5.27 at fast_cold (code 7). The planted model fault
+  is not counted while model_q is missed.
+- The whole filter simulates the schematic of integrator 1, because ngspice finds no
+  operating point of the filter with the extracted core.

@@ -41,6 +41,8 @@ def best_response(folder):
     """(code, f, gain in dB) at the best code of the trim runs in FOLDER."""
     runs = {}
     for path in sorted(folder.glob("trim_*_*.raw")):
+        if path.stem.endswith("_op"):
+            continue
         code = int(path.stem.rsplit("_", 1)[1])
         _, f, h = differential(path)
         runs[code] = (f, response.to_db(h))

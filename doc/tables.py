@@ -13,11 +13,32 @@ the model bench's figures at every code instead, from its printed lines.
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = ("dhoflf", "core")
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+
+
+def limits(config):
+    """{row: limit text} from the configuration and the files it includes."""
+    found, files = {}, [ROOT / "signoff" / ("%s.toml" % config)]
+    while files:
+        data = tomllib.loads(files.pop().read_text())
+        if "include" in data:
+            files.append(ROOT / data["include"])
+        for spec in data.get("spec", []):
+            bounds = []
+            if "min" in spec:
+                bounds.append("at least %g" % spec["min"])
+            if "max" in spec:
+                bounds.append("at most %g" % spec["max"])
+            text = ", ".join(bounds) or "printed"
+            if spec.get("stretch"):
+                text += ", stretch"
+            found[spec["name"]] = text
+    return found
 
 
 def read_values(config, root):
@@ -92,12 +113,15 @@ def main():
         return 0
 
     lines = []
-    header = ["Row", "Unit", "Netlist"] + list(CORNERS)
+    header = ["Row", "Limit", "Unit", "From"] + list(CORNERS)
     body = []
     for config in CONFIGS:
+        bounds = limits(config)
         for name, (unit, netlist, columns) in cells(read_values(config, args.root)).items():
-            body.append([name, unit, netlist] + [text(columns[c]) if c in columns else ""
-                                                 for c in CORNERS])
+            # the model bench compares the model with the transistors of that netlist
+            source = "model, %s" % netlist if name.startswith("model") else netlist
+            body.append([name, bounds.get(name, ""), unit, source]
+                        + [text(columns[c]) if c in columns else "" for c in CORNERS])
     if args.rst:
         lines.append(".. list-table::")
         lines.append("   :header-rows: 1")

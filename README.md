@@ -25,36 +25,46 @@ that releases the reset switches. Every integrating capacitor is built from tuni
  BIAS   IREF and EN in, bias currents of every OTA and CMFB out, RDY and RST out
 ```
 
-## Results at the typical corner
+## Results
 
-The figures below come from the schematic (transistors, estimated wire loads) at tt, 1.8 V
-and 27 C, each from one run of the bench named, `signoff sim signoff/dhoflf.toml BENCH
---corner tt`, at the commit that holds this table. The limits are those of the
-specification.
+Every row of both sign-off configurations at every corner, from one whole sign-off run:
+`.ci/run` on a clean clone of commit b0bf903. The From column says whether a figure comes from
+the schematic (transistors with estimated wire loads), the extracted core, or the Verilog-A
+model compared with the schematic. Mismatch rows give the least and greatest of ten
+fixed-seed samples. The datasheet holds the same table. What is not met
+yet, with its reason, is listed in `signoff/pending`.
 
-| Row | Figure | Limit | Bench |
-|---|---|---|---|
-| wakeup | 25.7 us | at most 60 us | wakeup |
-| wakeup_final | 0.07 % | at most 5% | wakeup |
-| startup | 0.12 mV | at most 50 mV | startup |
-| passband | 1.197 dB | at most 1.5 dB | trim, code 3 |
-| band_edge | 244.4 kHz | 230 to 270 kHz | trim |
-| attenuation_1mhz | 77.1 dB | printed | trim |
-| polarity | 1.09 deg | at most 10 deg | trim |
-| noise | 265.1 uV, not met | at most 200 uV | noise |
-| linearity | -83.4 dBc | at most -60 dBc | thd |
-| active_current | 1.304 mA | at most 1.6 mA | supply |
-| function_typical | 1.51 dB | at least 0 dB | function |
-| stability_dm | 68.4 deg | at least 55 deg | loop |
-| stability_cm | 59.8 deg | at least 45 deg | loop |
-| temperature_drift | 1.243 dB | at most 1.5 dB, stretch | drift |
+| Row | Limit | Unit | From | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|---|
+| wakeup | at most 60 | us | schematic | 25.38 | 35.79 | 30.75 | 19.12 | 18.08 |
+| startup | at most 50 | mV | schematic | 0.5556 | 5.314 | 4.264 | 5.91 | 2.424 |
+| passband | at most 1.5 | dB | schematic | 1.088 | 1.102 | 1.25 | 1.245 | 1.075 |
+| passband_mismatch | at most 1.5 | dB | schematic | 1.039 to 1.164 |  |  |  |  |
+| band_edge | at least 230, at most 270 | kHz | schematic | 246.6 | 240.6 | 252.8 | 248.2 | 250.9 |
+| untuned_edge | printed, stretch | kHz | schematic | 246.6 | 198 | 187 | 336.7 | 316.4 |
+| attenuation_1mhz | printed, stretch | dB | schematic | 76.89 | 78.26 | 75.65 | 76.6 | 75.85 |
+| noise | at most 200 | uV | schematic | 262 | 240.8 |  |  |  |
+| linearity | at most -60 | dBc | schematic | -83.16 | -85.29 |  |  |  |
+| active_current | at most 1.6 | mA | schematic | 1.304 |  |  |  |  |
+| powerdown_current | at most 1 | uA | schematic |  |  |  |  | 0.008859 |
+| temperature_drift | at most 1.5, stretch | dB | schematic | 1.156 | 1.25 | 1.25 | 1.245 | 1.245 |
+| function_typical | at least 0 | dB | schematic | 1.494 |  |  |  |  |
+| function | at least 0 | dB | schematic | 1.494 | 1.346 | 1.322 | 1.704 | 1.67 |
+| stability_dm | at least 55 | deg | schematic | 68.28 | 67.81 | 74.79 | 61.17 | 60.35 |
+| stability_cm | at least 45 | deg | schematic | 59.94 | 56.35 | 60 | 58.25 | 57.54 |
+| model_agreement | at most 3 | % | model, schematic | 2.323 | 1.841 | 1.631 | 3.215 | 3.071 |
+| model_q | at least 5.389, at most 5.723 |  | model, schematic | 5.436 | 5.428 | 5.706 | 5.265 | 5.425 |
+| wakeup_final | at most 5 | % | schematic | 0.1086 | 0.1684 | 0.2939 | 0.6668 | 0.5064 |
+| polarity | at most 10 | deg | schematic | 1.097 | 1.121 | 1.074 | 1.082 | 1.081 |
+| band_edge_mismatch | at least 230, at most 270 | kHz | schematic | 245.8 to 247.5 |  |  |  |  |
+| passband_mismatch_worst_corner | at most 1.5 | dB | schematic |  |  | 1.079 to 1.466 | 1.159 to 1.31 |  |
+| ota_gain_in_place | at least 66 | dB | schematic | 70.56 | 72.31 | 69.29 | 71.57 | 67.34 |
+| inplace_fit | at most 2 | % | schematic | 1.198 | 1.565 | 1.899 | 0.6842 | 0.6516 |
 
-Over the ten fixed-seed mismatch samples at tt, each at its own best code, the passband
-ripple spans 1.161 to 1.317 dB (passband_mismatch, at most 1.5 dB) and the band edge 242.9 to
-244.8 kHz (band_edge_mismatch, 230 to 270 kHz) (schematic, tt, trim, 10 samples).
-The power-down current is specified at fast_hot only, where the supply bench gives 0.0089 uA
-(schematic, fast_hot, supply). What is not met yet, with its reason,
-is listed in `signoff/pending`.
+The core configuration's row core_stability left no figure in this run, because the core
+bench did not finish at four of the five corners. On the extracted core it read 53.9 degrees
+at tt (`signoff sim signoff/core.toml core --corner tt`), against at least 55. DRC, LVS and
+the planted layout fault passed in the same run.
 
 ## Use
 
