@@ -19,11 +19,12 @@ import sys
 import numpy as np
 
 import inplace as inplace_bench
+from design import flf
 import spice
 from spice import ROOT, MeasureError, deck_head, read_raw, report, response, run
 
 OSDI = ROOT / "build" / "model" / "dhoflf_model.osdi"
-MODULES = {1: 4, 2: 2, 3: 2, 4: 2, 5: 1}
+MODULES = {k + 1: count for k, count in enumerate(flf.MODULES)}
 Q_TARGET = 5.556
 CHECK_HZ = 1e6
 MATCH_TOLERANCE = 1e-3
@@ -31,24 +32,10 @@ PROBE_HZ = 100e3
 PROBE_VOLTS = 0.1
 STEP_VOLTS = 0.1
 
-# resistor groups of one side: netlist, instance pattern
-GROUPS = {
-    "rin": ("netlist/integ1.sp", r"XRinP\d*"),
-    "r11": ("netlist/integ1.sp", r"XR11P\d*"),
-    "r12": ("netlist/integ1.sp", r"XR12P\d*"),
-    "r13": ("netlist/integ1.sp", r"XR13P\d*"),
-    "r14": ("netlist/integ1.sp", r"XR14P\d*"),
-    "r15": ("netlist/integ1.sp", r"XR15P\d*"),
-    "r2": ("netlist/dhoflf.sp", r"XR2P\d*"),
-    "r3": ("netlist/dhoflf.sp", r"XR3P\d*"),
-    "r4": ("netlist/dhoflf.sp", r"XR4P\d*"),
-    "r5": ("netlist/dhoflf.sp", r"XR5P\d*"),
-    "rs1": ("netlist/integ1.sp", r"XRsP\d*"),
-    "rs2": ("netlist/integ2.sp", r"XRsP\d*"),
-    "rs3": ("netlist/integ3.sp", r"XRsP\d*"),
-    "rs4": ("netlist/integ4.sp", r"XRsP\d*"),
-    "rs5": ("netlist/integ5.sp", r"XRsP\d*"),
-}
+# resistor groups of one side: the design file's instances, and the series resistors
+GROUPS = {name.lower(): (path, pattern.replace("[PN]", "P"))
+          for name, (path, pattern) in flf.INSTANCES.items()}
+GROUPS.update({"rs%d" % k: ("netlist/integ%d.sp" % k, r"XRsP\d") for k in range(1, 6)})
 
 
 # ------------------------------------------------------------------------------
@@ -214,17 +201,23 @@ def high_pair_q(p):
 # Runs of the compiled model
 # ------------------------------------------------------------------------------
 
-def model_sweep(by_code):
-    """AC response of the compiled model at each code: {code: (f, h)}."""
-    if not OSDI.exists():
-        raise MeasureError("%s is missing: run make model" % OSDI)
+def model_instances(by_code, source):
+    """Netlist lines of one model instance per code, each driven by its own SOURCE."""
     lines = []
     for code, values in by_code.items():
         settings = " ".join("%s=%.8g" % (name, value) for name, value in sorted(values.items()))
         lines += [".model flf%d dhoflf_model %s" % (code, settings),
-                  "Vin%d  inp%d  inn%d  DC 0 AC 1" % (code, code, code),
+                  "Vin%d  inp%d  inn%d  %s" % (code, code, code, source),
                   "Rref%d inn%d  0  1" % (code, code),
                   "N%d    inp%d  inn%d  outp%d  outn%d  vcm  flf%d" % ((code,) * 6)]
+    return lines
+
+
+def model_sweep(by_code):
+    """AC response of the compiled model at each code: {code: (f, h)}."""
+    if not OSDI.exists():
+        raise MeasureError("%s is missing: run make model" % OSDI)
+    lines = model_instances(by_code, "DC 0 AC 1")
     saved = " ".join("v(outp%d) v(outn%d)" % (code, code) for code in by_code)
     text = """* model: Verilog-A FLF model at each code
 .option reltol=1e-6
@@ -251,13 +244,7 @@ def model_wakeup(by_code):
     The model is linear and starts from rest, so this is the filter's own
     settling without the start-up of the bias and the common-mode loops.
     """
-    lines = []
-    for code, values in by_code.items():
-        settings = " ".join("%s=%.8g" % (name, value) for name, value in sorted(values.items()))
-        lines += [".model flf%d dhoflf_model %s" % (code, settings),
-                  "Vin%d  inp%d  inn%d  PWL(0 0 10n %g)" % (code, code, code, STEP_VOLTS),
-                  "Rref%d inn%d  0  1" % (code, code),
-                  "N%d    inp%d  inn%d  outp%d  outn%d  vcm  flf%d" % ((code,) * 6)]
+    lines = model_instances(by_code, "PWL(0 0 10n %g)" % STEP_VOLTS)
     saved = " ".join("v(outp%d) v(outn%d)" % (code, code) for code in by_code)
     text = """* model: step response of the Verilog-A FLF model at each code
 .option reltol=1e-6

@@ -573,7 +573,7 @@ Three attempts are recorded: a longer nulling resistor, which gave nothing or lo
 4.0 pF. The last gave 61.0 degrees at fast_cold on the extracted core (``signoff sim
 signoff/core.toml core --corner fast_cold``), but OTA1's in-place wt fell from 48.6 to
 37.9 MHz at tt, and with the extracted core in the filter the predistortion then needed series
-resistors of 559 instead of 372 Ohm in integrator 1. The lead of a series resistor scales with
+resistors of 559 instead of 372 Ohm in integrator 1. The phase advance of a series resistor scales with
 the selected capacitance, and the trim bench gave 2.15 dB of ripple at slow_hot (code 0) and
 3.06 dB at fast_cold (code 7), against 1.5 dB. The Miller capacitors were put back to 3.1 pF
 and core_stability stays pending. A fix that does not slow OTA1 lies in the drawing: the gp and
@@ -1109,7 +1109,7 @@ fast_cold, and the edge row at fast_hot (3.07%). The planted fault chain_r3_slip
 model_q, and signoff does not count it while the unfaulted filter misses that row.
 
 The Q falls steadily with the code at every corner (5.87 at code 0 to 5.28 at code 7 at
-fast_cold), because the lead of each module's series resistor is omega Rs C and C grows with
+fast_cold), because the phase advance of each module's series resistor is omega Rs C and C grows with
 the code while the OTA lag does not. The design file predistorts at the nominal code. A
 series resistor that shrinks with the code, or one per switched plate, would remove this, and
 the model shows it directly.
