@@ -20,8 +20,8 @@ import re
 import sys
 
 import spice
-from loop import subckt_ports
-from spice import ROOT, MeasureError, check_state, deck_head, levels_text, report, run
+from spice import (ROOT, MeasureError, check_state, deck_head, levels_text, report, run,
+                   subckt_ports)
 
 sys.path.insert(0, str(ROOT))
 

@@ -25,22 +25,13 @@ import numpy as np
 
 import spice
 from spice import (ROOT, MeasureError, check_state, deck_head, levels_text, read_raw, report,
-                   run, settled_nodeset)
+                   run, servo_top, settled_nodeset, subckt_ports)
 
 INTEGRATORS = range(1, 6)
 CODES = (0, 7)
 MODES = ("dm", "cm")
 PROBE_OHMS = 0.1
-LEVELS = tuple(path for path in spice.LEVELS if not path.endswith("dhoflf.sp"))
-
-
-def subckt_ports(text, name):
-    """Port names of subcircuit NAME in netlist text, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(r"^\.subckt\s+%s\s+(.*)$" % name, joined, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise MeasureError("no subcircuit %s" % name)
-    return match.group(1).split()
+LEVELS = spice.BELOW_TOP
 
 
 def probed_top(indices):
@@ -116,7 +107,8 @@ def main():
         # is the same whichever loop is measured
         top, nets = probed_top(INTEGRATORS)
         folder = None
-        levels = "\n".join([levels_text(LEVELS), top])
+        below = levels_text(LEVELS)
+        levels = "\n".join([below, top])
         zero = " ".join("v%d=0 i%d=0" % (k, k) for k in INTEGRATORS)
         deck = deck_head("loop: in-place loop gain of the integrators") + """
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d phase=0 %s
@@ -134,9 +126,7 @@ set num_threads=1
             # the state a wake-up of the probed filter settles to, for the AC runs
             nodeset = settled_nodeset(code, ".param phase=0 %s" % zero, levels)
 
-            # only the extracted core needs the pseudo-transient operating point
-            pseudo = [spice.OPTRAN] if args.core else []
-            control = pseudo + ["op", "write loop_c%d_op.raw" % code]
+            control = ["op", "write loop_c%d_op.raw" % code]
             for mode in modes:
                 for k in integrators:
                     for injection in ("v", "i"):
@@ -148,13 +138,14 @@ set num_threads=1
                             control.append("alterparam i%d=%d"
                                            % (j, 1 if (j == k and injection == "i") else 0))
                         control.append("reset")
-                        control.extend(pseudo)
                         control.append("ac dec 20 1k 2g")
                         control.append("write %s.raw %s" % (
                             name, " ".join("v(%s)" % net for net in nets[k])))
+            # the AC deck's top cell carries the DC servo, anchored on that state
+            served = "\n".join([below, servo_top(nodeset, top)])
             folder = run("loop_c%d" % code,
-                         deck % (code, zero, levels, ".include %s" % nodeset,
-                                 "\n".join(control)), minutes=30, checked_state=args.core)
+                         deck % (code, zero, served, ".include %s" % nodeset,
+                                 "\n".join(control)), minutes=30)
             check_state(folder, "loop_c%d_op" % code, nodeset)
 
         # Tian: T = -1 / (1 - 1 / (2 (iv1 vx2 - vx1 iv2) + vx1 + iv2))

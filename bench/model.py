@@ -89,14 +89,17 @@ print %s > resistors.txt
 
 
 def module_capacitance():
-    """Capacitance of one tuning module (tune_cap) at each code, from its admittance."""
+    """Capacitance of one tuning module at each code, from its admittance.
+
+    The module with the drawn module's extracted parasitics (tune_cap_est), as
+    in integrators 2 to 5; the drawn modules of integrator 1 carry the same."""
     lines = []
     for code in spice.CODES:
         bits = [("vdd" if code >> bit & 1 else "0") for bit in (2, 1, 0)]
         lines += ["Va%d  a%d  mid  DC 0 AC 1" % (code, code),
-                  "Xc%d  a%d  mid  %s  vdd  0  tune_cap" % (code, code, "  ".join(bits))]
+                  "Xc%d  a%d  mid  %s  vdd  0  tune_cap_est" % (code, code, "  ".join(bits))]
     text = deck_head("model: tuning module at each code") + """
-.include netlist/tune_cap.sp
+.include netlist/tune_cap_est.sp
 Vdd   vdd  0  {vdd}
 Vmid  mid  0  {vdd/2}
 %s

@@ -25,7 +25,7 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap",
+LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap", "tune_cap_est",
           "reset_switch")
 
 ANALYSIS = re.compile(r"^noise\s+(.*\S)\s*$", re.MULTILINE)

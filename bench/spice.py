@@ -9,26 +9,32 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import response  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
-from measure.rawfile import read_raw  # noqa: E402
+from measure.rawfile import read_last_point, read_raw  # noqa: E402
 
 # "transient op started": every DC method failed and ngspice fell back to a
 # pseudo-transient, whose end state need not be the operating point
 ERROR_MARKERS = ("error", "aborted", "singular matrix", "timestep too small",
                  "could not find", "unknown subckt", "no such vector", "transient op started")
-TRANSIENT_OP = "transient op started"
 
-# Operating point with the extracted core: Newton from the settled state, then a
-# 100 us pseudo-transient of a wake-up with EN high. gmin and source stepping are
-# skipped, because there they end in states 10 mV off the settled one. The
-# caller compares the result with the settled state (check_state).
-OPTRAN = "optran 1 0 0 100n 100u 0"
+# DC servo of the lossless integrators. Integrators 2 to 5 hold no resistor
+# across their capacitors, so each state's DC level is set by the next
+# integrator's offset through a chain of OTA gains: the DC equations are
+# ill-conditioned, and with the extracted core Newton fails even from the
+# settled state, with or without its parasitic capacitors. The servo puts
+# 1 TH in series with a DC source from each output to the summing node that
+# its capacitor feeds, where the reset switch sits. The source holds the
+# difference of the two nodes in the settled state, so the servo carries no
+# current at that state and the operating point stays the circuit's own
+# (check_state). At 1 kHz it is 6e15 Ohm beside the 8 MOhm of 20 pF, so the
+# AC, noise and loop runs do not see it.
+SERVO_HENRY = 1e12
+SERVO_INTEGRATORS = (2, 3, 4, 5)
 
 
 def environment(name):
@@ -57,7 +63,8 @@ def deck_head(title):
 # project netlists above the leaf blocks, in order of inclusion
 LEVELS = ("netlist/wire_loads.sp", "netlist/integ1.sp", "netlist/integ2.sp", "netlist/integ3.sp",
           "netlist/integ4.sp", "netlist/integ5.sp", "netlist/dhoflf.sp")
-LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap",
+BELOW_TOP = LEVELS[:-1]
+LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap", "tune_cap_est",
           "reset_switch")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
@@ -88,12 +95,8 @@ def levels_text(files=LEVELS):
     return "\n".join(lines)
 
 
-def run(name, text, minutes=20, checked_state=False):
-    """Run deck text as NAME.sp in the run folder; raise on any ngspice error.
-
-    CHECKED_STATE: the deck finds its operating point with OPTRAN and the caller
-    checks that point, so the pseudo-transient is allowed.
-    """
+def run(name, text, minutes=20):
+    """Run deck text as NAME.sp in the run folder; raise on any ngspice error."""
     folder = run_folder()
     (folder / ".spiceinit").write_text(
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -105,13 +108,62 @@ def run(name, text, minutes=20, checked_state=False):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=60 * minutes)
     lines = log.read_text(errors="replace").lower().splitlines()
-    markers = [marker for marker in ERROR_MARKERS if not (checked_state and marker == TRANSIENT_OP)]
-    bad = [line for line in lines if any(marker in line for marker in markers)
+    bad = [line for line in lines if any(marker in line for marker in ERROR_MARKERS)
            and "warning" not in line]
     if result.returncode != 0 or bad:
         raise MeasureError("ngspice failed on %s (exit %d): %s"
                            % (deck, result.returncode, "; ".join(bad[:3]) or "see the log"))
     return folder
+
+
+def subckt_ports(text, name):
+    """Port names of subcircuit NAME in netlist text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+%s\s+(.*)$" % name, joined, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasureError("no subcircuit %s" % name)
+    return match.group(1).split()
+
+
+def instance_nets(text, instance, cell):
+    """{port: net} of INSTANCE of CELL in the top-cell text."""
+    ports = subckt_ports((ROOT / "netlist" / ("%s.sp" % cell)).read_text(), cell)
+    lines = [line for line in re.sub(r"\n\+", " ", text).splitlines()
+             if re.match(r"%s\s" % instance, line)]
+    if len(lines) != 1:
+        raise MeasureError("top cell: no single instance %s" % instance)
+    return dict(zip(ports, lines[0].split()[1:1 + len(ports)]))
+
+
+def servo_top(nodeset, text=None):
+    """Top-cell TEXT (netlist/dhoflf.sp by default) with the DC servo, anchored
+    on the settled state in the run folder's file NODESET."""
+    text = (ROOT / "netlist" / "dhoflf.sp").read_text() if text is None else text
+    pins = subckt_ports(text, "dhoflf")
+    settled = {}
+    for line in (run_folder() / nodeset).read_text().splitlines():
+        settled[line.split()[1]] = float(line.split()[3])
+
+    def level(net):
+        name = "v(%s)" % (net if net in pins else "xdut.%s" % net)
+        if name not in settled:
+            raise MeasureError("%s: no settled level of %s" % (nodeset, name))
+        return settled[name]
+
+    servo = ["* DC servo of the bench, anchored on the settled state (spice.py)"]
+    for k in SERVO_INTEGRATORS:
+        nets = instance_nets(text, "Xint%d" % k, "integ%d" % k)
+        for side, (out, summing) in enumerate((("outp", "sumn"), ("outn", "sump"))):
+            a, b = nets[out], nets[summing]
+            servo += ["Lservo%d%d  %s  servo%d%d  %g" % (k, side, a, k, side, SERVO_HENRY),
+                      "Vservo%d%d  servo%d%d  %s  DC %.12g" % (k, side, k, side, b,
+                                                                level(a) - level(b))]
+    lines = text.splitlines()
+    end = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if not end:
+        raise MeasureError("top cell: no .ends")
+    lines[end[0]:end[0]] = servo
+    return "\n".join(lines) + "\n"
 
 
 _SETTLED = {}
@@ -160,8 +212,7 @@ write %s.raw
 
 def node_voltages(path):
     """Node voltages at the last point of a raw file, device-internal nodes left out."""
-    plot = read_raw(path)
-    state = {name: float(np.real(values[-1])) for name, values in plot.traces.items()
+    state = {name: value for name, value in read_last_point(path).items()
              if name.startswith("v(") and "#" not in name}
     if not state:
         raise MeasureError("%s: no node voltages" % path)
@@ -196,10 +247,13 @@ def settled_deck(title, code, analysis, extra="", options=""):
     """Deck of the enabled filter at CODE, driven by Vac (AC 1) on dif, whose
     operating point starts from its settled state and is written as op.raw
     for check_state. ANALYSIS is the control part, EXTRA changes the circuit
-    (a temperature) and OPTIONS only the solver."""
+    (a temperature) and OPTIONS only the solver. The top cell carries the DC
+    servo."""
+    nodeset = settled_nodeset(code, extra)
     return deck_head(title) + """%s
 %s
 .param en_start=1 en_end=1 t_en=1u vdd_start={vdd} t_ramp=1n code=%d
+%s
 %s
 .include bench/fixture.inc
 .include %s
@@ -211,7 +265,7 @@ write op.raw
 %s
 .endc
 .end
-""" % (options, extra, code, levels_text(), settled_nodeset(code, extra), analysis)
+""" % (options, extra, code, levels_text(BELOW_TOP), servo_top(nodeset), nodeset, analysis)
 
 
 def settled_run(name, text, code, extra="", minutes=20):

@@ -38,8 +38,15 @@ OMEGA = 2 * math.pi * EDGE_HZ
 SCALE = [1.8, 1.8, 1.8, 1.8, 1.0]          # state swing scale factors s1..s5
 MODULES = [4, 2, 2, 2, 1]                   # tuning-capacitor modules per side
 MODULE_NOMINAL_F = 20e-12                   # C(code)/C0 = (60 + 7 code)/80
+MODULE_PARASITIC_F = 1.18e-12               # extracted, per module at 20 pF (netlist/gen_tune_cap.py)
 Q_TOLERANCE = 0.03                          # high-Q pair within 3%
 WT_SPREAD = 0.30                            # unity-gain frequency over corners
+# Share of the way from the corner mean of 1/A towards the worst corner. The
+# search below picks 0.3 by this file's model, which is 0.16 dB pessimistic at
+# slow_hot on the extracted core; there the trim bench's ten samples at
+# fast_cold went to 1.529 dB. -0.2 moves the predistortion towards fast_cold
+# (design notes, section 4.11).
+BLEND = -0.2
 
 SUMMING_PARASITIC_F = 1.5e-12               # switch junctions and wires per side
 
@@ -384,6 +391,10 @@ def main():
                         help="CSV of in-place OTA figures (corner, ota, wt_hz, a0_db, p2_hz)")
     parser.add_argument("--apply", action="store_true",
                         help="write the drawn resistor lengths into the netlists")
+    parser.add_argument("--blend", type=float, default=BLEND,
+                        help="share of the way from the corner mean to the worst corner")
+    parser.add_argument("--search", action="store_true",
+                        help="the blend of the least worst-corner ripple of this file's model")
     args = parser.parse_args()
     figures = read_inplace_figures(ROOT / args.inplace)
 
@@ -431,8 +442,9 @@ def main():
             wt / 1e6, gain, pole / 1e6) for wt, gain, pole in figures[corner]))
 
     # predistortion at the ripple edge from 1/A, blended from the corner mean
-    # towards the worst corner for the least worst-corner ripple
-    capacitors = [m * MODULE_NOMINAL_F for m in MODULES]
+    # towards the worst corner (BLEND, or the search for the least worst-corner
+    # ripple of the model)
+    capacitors = [m * (MODULE_NOMINAL_F + MODULE_PARASITIC_F) for m in MODULES]
     frequencies = np.logspace(3, 6.3, 1200)
     mean = [np.mean([inverse_gain(figures[c][k], OMEGA) for c in corners]) for k in range(5)]
 
@@ -448,13 +460,13 @@ def main():
 
     worst_corner, _ = worst(*design(mean))
     search = []
-    for blend in np.linspace(0, 1, 11):
+    for blend in (np.linspace(0, 1, 11) if args.search else [args.blend]):
         target = [(1 - blend) * mean[k] + blend * inverse_gain(figures[worst_corner][k], OMEGA)
                   for k in range(5)]
         scale, ohms = design(target)
         search.append((worst(scale, ohms)[1], blend, scale, ohms))
     _, blend, conductance_scale, series_ohms = min(search)
-    print("\nPredistortion: 1/A at the edge, %.1f of the way from the mean of %s to %s"
+    print("\nPredistortion: 1/A at the edge, %.2f of the way from the mean of %s to %s"
           % (blend, ", ".join(corners), worst_corner))
     print("  %-4s %10s %10s %12s %12s %12s" % ("k", "scale", "Rs ohm", "1/(wt C)", "Rs/(1/wt C)",
                                                "Rs module"))

@@ -517,19 +517,29 @@ were tried on a copy of the loop deck at tt, code 0 (``op`` only). ``gmin=1e-10`
 differential offset at the outputs, which the state check rejects. ``rshunt=1e12`` gave
 outputs of 0.777 and 1.023 V. ``reltol`` of 1e-6 and 1e-7 with tighter ``abstol`` and
 ``vntol``, ``pivrel`` of 0.1 to 0.9, ``noopiter`` and a run without ``ngbehavior=hsa`` left
-Newton failing as before. The same deck with every parasitic capacitor taken out of the
-extracted netlist converged at the first Newton attempt, so the failure depends on the
-parasitic capacitors, which should not enter a DC solution. The cause inside ngspice was not
-found.
+Newton failing as before. A first trial with every parasitic capacitor taken out of the
+extracted netlist converged. Repeated on the core bench's loop deck at tt, code 0, the same
+deck without the capacitors failed Newton and every stepping method as well, and KLU in place
+of Sparse failed too, so the capacitors were not the cause.
 
-``optran 1 0 0 100n 100u 0`` tries Newton, skips gmin and source stepping and then runs a
-100 us pseudo-transient. The pseudo-transient does not start from the node set (a 1 us one
-left plates at 2.5 V) but is a wake-up with EN high from the start. On the core bench it ended
-within 0.1 mV of the settled state in 26 s at tt, and the core bench uses it, with the state
-check after it. On the whole-filter benches it failed with a time step too small (model bench,
-tt) or ran for more than 10 minutes (trim bench, fast_cold, and a loop deck with the output
-parasitics taken out). The whole-filter configuration therefore still simulates the schematic
-of integrator 1, and the item stays pending.
+Cause: integrators 2 to 5 hold no resistor across their capacitors. At DC the input of each
+must sit at its OTA's offset, so every state is set by the next integrator's offset through a
+chain of OTA gains of about 3500, and the DC equations of the filter are ill-conditioned. The
+order in which the sparse solver eliminates the extracted nets decides whether Newton meets
+its tolerances.
+
+Fix: every deck that needs an operating point of the whole filter gives the top cell a DC
+servo (``bench/spice.py``). From each output of integrators 2 to 5 to the summing node that its
+capacitor feeds, where the reset switch sits, it puts 1 TH in series with a DC source. The source
+holds the difference of the two nodes in the state that a wake-up settles to. At that state the
+servo carries no current, so the operating point is the circuit's own, and ``check_state``
+compares it with the settled state node by node as before (2 mV). At 1 kHz the servo is
+6e15 Ohm beside 8 MOhm for 20 pF, so the AC, noise and loop runs do not see it. On the loop
+deck above, Newton then converged at its first attempt in 3.3 s, within 5 uV of the settled
+state on all 494 nodes. The pseudo-transient operating point (``optran``) is no longer used
+anywhere. The core bench took 4 minutes at tt with the servo (``signoff sim signoff/core.toml core
+--corner tt``), and the whole-filter configuration simulates the extracted core again: the
+trim bench ran at tt in 6 minutes.
 
 4.9 Loop margin of OTA1 on the extracted core
 ---------------------------------------------
@@ -579,16 +589,131 @@ the selected capacitance, and the trim bench gave 2.15 dB of ripple at slow_hot 
 and core_stability stays pending. A fix that does not slow OTA1 lies in the drawing: the gp and
 gn lines and the cascode nodes of OTA1 routed apart, which was worth about 7 degrees above.
 
+The figures above were taken with the pseudo-transient operating point. With the DC servo of
+section 4.8 the core bench gave 53.9 degrees at tt, 56.2 at slow_cold, 48.8 at fast_cold and,
+in a run on a free core, 58.7 at slow_hot (``signoff sim signoff/core.toml core``; slow_hot and
+fast_hot did not finish within the bench's 10 minutes while nine runs shared eight cores, so the
+cut is now 20 minutes). Copies of the extracted netlist at tt, through ``bench/loop.py --core``,
+split the loss further:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parasitic capacitors taken out
+     - Least margin at tt (deg)
+   * - none
+     - 53.9
+   * - on the cascode nodes xp and xn
+     - 59.5
+   * - on the tail and the bias nets nb, ncas and ns
+     - 57.0
+   * - on the first-stage outputs gp and gn
+     - 55.3
+
+Attempt 4, the drawing. The layout script laid every channel's met3 tracks, and the met4
+trunks, in the alphabetical order of their nets, so OTA1's nets sat side by side at the least
+pitch. The script now interleaves OTA1's inner nets, its outputs and the summing nodes with
+quiet nets and leaves an empty track where two of them would still meet. Extraction gave 15
+instead of 119 fF between gp and gn, 8 instead of 111 fF between the outputs, 81 instead of
+275 fF between the summing nodes and 70 instead of 147 fF from the tail to xn. The 118 fF
+between xp and xn did not change, so it lies inside the device rows and not in the channels.
+The margin rose by 1.7 degrees, to 55.6 at tt and 50.5 at fast_cold (``bench/loop.py --core`` on
+the new extraction, in copies of the core bench's decks).
+
+Attempt 5, Miller capacitors of 3.5 pF (two plates of 29.75 um a side) with the drawing of
+attempt 4. A copy at fast_cold gave 56.3 degrees. In place OTA1's wt falls from 48.1 to
+42.9 MHz at tt (inplace bench, every corner, ``make predistort``), about half the loss of the
+4.0 pF of attempt 3, and the predistortion gives integrator 1 series resistors of 462 Ohm. With
+the predistortion redone on the extracted core, the core bench gave 56.9 degrees at fast_cold
+(``signoff sim signoff/core.toml core --corner fast_cold``); the other corners are in the
+sign-off run.
+
 4.10 Module parasitics
 ----------------------
 
 The top-to-bottom coupling of section 4.6 is 4.5% of each plate, and the extraction gives each
 plate about 0.5% of its capacitance from the top plate to ground and 0.75% from the bottom plate
-to ground. For the filter with the extracted core these were given to the modules of
-integrators 2 to 5 as plain capacitors beside each plate, the summing-node wire loads of
-integrator 1 were dropped, and the design file took the module capacitance 4.5% higher. All of
-this was taken back with the extracted core (section 4.8), since the schematic of integrator 1
-carries none of it.
+to ground. With the extracted core back in the filter (section 4.8) these were given to the
+modules of integrators 2 to 5 as plain capacitors beside each plate (``tune_cap_est``), the
+summing-node wire loads of integrator 1 were dropped, and the design file took the module
+capacitance 4.5% higher.
+
+Failure: with the predistortion redone on that basis, the trim bench on the extracted core gave
+1.38 dB of ripple at tt (code 3), 1.53 dB at slow_cold (code 1) and 2.23 dB at slow_hot (code 0),
+against 1.08, 1.08 and 1.32 dB in the design file; fast_cold (code 7) and fast_hot (code 6) came
+out as the design file said (``signoff sim signoff/dhoflf.toml trim``, every corner). Taking the
+parasitic capacitors of the summing nodes out of a copy changed tt by 0.01 dB. Cause: the
+capacitance that integrator 1 presents between summing node and output is not the plates plus
+4.5% of the selected ones. ``design/module_parasitics.py`` measures it at 100 kHz with the OTA
+off, extracted and schematic, at every code (tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Schematic, per module (pF)
+     - Extracted, per module (pF)
+     - Extra (%)
+   * - 0
+     - 15.00
+     - 16.05
+     - 6.98
+   * - 3
+     - 20.25
+     - 21.43
+     - 5.83
+   * - 7
+     - 27.25
+     - 28.48
+     - 4.52
+
+About 1.1 pF a module is there at every code: the top-plate line of a module runs over all of
+its plates, and the idle plates, parked on the bottom line, keep it. The estimate was right only
+at code 7. Integrator 1's gain then stood 2.4% low at code 0 and 1.3% low at code 3 against the
+other four, and the design file's sensitivity, -6.6% of the high-pair Q per 1% of integrator 1's
+gain, turns that into the ripple seen. Fix: the script fits the extra capacitance as 1.106 pF
+fixed plus 0.009, 0.061 and 0.115 pF for bits 0 to 2 (residuals within 0.06 pF), the generator
+gives ``tune_cap_est`` exactly these couplings, and the design file takes 1.18 pF a module at its
+nominal 20 pF. Every integrator then has the same capacitance per code.
+
+4.11 Predistortion on the extracted core
+----------------------------------------
+
+With the module parasitics of section 4.10, the design file's own search put the predistortion
+0.3 of the way from the corner mean of 1/A to slow_hot. The trim bench on the extracted core
+then gave 1.18 dB at tt, 1.26 at slow_cold, 1.16 at slow_hot, 1.38 at fast_cold and 1.12 at
+fast_hot, and ten mismatch samples at fast_cold went up to 1.529 dB (sample 7), against
+1.5 dB (``signoff sim signoff/dhoflf.toml trim``, every corner, and ``--corner fast_cold
+--samples 10``). The design file predicted 1.30 dB at fast_cold and 1.32 dB at slow_hot, so its
+model is close at fast_cold but 0.16 dB pessimistic at slow_hot, where the search aims.
+
+The blend is therefore set in the design file (``BLEND``; ``--search`` gives the model's
+choice). Ten samples at fast_cold and at slow_hot, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blend
+     - fast_cold nominal / worst sample (dB)
+     - slow_hot nominal / worst sample (dB)
+   * - 0.3 (the model's choice)
+     - 1.377 / 1.529
+     - 1.156 / not run
+   * - 0.1
+     - 1.341 / 1.500
+     - 1.135 / 1.366
+   * - -0.2 (taken)
+     - 1.263 / 1.374
+     - 1.079 / 1.274
+
+At -0.2 the design file predicts 1.55 dB at slow_hot and a high-pair Q 7% above 5.556 there,
+which the transistors do not show. The Verilog-A model takes the same in-place figures, so its
+Q row is judged against the same optimism at slow_hot (section 6).
+
+``design/inplace_figures.csv`` was collected (``make predistort``) with the 3.5 pF Miller
+capacitors of section 4.9 and the extracted core, before the module parasitics of section 4.10
+and this blend changed the resistors; it was not collected again. The inplace bench of the
+sign-off run gives the figures of the circuit as drawn now.
 
 5 In-place OTA figures and margins
 ==================================

@@ -181,14 +181,16 @@ single-block runs at one corner, and added two cases from whole-filter runs of t
      - The model prints the Q of its high pole pair, from the eigenvalues of the same
        equations that the compiled model is checked against, held within 3% of 5.556 by a row
        of the project's own.
-     - model bench, row model_q at every corner; planted fault chain_r3_slip (R3 14% short),
+     - model bench, row model_q at every corner; planted fault chain_r3_slip (R3 15% short),
        aimed at model_q
    * - DR16
      - The 0.05 dB left for the core's parasitics is about 0.1% of integrator 1's
        capacitance, and integrators 2 to 5 stay schematic.
      - risks passband on the extracted core
-     - Top-plate and summing-side wiring is kept off the bottom plates, and the module's
-       extracted parasitics are given to the schematic modules of integrators 2 to 5.
+     - Top-plate and summing-side wiring is kept off the bottom plates. The capacitance that
+       the extracted integrator 1 shows per module at each code (design/module_parasitics.py:
+       1.1 pF fixed, about 7% at code 0 and 4.5% at code 7) is given to the schematic modules
+       of integrators 2 to 5 and to the design file.
      - passband row on the extracted core, every corner
    * - DR17
      - Ten mismatch samples at slow_hot gave 1.279 to 1.646 dB of ripple while the locked

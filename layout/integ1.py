@@ -378,6 +378,42 @@ class Row:
 # Channels and trunks
 # ------------------------------------------------------------------------------
 
+# OTA1's inner nets, its outputs and the summing nodes never run on neighbouring
+# tracks or trunks: side by side at the least pitch, the cascode nodes and the
+# tail took 5 to 6 degrees of OTA1's loop margin (design notes, extracted core).
+def spaced(net):
+    return net.startswith("xota_") or net in ("oxp", "oxn", "sump", "sumn")
+
+
+def track_slots(nets):
+    """Slot of each net in NETS (in order), an empty slot between two spaced nets."""
+    slots, index, previous = {}, 0, None
+    for net in nets:
+        if previous is not None and spaced(previous) and spaced(net):
+            index += 1
+        slots[net] = index
+        index += 1
+        previous = net
+    return slots
+
+
+def channel_order(nets):
+    """Quiet nets interleaved with spaced ones, so that few slots stay empty."""
+    loud = sorted(net for net in nets if spaced(net))
+    quiet = sorted(net for net in nets if not spaced(net))
+    order = []
+    while loud or quiet:
+        if loud:
+            order.append(loud.pop(0))
+        if quiet:
+            order.append(quiet.pop(0))
+    return order
+
+
+def channel_tracks(nets):
+    return track_slots(channel_order(nets))
+
+
 def wire(draw, rows, extra, ports, trunk_right):
     """Tracks below every row, met4 trunks at the left for nets that leave one."""
     channels = []
@@ -388,7 +424,7 @@ def wire(draw, rows, extra, ports, trunk_right):
         for net, x, kind in extra.get(row.name, []):
             nets.setdefault(net, []).append((x, None, kind))
         low = row.cell.dbbox().bottom + dy - 1.2
-        tracks = {net: snap(low - index * TRACK_PITCH) for index, net in enumerate(sorted(nets))}
+        tracks = {net: snap(low - slot * TRACK_PITCH) for net, slot in channel_tracks(nets).items()}
         channels.append((nets, tracks))
 
     seen = {}
@@ -397,7 +433,8 @@ def wire(draw, rows, extra, ports, trunk_right):
             seen[net] = seen.get(net, 0) + 1
     trunked = [net for net in ports] + sorted(net for net, count in seen.items()
                                               if count > 1 and net not in ports)
-    trunk_x = {net: snap(trunk_right - index * TRUNK_PITCH) for index, net in enumerate(trunked)}
+    trunk_x = {net: snap(trunk_right - slot * TRUNK_PITCH)
+               for net, slot in track_slots(trunked).items()}
 
     spans = {}
     for nets, tracks in channels:
@@ -657,7 +694,7 @@ def main():
     cursor = 0.0
     for row in rows:
         box = row.cell.dbbox()
-        tracks = len({net for net, _, _ in row.terminals})
+        tracks = max(channel_tracks({net for net, _, _ in row.terminals}).values()) + 1
         if row.deep:
             cursor -= DEEP_GAP
             tracks += 5 * len(ARRAY_ORDER)

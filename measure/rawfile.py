@@ -166,3 +166,51 @@ def read_raw_plots(path, names=None):
     """Every plot of an ngspice raw file, as a list of RawPlot in file order."""
     plots = _load(path)
     return [_extract(plot_data, path, names) for plot_data in plots]
+
+
+def read_last_point(path):
+    """{trace: value} at the last point of a one-plot, real, binary raw file.
+
+    spicelib reads each trace separately, which takes 40 s for the 5000 traces
+    of a settled state with the extracted core; this reads the block at once,
+    with the same checks on the header and on the size of the data.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError("raw file %s does not exist" % path)
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError("raw file %s is not binary" % path)
+    header = data[:marker].decode("latin-1").splitlines()
+    if data.count(b"Plotname:") != 1:
+        raise MeasureError("raw file %s does not hold exactly one plot" % path)
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise MeasureError("raw file %s: unreadable variable line '%s'" % (path, line))
+            names.append(parts[1].lower())
+        elif line.startswith("Variables:"):
+            in_variables = True
+        else:
+            key, _, value = line.partition(":")
+            fields[key.strip().lower()] = value.strip()
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError("raw file %s: no variable or point count" % path) from None
+    if "complex" in fields.get("flags", "").lower():
+        raise MeasureError("raw file %s holds complex data" % path)
+    if len(names) != count or points < 1:
+        raise MeasureError("raw file %s: %d variables listed, %d promised, %d points"
+                           % (path, len(names), count, points))
+    block = data[marker + len(b"Binary:\n"):]
+    if len(block) != 8 * count * points:
+        raise MeasureError("raw file %s holds %d data bytes, its header promises %d"
+                           % (path, len(block), 8 * count * points))
+    values = np.frombuffer(block, dtype="<f8").reshape(points, count)[-1]
+    return dict(zip(names, values.tolist()))

@@ -11,10 +11,10 @@ Xota      sump sumn oxp  oxn  cmc bias_ota en enb vdd vss        ota5
 Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb2
 
 * capacitor, one module a side, each behind its own series resistor
-XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=15.14  $ 932 ohm, from the in-place OTA figures (design file)
-XCP1      mp1  outp t2 t1 t0 vdd vss                             tune_cap
-XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=15.14
-XCN1      mn1  outn t2 t1 t0 vdd vss                             tune_cap
+XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=12.08  $ 758 ohm, from the in-place OTA figures (design file)
+XCP1      mp1  outp t2 t1 t0 vdd vss                             tune_cap_est
+XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=12.08
+XCN1      mn1  outn t2 t1 t0 vdd vss                             tune_cap_est
 
 * reset across each capacitor
 XrstP     sumn outp rst vdd vss                                  reset_switch

@@ -39,10 +39,10 @@ XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=120    nf=60  ad=
 * Miller compensation
 XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=5.58                                                         $ 1.55 kOhm puts the zero near the output pole
 XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=5.58
-XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=28 L=28                                                                $ 3.1 pF in two plates, 2.3 pF left 53 deg in place at fast_cold
-XC2    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=28 L=28
-XC3    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=28 L=28
-XC4    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=29.75 L=29.75                                                          $ 3.5 pF in two plates: 3.1 pF left 50.5 deg on the extracted core at fast_cold
+XC2    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=29.75 L=29.75
+XC3    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=29.75 L=29.75
+XC4    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=29.75 L=29.75
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   

@@ -8,8 +8,8 @@
 + s3p s3n s4p s4n s5p s5n vss
 
 * states, each runs to the summing node of integrator 1 and the next stage
-Cx1p      x1p  vss  0.40p
-Cx1n      x1n  vss  0.40p
+Cx1p      x1p  vss  0.20p                                $ the run to integrator 2, the rest is drawn
+Cx1n      x1n  vss  0.20p
 Cx2p      x2p  vss  0.50p
 Cx2n      x2n  vss  0.50p
 Cx3p      x3p  vss  0.50p
@@ -19,9 +19,7 @@ Cx4n      x4n  vss  0.50p
 Cx5p      x5p  vss  0.60p                                $ also runs to the output pin
 Cx5n      x5n  vss  0.60p
 
-* summing nodes
-Cs1p      s1p  vss  0.30p                                $ six resistors and four modules
-Cs1n      s1n  vss  0.30p
+* summing nodes, integrator 1's inside its drawn layout
 Cs2p      s2p  vss  0.15p
 Cs2n      s2n  vss  0.15p
 Cs3p      s3p  vss  0.15p

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, read_raw, read_raw_plots
+from measure import MeasureError, read_last_point, read_raw, read_raw_plots
 
 DECK = Path(__file__).parent / "cases" / "rc.cir"
 RC = 1e-6
@@ -154,3 +154,26 @@ def test_nan_trace(tmp_path, cases):
     with pytest.raises(MeasureError, match="v\\(out\\).*NaN"):
         read_raw(path)
     assert read_raw(path, names=["v(in)"])["v(in)"][-1] == pytest.approx(1.0)
+
+
+def test_last_point_matches_the_full_reader(cases):
+    """The fast reader of the settled state gives what spicelib gives at the last point."""
+    for name in ("rc_tran_binary.raw", "rc_op.raw"):
+        fast = read_last_point(cases / name)
+        plot = read_raw(cases / name)
+        for trace, values in plot.traces.items():
+            assert fast[trace] == pytest.approx(float(np.real(values[-1])), abs=0, rel=1e-15)
+        assert {trace for trace in fast if trace != "time"} >= set(plot.traces)
+
+
+def test_last_point_refuses_ascii_and_short_files(cases, tmp_path):
+    with pytest.raises(MeasureError, match="not binary"):
+        read_last_point(cases / "rc_ac_ascii.raw")
+    with pytest.raises(MeasureError, match="complex"):
+        read_last_point(cases / "rc_ac_binary.raw")
+    short = tmp_path / "short.raw"
+    short.write_bytes((cases / "rc_tran_binary.raw").read_bytes()[:-8])
+    with pytest.raises(MeasureError, match="promises"):
+        read_last_point(short)
+    with pytest.raises(MeasureError, match="one plot"):
+        read_last_point(cases / "rc_two_plots.raw")
