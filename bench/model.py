@@ -89,19 +89,23 @@ print %s > resistors.txt
 
 
 def module_capacitance():
-    """Capacitance of one tuning module at each code, from its admittance.
+    """Capacitance of one tuning module at each code, top to bottom.
 
     The module with the drawn module's extracted parasitics (tune_cap_est), as
-    in integrators 2 to 5; the drawn modules of integrator 1 carry the same."""
+    in integrators 2 to 5; the drawn modules of integrator 1 carry the same.
+    The top is driven and the current is read at the bottom, so the plates'
+    capacitance to ground, a load on the series node and on the output, is
+    not taken for integrating capacitance."""
     lines = []
     for code in spice.CODES:
         bits = [("vdd" if code >> bit & 1 else "0") for bit in (2, 1, 0)]
-        lines += ["Va%d  a%d  mid  DC 0 AC 1" % (code, code),
-                  "Xc%d  a%d  mid  %s  vdd  0  tune_cap_est" % (code, code, "  ".join(bits))]
+        lines += ["Va%d  a%d  0  DC {vdd/2} AC 1" % (code, code),
+                  "Vb%d  b%d  0  DC {vdd/2}" % (code, code),
+                  "Xc%d  a%d  b%d  %s  vdd  0  tune_cap_est" % (code, code, code,
+                                                             "  ".join(bits))]
     text = deck_head("model: tuning module at each code") + """
 .include netlist/tune_cap_est.sp
 Vdd   vdd  0  {vdd}
-Vmid  mid  0  {vdd/2}
 %s
 .control
 set num_threads=1
@@ -110,11 +114,11 @@ print %s > modules.txt
 .endc
 .end
 """ % ("\n".join(lines), PROBE_HZ, PROBE_HZ,
-       " ".join("imag(i(va%d))" % code for code in spice.CODES))
+       " ".join("imag(i(vb%d))" % code for code in spice.CODES))
     folder = run("model_modules", text)
     printed = {}
     for line in (folder / "modules.txt").read_text().splitlines():
-        match = re.match(r"\s*imag\(i\(va(\d)\)\)\s*=\s*(\S+)", line, re.IGNORECASE)
+        match = re.match(r"\s*imag\(i\(vb(\d)\)\)\s*=\s*(\S+)", line, re.IGNORECASE)
         if match:
             printed[int(match.group(1))] = abs(float(match.group(2))) / (2 * math.pi * PROBE_HZ)
     if sorted(printed) != list(spice.CODES):

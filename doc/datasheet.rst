@@ -459,7 +459,7 @@ summing node s, module node m and OTA node w:
 
 The model bench (``bench/model.py``) takes every parameter from runs at the corner of the
 transistors that it is compared with. It trims the transistors as the trim bench does, then
-characterises every OTA in place at their best code (A0, wt and p2 of the inplace bench),
+characterises every OTA in place at code 3, as the inplace bench does (A0, wt and p2),
 measures each resistor group from a DC run of the kit's devices with the netlists' lengths,
 and measures one tuning module's capacitance at every code from its admittance at 100 kHz.
 The Q of the high pole pair comes from the eigenvalues of the same equations, which must match

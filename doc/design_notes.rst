@@ -1213,7 +1213,7 @@ node, solved from its resistor currents, a series resistor and capacitor to the 
 OTA with two poles, x = -A0 s / ((1 + s tau1)(1 + s tau2)) with tau1 = A0/(2 pi wt) and
 tau2 = 1/(2 pi p2). It uses ``ddt`` only, so OpenVAF compiles it as it stands. The model bench
 (``bench/model.py``) first trims the transistors as the trim bench does. It then takes, at the
-same corner, the in-place OTA figures at the transistors' best code (inplace bench), the value
+same corner, the in-place OTA figures at code 3 (inplace bench, section 6.2), the value
 of every resistor group from a DC run of the kit's devices with the netlists' lengths, and
 the capacitance of one tuning module at every code from its admittance at 100 kHz. The model
 is swept over the eight codes, and its ripple edge at the transistors' best code is compared
@@ -1238,3 +1238,31 @@ fast_cold), because the phase advance of each module's series resistor is omega 
 the code while the OTA lag does not. The design file predistorts at the nominal code. A
 series resistor that shrinks with the code, or one per switched plate, would remove this, and
 the model shows it directly.
+
+6.3 On the extracted core
+-------------------------
+
+With the extracted core in the filter and the blend of section 4.11, the model bench gave an
+edge error of 1.43% (slow_cold) to 3.31% (fast_hot), missed at fast_cold (3.10%) and fast_hot,
+always with the model below the transistors, and a Q from 5.344 (fast_cold) to 5.909
+(slow_hot) (``.ci/run`` of 6ab0f8a on a clean clone).
+
+Failure and cause: the bench measured each module's capacitance as the current into its top
+with the bottom at AC ground. That current also charges what hangs from the top to ground:
+the top plates' own 0.5% and, for a selected bit, the switch's isolated p-well, tied to the top,
+against its deep n-well at vdd. In the filter this capacitance sits on the node between the
+series resistor and the module and does not integrate, so the model's capacitance was about
+2.6% too large and its edge too low. Fix: the top is driven and the current is read at the
+bottom. The edge error is then 0.05% (slow_hot, fast_hot) to 0.68% (slow_cold), and
+model_agreement holds at every corner (``signoff sim signoff/dhoflf.toml model``, every
+corner).
+
+The Q became 5.592 at tt, 5.573 at slow_cold, 5.942 at slow_hot, 5.371 at fast_cold and 5.592
+at fast_hot, so model_q is still missed at slow_hot and fast_cold. The model's ripple at
+slow_hot is 1.57 dB where the transistors give 1.08 dB: the two-pole fits of the in-place
+figures at code 3 overstate the OTA lag at slow_hot and code 0, and the same figures lead the
+design file to the same error (section 4.11). Between slow_hot and fast_cold the model's Q
+spans 10.6% against the row's 6% window. Moving the blend of the predistortion moves both ends
+together (section 4.11), and the OTA figures at the best code made fast_cold worse (section
+6.2). The row stays pending with these figures; it needs a series resistance that follows the
+code, or OTAs whose in-place wt spreads less over the corners.

@@ -41,6 +41,26 @@ def limits(config):
     return found
 
 
+def drawn_cells(config, root):
+    """Cells that the configuration of the run gives a layout, simulated extracted."""
+    data = tomllib.loads((root / "signoff" / ("%s.toml" % config)).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+
+
+def source(config, netlist, root):
+    """From column: signoff's netlist word, with the drawn cells of a mixed run named.
+
+    signoff calls a run "schematic" while any cell in it is; the whole-filter
+    configuration simulates integrator 1 extracted and the rest from schematics.
+    """
+    drawn = drawn_cells(config, root)
+    if netlist == "layout":
+        return "extracted core"
+    if netlist == "schematic" and drawn:
+        return "extracted %s, rest schematic" % ", ".join(drawn)
+    return netlist
+
+
 def read_values(config, root):
     path = root / "build" / "signoff" / config / "spec" / "values.csv"
     if not path.is_file():
@@ -119,8 +139,9 @@ def main():
         bounds = limits(config)
         for name, (unit, netlist, columns) in cells(read_values(config, args.root)).items():
             # the model bench compares the model with the transistors of that netlist
-            source = "model, %s" % netlist if name.startswith("model") else netlist
-            body.append([name, bounds.get(name, ""), unit, source]
+            origin = source(config, netlist, args.root)
+            origin = "model, %s" % origin if name.startswith("model") else origin
+            body.append([name, bounds.get(name, ""), unit, origin]
                         + [text(columns[c]) if c in columns else "" for c in CORNERS])
     if args.rst:
         lines.append(".. list-table::")
