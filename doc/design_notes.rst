@@ -625,8 +625,10 @@ attempt 4. A copy at fast_cold gave 56.3 degrees. In place OTA1's wt falls from 
 42.9 MHz at tt (inplace bench, every corner, ``make predistort``), about half the loss of the
 4.0 pF of attempt 3, and the predistortion gives integrator 1 series resistors of 462 Ohm. With
 the predistortion redone on the extracted core, the core bench gave 56.9 degrees at fast_cold
-(``signoff sim signoff/core.toml core --corner fast_cold``); the other corners are in the
-sign-off run.
+(``signoff sim signoff/core.toml core --corner fast_cold``). With the predistortion of section
+4.11 the sign-off run gave 62.2 degrees at tt, 63.5 at slow_cold, 67.1 at slow_hot, 57.1 at
+fast_cold and 56.7 at fast_hot, and core_stability is met (``.ci/run`` of 3d06f68 on a clean
+clone), where the core configuration's spec check took 145 s for the five corners.
 
 4.10 Module parasitics
 ----------------------
@@ -1255,7 +1257,7 @@ series resistor and the module and does not integrate, so the model's capacitanc
 2.6% too large and its edge too low. Fix: the top is driven and the current is read at the
 bottom. The edge error is then 0.05% (slow_hot, fast_hot) to 0.68% (slow_cold), and
 model_agreement holds at every corner (``signoff sim signoff/dhoflf.toml model``, every
-corner).
+corner, and the same figures in ``.ci/run`` of 3d06f68 on a clean clone).
 
 The Q became 5.592 at tt, 5.573 at slow_cold, 5.942 at slow_hot, 5.371 at fast_cold and 5.592
 at fast_hot, so model_q is still missed at slow_hot and fast_cold. The model's ripple at

@@ -196,9 +196,10 @@ single-block runs at one corner, and added two cases from whole-filter runs of t
      - Ten mismatch samples at slow_hot gave 1.279 to 1.646 dB of ripple while the locked
        mismatch row runs at tt only.
      - blocks passband under mismatch
-     - The schematic is held to 1.2 dB at every corner, and ten samples at the worst ripple
-       corner are a row of the project's own.
-     - own mismatch row at the worst ripple corner, 10 samples
+     - Ten samples at fast_cold and slow_hot are a row of the project's own, and the
+       predistortion is set from them (design notes, section 4.11). On the extracted core the
+       nominal ripple is 1.01 to 1.26 dB, above the 1.2 dB aim at fast_cold only.
+     - own mismatch row at fast_cold and slow_hot, 10 samples each (worst 1.374 dB)
    * - DR18
      - The in-place lag of integrators 1 and 2 is about twice what open-loop OTA figures
        predict, and integrator 2's series resistance was set by trial.

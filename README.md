@@ -28,43 +28,46 @@ that releases the reset switches. Every integrating capacitor is built from tuni
 ## Results
 
 Every row of both sign-off configurations at every corner, from one whole sign-off run:
-`.ci/run` on a clean clone of commit b0bf903. The From column says whether a figure comes from
-the schematic (transistors with estimated wire loads), the extracted core, or the Verilog-A
-model compared with the schematic. Mismatch rows give the least and greatest of ten
-fixed-seed samples. The datasheet holds the same table. What is not met
-yet, with its reason, is listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 3d06f68, 32 minutes on 8 cores. The From column
+says what was simulated: the whole filter with integrator 1 extracted from its layout (with
+its parasitic capacitance) and the other blocks from their schematics, with estimated wire
+loads and module parasitics; the drawn core alone; or the Verilog-A model compared with those
+transistors. Mismatch rows give the least and greatest of ten fixed-seed samples. The
+datasheet holds the same table. What is not met yet, with its reason, is listed in
+`signoff/pending`.
 
 | Row | Limit | Unit | From | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| wakeup | at most 60 | us | schematic | 25.38 | 35.79 | 30.75 | 19.12 | 18.08 |
-| startup | at most 50 | mV | schematic | 0.5556 | 5.314 | 4.264 | 5.91 | 2.424 |
-| passband | at most 1.5 | dB | schematic | 1.088 | 1.102 | 1.25 | 1.245 | 1.075 |
-| passband_mismatch | at most 1.5 | dB | schematic | 1.039 to 1.164 |  |  |  |  |
-| band_edge | at least 230, at most 270 | kHz | schematic | 246.6 | 240.6 | 252.8 | 248.2 | 250.9 |
-| untuned_edge | printed, stretch | kHz | schematic | 246.6 | 198 | 187 | 336.7 | 316.4 |
-| attenuation_1mhz | printed, stretch | dB | schematic | 76.89 | 78.26 | 75.65 | 76.6 | 75.85 |
-| noise | at most 200 | uV | schematic | 262 | 240.8 |  |  |  |
-| linearity | at most -60 | dBc | schematic | -83.16 | -85.29 |  |  |  |
-| active_current | at most 1.6 | mA | schematic | 1.304 |  |  |  |  |
-| powerdown_current | at most 1 | uA | schematic |  |  |  |  | 0.008859 |
-| temperature_drift | at most 1.5, stretch | dB | schematic | 1.156 | 1.25 | 1.25 | 1.245 | 1.245 |
-| function_typical | at least 0 | dB | schematic | 1.494 |  |  |  |  |
-| function | at least 0 | dB | schematic | 1.494 | 1.346 | 1.322 | 1.704 | 1.67 |
-| stability_dm | at least 55 | deg | schematic | 68.28 | 67.81 | 74.79 | 61.17 | 60.35 |
-| stability_cm | at least 45 | deg | schematic | 59.94 | 56.35 | 60 | 58.25 | 57.54 |
-| model_agreement | at most 3 | % | model, schematic | 2.323 | 1.841 | 1.631 | 3.215 | 3.071 |
-| model_q | at least 5.389, at most 5.723 |  | model, schematic | 5.436 | 5.428 | 5.706 | 5.265 | 5.425 |
-| wakeup_final | at most 5 | % | schematic | 0.1086 | 0.1684 | 0.2939 | 0.6668 | 0.5064 |
-| polarity | at most 10 | deg | schematic | 1.097 | 1.121 | 1.074 | 1.082 | 1.081 |
-| band_edge_mismatch | at least 230, at most 270 | kHz | schematic | 245.8 to 247.5 |  |  |  |  |
-| passband_mismatch_worst_corner | at most 1.5 | dB | schematic |  |  | 1.079 to 1.466 | 1.159 to 1.31 |  |
-| ota_gain_in_place | at least 66 | dB | schematic | 70.56 | 72.31 | 69.29 | 71.57 | 67.34 |
-| inplace_fit | at most 2 | % | schematic | 1.198 | 1.565 | 1.899 | 0.6842 | 0.6516 |
+| wakeup | at most 60 | us | extracted integ1, rest schematic | 25.82 | 36.93 | 33.65 | 19.21 | 19.96 |
+| startup | at most 50 | mV | extracted integ1, rest schematic | 0.5556 | 5.324 | 4.26 | 5.907 | 2.426 |
+| passband | at most 1.5 | dB | extracted integ1, rest schematic | 1.067 | 1.173 | 1.079 | 1.263 | 1.014 |
+| passband_mismatch | at most 1.5 | dB | extracted integ1, rest schematic | 1.038 to 1.207 |  |  |  |  |
+| band_edge | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 246.9 | 239.6 | 250.9 | 249.2 | 252.1 |
+| untuned_edge | printed, stretch | kHz | extracted integ1, rest schematic | 246.9 | 199.1 | 188.1 | 334.5 | 314.3 |
+| attenuation_1mhz | printed, stretch | dB | extracted integ1, rest schematic | 76.65 | 78.08 | 75.55 | 76.27 | 75.54 |
+| noise | at most 200 | uV | extracted integ1, rest schematic | 260.6 | 239.3 |  |  |  |
+| linearity | at most -60 | dBc | extracted integ1, rest schematic | -81.96 | -85.09 |  |  |  |
+| active_current | at most 1.6 | mA | extracted integ1, rest schematic | 1.304 |  |  |  |  |
+| powerdown_current | at most 1 | uA | extracted integ1, rest schematic |  |  |  |  | 0.009949 |
+| temperature_drift | at most 1.5, stretch | dB | extracted integ1, rest schematic | 1.157 | 1.233 | 1.233 | 1.263 | 1.263 |
+| function_typical | at least 0 | dB | extracted integ1, rest schematic | 1.486 |  |  |  |  |
+| function | at least 0 | dB | extracted integ1, rest schematic | 1.486 | 1.348 | 1.325 | 1.685 | 1.653 |
+| stability_dm | at least 55 | deg | extracted integ1, rest schematic | 62.21 | 63.45 | 67.05 | 57.14 | 56.56 |
+| stability_cm | at least 45 | deg | extracted integ1, rest schematic | 56.02 | 48.63 | 54.83 | 55.03 | 55.98 |
+| model_agreement | at most 3 | % | model, extracted integ1, rest schematic | 0.1868 | 0.6837 | 0.04809 | 0.4208 | 0.04857 |
+| model_q | at least 5.389, at most 5.723 |  | model, extracted integ1, rest schematic | 5.592 | 5.573 | 5.942 | 5.371 | 5.592 |
+| wakeup_final | at most 5 | % | extracted integ1, rest schematic | 0.2784 | 0.01424 | 0.147 | 0.868 | 0.6984 |
+| polarity | at most 10 | deg | extracted integ1, rest schematic | 1.097 | 1.123 | 1.082 | 1.077 | 1.08 |
+| band_edge_mismatch | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 245.1 to 247.8 |  |  |  |  |
+| passband_mismatch_worst_corner | at most 1.5 | dB | extracted integ1, rest schematic |  |  | 1.067 to 1.274 | 1.138 to 1.374 |  |
+| ota_gain_in_place | at least 66 | dB | extracted integ1, rest schematic | 70.12 | 71.88 | 68.84 | 71.12 | 66.88 |
+| inplace_fit | at most 2 | % | extracted integ1, rest schematic | 1.128 | 1.491 | 1.765 | 0.6533 | 0.5868 |
+| core_stability | at least 55 | deg | extracted core | 62.21 | 63.45 | 67.05 | 57.14 | 56.74 |
 
-The core configuration's row core_stability left no figure in this run, because the core
-bench did not finish at four of the five corners. On the extracted core it read 53.9 degrees
-at tt (`signoff sim signoff/core.toml core --corner tt`), against at least 55. DRC, LVS and
-the planted layout fault passed in the same run.
+The core configuration is signed off in this run (SIGNOFF PASS): DRC in KLayout and Magic,
+LVS, extraction, core_stability at every corner and the planted layout fault. The filter's
+verdict is SIGNOFF OPEN: noise and model_q are missed, and the planted model fault waits for
+model_q, all three in `signoff/pending`.
 
 ## Use
 
