@@ -140,9 +140,7 @@ def servo_top(nodeset, text=None):
     on the settled state in the run folder's file NODESET."""
     text = (ROOT / "netlist" / "dhoflf.sp").read_text() if text is None else text
     pins = subckt_ports(text, "dhoflf")
-    settled = {}
-    for line in (run_folder() / nodeset).read_text().splitlines():
-        settled[line.split()[1]] = float(line.split()[3])
+    settled = read_nodeset(run_folder() / nodeset)
 
     def level(net):
         name = "v(%s)" % (net if net in pins else "xdut.%s" % net)
@@ -210,6 +208,17 @@ write %s.raw
     return _SETTLED[key]
 
 
+def read_nodeset(path):
+    """{v(node): volts} of a .nodeset file written by settled_nodeset."""
+    settled = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4 or fields[0] != ".nodeset" or fields[2] != "=":
+            raise MeasureError("%s: unreadable line '%s'" % (path, line))
+        settled[fields[1]] = float(fields[3])
+    return settled
+
+
 def node_voltages(path):
     """Node voltages at the last point of a raw file, device-internal nodes left out."""
     state = {name: value for name, value in read_last_point(path).items()
@@ -227,10 +236,7 @@ def check_state(folder, name, nodeset):
     this ill-conditioned circuit, so the point is compared node by node with the
     state that the wake-up reached.
     """
-    settled = {}
-    for line in (folder / nodeset).read_text().splitlines():
-        node, value = line.split()[1], line.split()[3]
-        settled[node] = float(value)
+    settled = read_nodeset(folder / nodeset)
     point = node_voltages(folder / ("%s.raw" % name))
     common = set(settled) & set(point)
     if len(common) < 0.9 * len(settled):

@@ -43,8 +43,8 @@ Q_TOLERANCE = 0.03                          # high-Q pair within 3%
 WT_SPREAD = 0.30                            # unity-gain frequency over corners
 # Share of the way from the corner mean of 1/A towards the worst corner. The
 # search below picks 0.3 by this file's model, which is 0.16 dB pessimistic at
-# slow_hot on the extracted core; there the trim bench's ten samples at
-# fast_cold went to 1.529 dB. -0.2 moves the predistortion towards fast_cold
+# slow_hot on the extracted core; with 0.3 the trim bench's ten samples at
+# fast_cold reached 1.529 dB. -0.2 moves the predistortion towards fast_cold
 # (design notes, section 4.11).
 BLEND = -0.2
 

@@ -582,8 +582,8 @@ The three plots are written by ``doc/plots.py`` from the runs of the sign-off ru
 ========
 
 Every row of the specification is built and run at every corner, the whole filter with the
-extracted core of integrator 1. The rows below are not met, and each stands in
-``signoff/pending`` with its reason.
+extracted core of integrator 1. The rows below are not met in the sign-off run of section 5
+(``.ci/run`` of 3d06f68), and each stands in ``signoff/pending`` with its reason.
 
 - noise: 260.6 uV at tt and 239.3 uV at slow_cold against 200 uV. Three attempts are recorded
   in the design notes.

@@ -541,6 +541,13 @@ anywhere. The core bench took 4 minutes at tt with the servo (``signoff sim sign
 --corner tt``), and the whole-filter configuration simulates the extracted core again: the
 trim bench ran at tt in 6 minutes.
 
+Failure: with the servo in place, the trim bench still failed at four of the five corners
+(exit -9, cut at its time limit) while ten runs shared eight cores, and the core bench at two.
+Cause: reading a settled state took 40 s, since the raw-file library reads each of its
+5000 traces separately, and each bench reads several. Fix: ``measure.read_last_point`` reads
+the last point of such a file as one block, with checks on its header and size (unit tests
+against the full reader), in 0.2 s; the trim bench then took 2.3 minutes at tt.
+
 4.9 Loop margin of OTA1 on the extracted core
 ---------------------------------------------
 
@@ -711,6 +718,11 @@ choice). Ten samples at fast_cold and at slow_hot, on the extracted core:
 At -0.2 the design file predicts 1.55 dB at slow_hot and a high-pair Q 7% above 5.556 there,
 which the transistors do not show. The Verilog-A model takes the same in-place figures, so its
 Q row is judged against the same optimism at slow_hot (section 6).
+
+In that collection the project's row inplace_fit was missed at slow_hot (2.06% against 2%,
+OTA5's two-pole fit); with the resistors of this section the inplace bench gives 1.77% there
+(``signoff sim signoff/dhoflf.toml inplace --corner slow_hot``, and 1.765% in the sign-off run
+of 3d06f68), so the row holds.
 
 ``design/inplace_figures.csv`` was collected (``make predistort``) with the 3.5 pF Miller
 capacitors of section 4.9 and the extracted core, before the module parasitics of section 4.10
