@@ -4,14 +4,16 @@
 # ==============================================================================
 """Fits the FLF model at the corner and compares it with the transistors.
 
-The model's parameters come from runs at this corner: the in-place OTA
-figures of the inplace bench (code 3), the resistors of the netlists and the
-capacitance of one tuning module at each code. The model is swept over the
-codes, the transistors are trimmed as in the trim bench, and both are compared
-at the transistors' best code. Needs build/model/dhoflf_model.osdi (make model).
+The transistors are trimmed as in the trim bench. The model's parameters
+come from runs at this corner: the in-place OTA figures of the inplace bench at
+the transistors' best code, the resistors of the netlists, and the capacitance
+and series resistance from each summing node to its output at every code,
+taken from the integrator cells themselves. The model is swept over the codes
+and compared with the transistors at their best code. Needs build/model/dhoflf_model.osdi (make model).
 """
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -24,7 +26,7 @@ import spice
 from spice import ROOT, MeasureError, deck_head, read_raw, report, response, run
 
 OSDI = ROOT / "build" / "model" / "dhoflf_model.osdi"
-MODULES = {k + 1: count for k, count in enumerate(flf.MODULES)}
+PARAMETER_FILE = "model_parameters.json"
 Q_TARGET = 5.556
 CHECK_HZ = 1e6
 MATCH_TOLERANCE = 1e-3
@@ -32,10 +34,9 @@ PROBE_HZ = 100e3
 PROBE_VOLTS = 0.1
 STEP_VOLTS = 0.1
 
-# resistor groups of one side: the design file's instances, and the series resistors
+# resistor groups of one side, as the design file names them
 GROUPS = {name.lower(): (path, pattern.replace("[PN]", "P"))
           for name, (path, pattern) in flf.INSTANCES.items()}
-GROUPS.update({"rs%d" % k: ("netlist/integ%d.sp" % k, r"XRsP\d") for k in range(1, 6)})
 
 
 # ------------------------------------------------------------------------------
@@ -88,49 +89,75 @@ print %s > resistors.txt
     return {group: 1 / conductance for group, conductance in values.items()}
 
 
-def module_capacitance():
-    """Capacitance of one tuning module at each code, top to bottom.
+def integrating_branches(ohms):
+    """Capacitance and series resistance from each summing node to its output, per code.
 
-    The module with the drawn module's extracted parasitics (tune_cap_est), as
-    in integrators 2 to 5; the drawn modules of integrator 1 carry the same.
-    The top is driven and the current is read at the bottom, so the plates'
-    capacitance to ground, a load on the series node and on the output, is
-    not taken for integrating capacitance."""
-    lines = []
+    Every integrator cell (integrator 1 as drawn and extracted, where signoff
+    supplies it) is placed with its OTA, CMFB and reset switch off. The output
+    of one side carries AC 1, every other port sits on a DC source, and the
+    current into the summing node on that side gives the branch impedance
+    Z = 1/Y, read as the series resistor plus select switches (Re Z) and the
+    integrating capacitance (-1/(w Im Z)). Capacitance to ground on either end
+    and on the node between resistor and plates does not enter Y. Integrator 1
+    also holds R11 from output to summing node, whose conductance (OHMS) is
+    taken out of Y."""
+    off = {"vcm": "vmid", "bias_ota": "vdd", "bias_cm": "vdd", "en": "0", "enb": "vdd",
+           "rst": "0", "t2": "t2", "t1": "t1", "t0": "t0", "vdd": "vdd", "vss": "0"}
+    branches = {k: {} for k in range(1, 6)}
     for code in spice.CODES:
-        bits = [("vdd" if code >> bit & 1 else "0") for bit in (2, 1, 0)]
-        lines += ["Va%d  a%d  0  DC {vdd/2} AC 1" % (code, code),
-                  "Vb%d  b%d  0  DC {vdd/2}" % (code, code),
-                  "Xc%d  a%d  b%d  %s  vdd  0  tune_cap_est" % (code, code, code,
-                                                             "  ".join(bits))]
-    text = deck_head("model: tuning module at each code") + """
-.include netlist/tune_cap_est.sp
+        bits = [("{vdd}" if code >> bit & 1 else "0") for bit in (2, 1, 0)]
+        lines = ["Vmid  vmid  0  DC {vdd/2}"]
+        for k in range(1, 6):
+            nets = dict(off, outp="o%dp" % k, outn="vmid", oxp="o%dp" % k, oxn="vmid",
+                        sump="vmid", sumn="s%dn" % k)
+            if k == 1:
+                nets.update({port: "vmid" for port in
+                             ("inp", "inn", "x2p", "x2n", "x3p", "x3n", "x4p", "x4n", "x5p", "x5n")})
+            lines += ["Vo%d  o%dp  0  DC {vdd/2} AC 1" % (k, k),
+                      "Vs%d  s%dn  0  DC {vdd/2}" % (k, k),
+                      inplace_bench.instance("Xint%d" % k, "integ%d" % k, nets)]
+        text = deck_head("model: integrating branches at code %d" % code) + """%s
 Vdd   vdd  0  {vdd}
+Vt2   t2   0  %s
+Vt1   t1   0  %s
+Vt0   t0   0  %s
 %s
 .control
 set num_threads=1
+set numdgt=12
 ac lin 1 %g %g
-print %s > modules.txt
+print %s > branches.txt
 .endc
 .end
-""" % ("\n".join(lines), PROBE_HZ, PROBE_HZ,
-       " ".join("imag(i(vb%d))" % code for code in spice.CODES))
-    folder = run("model_modules", text)
-    printed = {}
-    for line in (folder / "modules.txt").read_text().splitlines():
-        match = re.match(r"\s*imag\(i\(vb(\d)\)\)\s*=\s*(\S+)", line, re.IGNORECASE)
-        if match:
-            printed[int(match.group(1))] = abs(float(match.group(2))) / (2 * math.pi * PROBE_HZ)
-    if sorted(printed) != list(spice.CODES):
-        raise MeasureError("model_modules: capacitance printed for codes %s" % sorted(printed))
-    return printed
+""" % (spice.levels_text(inplace_bench.LEVELS), bits[0], bits[1], bits[2], "\n".join(lines),
+       PROBE_HZ, PROBE_HZ, " ".join("i(vs%d)" % k for k in range(1, 6)))
+        folder = run("model_branches_c%d" % code, text)
+        printed = {}
+        for line in (folder / "branches.txt").read_text().splitlines():
+            match = re.match(r"\s*i\(vs(\d)\)\s*=\s*(\S+),\s*(\S+)", line, re.IGNORECASE)
+            if match:
+                printed[int(match.group(1))] = complex(float(match.group(2)), float(match.group(3)))
+        if sorted(printed) != [1, 2, 3, 4, 5]:
+            raise MeasureError("model_branches_c%d: currents printed for %s" % (code, sorted(printed)))
+        omega = 2 * math.pi * PROBE_HZ
+        for k, current in printed.items():
+            # the branch's current flows on into the summing node's source
+            admittance = current
+            if k == 1:
+                admittance -= 1 / ohms["r11"]
+            impedance = 1 / admittance
+            if not (impedance.real > 0 and impedance.imag < 0):
+                raise MeasureError("integrator %d, code %d: branch impedance %s is not a series "
+                                   "RC" % (k, code, impedance))
+            branches[k][code] = (-1 / (omega * impedance.imag), impedance.real)
+    return branches
 
 
-def parameters(ota, ohms, farads, code):
+def parameters(ota, ohms, branches, code):
     """Model parameters at CODE."""
     values = dict(ohms)
     for k in range(1, 6):
-        values["c%d" % k] = MODULES[k] * farads[code]
+        values["c%d" % k], values["rs%d" % k] = branches[k][code]
         values["a0%d" % k] = 10 ** (ota["ota%d_a0_db" % k] / 20)
         values["wt%d" % k] = ota["ota%d_wt_hz" % k]
         values["p2%d" % k] = ota["ota%d_p2_hz" % k]
@@ -282,23 +309,25 @@ write model_step.raw %s
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     try:
-        ota = inplace_bench.measure(inplace_bench.CODE)
-        ohms = resistances()
-        farads = module_capacitance()
-        by_code = {code: parameters(ota, ohms, farads, code) for code in spice.CODES}
-        model = model_sweep(by_code)
-
-        # the compiled model must be the equations whose poles are taken
-        for code, (f, h) in model.items():
-            band = f <= CHECK_HZ
-            mismatch = np.max(np.abs(transfer(by_code[code], f[band]) / h[band] - 1))
-            if mismatch > MATCH_TOLERANCE:
-                raise MeasureError("code %d: the compiled model departs from its equations "
-                                   "by %.2g" % (code, mismatch))
-
         transistors = spice.code_search("model_tr")
         chosen = spice.trim(transistors)
         code = chosen["code"]
+
+        ota = inplace_bench.measure(code)
+        ohms = resistances()
+        branches = integrating_branches(ohms)
+        by_code = {sweep_code: parameters(ota, ohms, branches, sweep_code)
+                   for sweep_code in spice.CODES}
+        model = model_sweep(by_code)
+
+        # the compiled model must be the equations whose poles are taken
+        for sweep_code, (f, h) in model.items():
+            band = f <= CHECK_HZ
+            mismatch = np.max(np.abs(transfer(by_code[sweep_code], f[band]) / h[band] - 1))
+            if mismatch > MATCH_TOLERANCE:
+                raise MeasureError("code %d: the compiled model departs from its equations "
+                                   "by %.2g" % (sweep_code, mismatch))
+
         f, h = model[code]
         gain_db = response.to_db(h)
         model_edge = response.ripple_edge(f, gain_db)
@@ -320,11 +349,17 @@ def main():
         "q_high":            q,
         "q_error_pct":       abs(q / Q_TARGET - 1) * 100,
     }
+    for k in range(1, 6):
+        figures["c%d_pf" % k] = by_code[code]["c%d" % k] * 1e12
+        figures["rs%d_ohm" % k] = by_code[code]["rs%d" % k]
     for sweep_code, (fk, hk) in sorted(model.items()):
         db = response.to_db(hk)
         figures["edge_code%d_khz" % sweep_code] = response.ripple_edge(fk, db) / 1e3
         figures["q_code%d" % sweep_code] = high_pair_q(by_code[sweep_code])
         figures["settle_code%d_us" % sweep_code] = settling[sweep_code]
+    # parameters for the longer model runs of the Makefile
+    (spice.run_folder() / PARAMETER_FILE).write_text(json.dumps(
+        {"code": code, "parameters": {str(k): v for k, v in by_code.items()}}, indent=1) + "\n")
     report(figures)
     return 0
 
