@@ -74,8 +74,8 @@ build/model/dhoflf_model.osdi: model/dhoflf_model.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# runs too long for CI, on the model: every code at every corner and the
-# wake-up at every code; results in build/sweeps, recorded in the datasheet
+# the model bench at every corner outside sign-off: every code and the wake-up
+# at every code; each run's printed figures are kept in build/sweeps
 model-sweeps: $(VENV)/ready model
 	mkdir -p build/sweeps
 	status=0; \
@@ -83,6 +83,8 @@ model-sweeps: $(VENV)/ready model
 	    signoff sim $(CONFIG) model --corner $$corner --samples 0 \
 	        > build/sweeps/model_$$corner.log 2>&1 || status=1; \
 	    grep -h "^model $$corner" build/sweeps/model_$$corner.log || status=1; \
+	    cp build/signoff/dhoflf.sim.model/spec/model/$$corner/command.log \
+	        build/sweeps/model_$$corner.figures || status=1; \
 	done; \
 	exit $$status
 

@@ -471,11 +471,15 @@ summing node s, module node m and OTA node w:
 
 The model bench (``bench/model.py``) takes every parameter from runs at the corner of the
 transistors that it is compared with. It trims the transistors as the trim bench does, then
-characterises every OTA in place at code 3, as the inplace bench does (A0, wt and p2),
-measures each resistor group from a DC run of the kit's devices with the netlists' lengths,
-and measures one tuning module's capacitance at every code from its admittance at 100 kHz.
-The Q of the high pole pair comes from the eigenvalues of the same equations, which must match
-the compiled model's response within 0.1% up to 1 MHz.
+characterises every OTA in place at their best code, as the inplace bench does (A0, wt and
+p2), and measures each resistor group from a DC run of the kit's devices with the netlists'
+lengths. Each integrator cell, integrator 1 as drawn and extracted, gives its capacitance and
+series resistance at every code from the transadmittance between output and summing node at
+100 kHz with its OTA off. The series resistance so measured holds the capacitance to ground
+between resistors and plates, which makes it up to 21% larger than the resistors at code 0 in
+the drawn core (design notes, section 6.4). The Q of the high pole pair comes from the
+eigenvalues of the same equations, which must match the compiled model's response within 0.1%
+up to 1 MHz.
 
 6.3 Sweeps on the model
 -----------------------

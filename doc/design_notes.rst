@@ -1280,3 +1280,76 @@ spans 10.6% against the row's 6% window. Moving the blend of the predistortion m
 together (section 4.11), and the OTA figures at the best code made fast_cold worse (section
 6.2). The row stays pending with these figures; it needs a series resistance that follows the
 code, or OTAs whose in-place wt spreads less over the corners.
+
+6.4 Integrating branches from the cells
+---------------------------------------
+
+Failure: after section 6.3 the model still departed from the transistors away from code 3. At
+slow_hot its ripple was 1.57 dB at code 0 and 1.35 dB at code 1, where the transistors give
+1.08 and 1.04 dB, while both agreed within 0.07 dB at code 3. At every corner the model's ripple
+fell faster with the code than that of the transistors (AC runs of the model bench at every
+corner, ``.ci/run`` of 1e6a9f1).
+
+The OTAs are not the cause. An AC run of the whole filter at slow_hot, codes 0 and 3, with
+every state and summing node saved, gives OTA transfers that agree with the in-place two-pole
+fits within 0.3% and 0.1 degrees from 100 to 500 kHz. Note that such a deck must run with the
+``.spiceinit`` that the benches write (``set ngbehavior=hsa``). The same decks run without it
+gave every OTA a gain about 16% low and looked at first like a fault of the in-place fixture.
+
+Cause: the model gave every integrator the capacitance of one estimated module
+(``tune_cap_est``) times the module count, and its series resistor at its DC value. The
+transadmittance from output to summing node of each cell, with its OTA off, shows otherwise
+(slow_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator 1
+     - Code 0
+     - Code 3
+     - Code 7
+   * - Capacitance, drawn and extracted (pF)
+     - 71.51
+     - 95.60
+     - 127.25
+   * - Capacitance the model took (pF)
+     - 71.76
+     - 95.61
+     - 127.49
+   * - Series resistance, drawn and extracted (Ohm)
+     - 65.7
+     - 62.1
+     - 57.0
+   * - Series resistance the model took (Ohm)
+     - 54.4
+     - 54.4
+     - 54.4
+
+The node between the series resistors and the plates carries capacitance to ground (the top
+plate lines, the drains and wells of the select switches), and a capacitance Cp there makes
+the branch look like a series resistance Rs (1 + Cp/C), largest at code 0. Integrators 2 to 5
+show the same by 1 to 2%, and their select switches add up to 2 Ohm at code 7. Together with
+integrator 1's 0.35% less capacitance at code 0, this is phase advance and gain that the
+transistors have and the model had not, most at the low codes.
+
+Fix: the model bench measures the branch of every integrator cell at every code
+(``integrating_branches``, the drawn core where signoff supplies it) and gives the model its
+capacitance and series resistance. The OTA figures are taken at the transistors' best code,
+since the output load moves p2 (OTA1's p2 is 3.67 MHz at code 0 against 2.78 MHz at code 3, at
+slow_hot). The model's ripple at slow_hot is then 1.31 dB against the transistors' 1.08 dB, and
+1.24 dB against 1.26 dB at fast_cold (``signoff sim signoff/dhoflf.toml model --corner
+slow_hot``, and ``bench/model.py`` at fast_cold in a run folder of its own).
+
+The Q of the high pair became 5.736 at slow_hot (code 0) and 5.287 at fast_cold (code 7), a
+spread of 8.1% of 5.556 against the row's window of 6%, so model_q stays missed however the
+predistortion is centred. The spread comes from the design, not from the model. At the
+trimmed frequency an integrator's phase lag is about w0/wt and its phase advance w0 Rs C. For
+integrator 1, Rs C is 4.70 ns at slow_hot and 4.16 ns at fast_cold (ratio 1.13), while OTA1's
+in-place wt is 33.2 and 55.8 MHz (ratio 1.68). The advance of a series resistor ahead of the
+whole module follows the trimmed RC product, and the lag follows the OTA. A module whose
+advance grows at the low codes would follow the lag, because the slow corners trim to the low
+codes. Parallel branches of time constants t_i give Rs = sum(C_i t_i)/C^2, so a third of the
+advance placed ahead of the fixed plates alone would give slow_hot about 1.7 times the advance
+of fast_cold. That needs the module generator, the drawn core, its layout sign-off and the
+predistortion redone, and was not done. The row is listed as out of reach with its three
+recorded attempts (sections 6.2, 4.11 and this one), and its best figures are those above.

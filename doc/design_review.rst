@@ -182,7 +182,9 @@ single-block runs at one corner, and added two cases from whole-filter runs of t
        equations that the compiled model is checked against, held within 3% of 5.556 by a row
        of the project's own.
      - model bench, row model_q at every corner; planted fault chain_r3_slip (R3 15% short),
-       aimed at model_q
+       aimed at model_q. The row is out of reach with the drawn core as it stands (Q 5.287 at
+       fast_cold to 5.736 at slow_hot, design notes, section 6.4), so the fault is not counted
+       and both stay in the pending list
    * - DR16
      - The 0.05 dB left for the core's parasitics is about 0.1% of integrator 1's
        capacitance, and integrators 2 to 5 stay schematic.

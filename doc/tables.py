@@ -7,7 +7,8 @@
 Reads spec/values.csv that `signoff run` leaves for each configuration in
 build/signoff/, so the tables in the README and datasheet are made from one
 whole run. Mismatch rows give the least and greatest sample. --sweep gives
-the model bench's figures at every code instead, from its printed lines.
+the model bench's figures at every code instead, from its printed lines in the
+run or, with --sweeps, in the folder of make model-sweeps.
 """
 
 import argparse
@@ -88,11 +89,15 @@ def cells(rows):
     return table
 
 
-def sweep_lines(root):
-    """reStructuredText table of the model's edge, Q and settling per code and corner."""
+def sweep_lines(root, sweeps=None):
+    """reStructuredText table of the model's edge, Q and settling per code and corner,
+    from a whole sign-off run or from the folder that make model-sweeps fills."""
     figures = {}
     for corner in CORNERS:
-        log = root / "build" / "signoff" / "dhoflf" / "spec" / "model" / corner / "command.log"
+        if sweeps:
+            log = sweeps / ("model_%s.figures" % corner)
+        else:
+            log = root / "build" / "signoff" / "dhoflf" / "spec" / "model" / corner / "command.log"
         if not log.is_file():
             raise SystemExit("tables: %s is missing" % log)
         values = {}
@@ -127,9 +132,10 @@ def main():
     parser.add_argument("--rst", action="store_true", help="reStructuredText list-table")
     parser.add_argument("--root", type=Path, default=ROOT, help="checkout that ran signoff")
     parser.add_argument("--sweep", action="store_true", help="model figures at every code")
+    parser.add_argument("--sweeps", type=Path, help="with --sweep, a build/sweeps folder")
     args = parser.parse_args()
     if args.sweep:
-        print("\n".join(sweep_lines(args.root)))
+        print("\n".join(sweep_lines(args.root, args.sweeps)))
         return 0
 
     lines = []
