@@ -7,10 +7,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BENCHES  := function wakeup startup trim noise thd supply loop drift inplace model
+CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all characterise late-bias predistort layout model model-sweeps test unit signoff design clean
+.PHONY: all characterise late-bias predistort layout model model-sweeps model-noise model-thd test unit signoff design clean
 
 all: characterise
 
@@ -79,10 +80,32 @@ build/model/dhoflf_model.osdi: model/dhoflf_model.va
 model-sweeps: $(VENV)/ready model
 	mkdir -p build/sweeps
 	status=0; \
-	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) model --corner $$corner --samples 0 \
 	        > build/sweeps/model_$$corner.log 2>&1 || status=1; \
 	    grep -h "^model $$corner" build/sweeps/model_$$corner.log || status=1; \
+	done; \
+	exit $$status
+
+# noise spectrum and THD sweeps of the model at every corner. Each corner's
+# model bench leaves the corner header and the cells in its run folder, and
+# bench/model_runs.py refits the model from them in a folder of its own. A
+# missed row of the model bench fails the target but leaves the runs to go on.
+MODEL_RUNS := build/signoff/dhoflf.sim.model/spec/model
+
+model-noise model-thd: model-%: $(VENV)/ready model
+	mkdir -p build/sweeps
+	status=0; \
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	        > build/sweeps/model_$*_$$corner.bench.log 2>&1 || status=1; \
+	    folder=$(abspath $(MODEL_RUNS))/$$corner; \
+	    [ -f $$folder/header.spice ] || { echo "$$corner: no model run folder"; status=1; continue; }; \
+	    SIGNOFF_DIR=$(abspath build/sweeps/model_$*)/$$corner \
+	    SIGNOFF_HEADER=$$folder/header.spice SIGNOFF_NETLIST=$$folder/cells.spice \
+	        python3 bench/model_runs.py --runs $* \
+	        > build/sweeps/model_$*_$$corner.log 2>&1 || status=1; \
+	    echo "== model $* $$corner"; cat build/sweeps/model_$*_$$corner.log; \
 	done; \
 	exit $$status
 

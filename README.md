@@ -88,8 +88,10 @@ pending list.
 `make late-bias` repeats the wake-up run at tt with the bias of OTA1 held off for 5 us after
 EN, outside sign-off. `make model` compiles the Verilog-A model of the filter with OpenVAF,
 and `make model-sweeps` runs the model bench at every corner, with every tuning code and the
-step response at every code, outside sign-off. `make layout` draws integrator 1 into
-`build/layout/`.
+step response at every code, outside sign-off. `make model-noise` and `make model-thd` run
+`bench/model_runs.py` on the model at every corner, for the output noise spectrum and for THD
+against amplitude and frequency, with logs and CSV files under `build/sweeps/`. `make layout`
+draws integrator 1 into `build/layout/`.
 
 ## Layout of the project
 
