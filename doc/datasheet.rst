@@ -547,9 +547,132 @@ leaves out the start-up of the bias and the common-mode loops.
      - 250.2 / 5.371 / 19.0
      - 236.3 / 5.523 / 20.3
 
-The model is linear and carries no noise sources, so THD against amplitude and frequency and
-the noise spectrum are not run on it. THD comes from the transistor thd bench at one amplitude
-and frequency, and the noise spectrum of section 8 from the transistor noise bench.
+6.4 Noise and distortion of the model
+-------------------------------------
+
+The model carries the thermal noise of every resistor and the input noise of every OTA, and a
+tanh limit on each OTA's output and input pair. The limits have unit slope at rest, so the AC
+response is that of section 6.1. ``bench/model_runs.py`` (``make model-noise``, ``make
+model-thd``) fits the model at the corner as the model bench does, with the bench source of
+1 kOhm a side added to Rin. Each OTA's input noise is the noise of its devices in the
+transistor noise run at the best code, referred to its input through the model's transfer and
+fitted with a white and a flicker part up to 300 kHz, so the OTA share of the model's noise
+agrees with the transistors by construction, and the resistor share is an independent check of
+the model. The output swing is the half-differential level that each integrator holds when
+overdriven in the in-place fixture, and the input limit is Itail/(2 gm1) of the pair. THD is read
+over whole periods after 150 us from rest, with 1000 steps a period, and holds odd harmonics
+only, because the half circuit is odd-symmetric.
+
+The table below gives these runs at every corner (``bench/model_runs.py --runs all`` in a run
+folder of its own for each corner, with the corner headers and cells of ``.ci/run`` of
+1e6a9f1 on a clean clone, whose netlists are unchanged since). Noise is integrated from 1 kHz
+to 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - Best code
+     - 3
+     - 1
+     - 0
+     - 7
+     - 6
+   * - Output noise, model / transistors (uV)
+     - 260.8 / 260.6
+     - 239.5 / 239.3
+     - 294.2 / 293.8
+     - 232.4 / 232.4
+     - 279.7 / 279.6
+   * - Resistor noise, model / transistors (uV)
+     - 130.6 / 130.7
+     - 119.3 / 119.3
+     - 156.8 / 156.7
+     - 104.8 / 105.0
+     - 135.1 / 135.3
+   * - Density at 10 kHz, model / transistors (nV/rtHz)
+     - 888 / 888
+     - 839 / 838
+     - 963 / 963
+     - 828 / 828
+     - 941 / 941
+   * - OTA1 input noise, white / at 1 kHz (nV/rtHz)
+     - 7.9 / 91
+     - 6.3 / 87
+     - 9.3 / 97
+     - 6.1 / 87
+     - 9.0 / 97
+   * - THD, 0.25 Vpp at 50 kHz (dBc)
+     - -93.1
+     - -92.7
+     - -90.6
+     - -94.2
+     - -92.6
+   * - THD, 0.5 Vpp at 50 kHz (dBc)
+     - -80.9
+     - -80.5
+     - -78.4
+     - -82.0
+     - -80.4
+   * - THD, 1 Vpp at 50 kHz (dBc)
+     - -68.2
+     - -67.8
+     - -65.8
+     - -69.2
+     - -67.7
+   * - THD, 1.5 Vpp at 50 kHz (dBc)
+     - -60.0
+     - -59.5
+     - -57.6
+     - -60.8
+     - -59.5
+   * - THD, 2 Vpp at 50 kHz (dBc)
+     - -53.2
+     - -52.5
+     - -50.7
+     - -53.3
+     - -52.4
+   * - THD, 1 Vpp at 10 kHz (dBc)
+     - -80.7
+     - -80.2
+     - -78.4
+     - -81.6
+     - -80.1
+   * - THD, 1 Vpp at 20 kHz (dBc)
+     - -75.5
+     - -75.1
+     - -73.2
+     - -76.4
+     - -75.0
+   * - THD, 1 Vpp at 100 kHz (dBc)
+     - -71.0
+     - -70.3
+     - -68.8
+     - -72.2
+     - -70.6
+   * - THD, 1 Vpp at 150 kHz (dBc)
+     - -66.4
+     - -65.8
+     - -63.5
+     - -67.7
+     - -66.1
+   * - THD, 1 Vpp at 200 kHz (dBc)
+     - -67.7
+     - -66.7
+     - -64.2
+     - -70.1
+     - -68.0
+
+The model's THD is pessimistic. At 1 Vpp and 50 kHz it gives -68.2 dBc at tt and -67.8 dBc at
+slow_cold, where the transistor thd bench gives -82.0 and -85.1 dBc (section 5), because a tanh
+limit loses gain long before the swing that the class-A output stages reach (design notes,
+section 6.5). The distortion figures of the model are recorded as this failure to agree, and the
+linearity row is judged on the transistors only.
 
 7 Layout
 ========

@@ -1353,3 +1353,32 @@ advance placed ahead of the fixed plates alone would give slow_hot about 1.7 tim
 of fast_cold. That needs the module generator, the drawn core, its layout sign-off and the
 predistortion redone, and was not done. The row is listed as out of reach with its three
 recorded attempts (sections 6.2, 4.11 and this one), and its best figures are those above.
+
+6.5 Noise and distortion on the model
+-------------------------------------
+
+The model carries the thermal noise of every resistor, 2kT/R a half-circuit resistor because it
+stands for one resistor a side, the input noise of every OTA (white and flicker), and a tanh
+limit on each OTA's output and input pair, of unit slope at rest. ``bench/model_runs.py``
+(``make model-noise``, ``make model-thd``) fits the model as the model bench does and takes the
+OTA noise from a device split of the transistor noise run at the best code, referred to each
+OTA's input through the model's own transfer.
+
+Failure: the model's THD at 1 Vpp and 50 kHz is -68.2 dBc at tt, against -82.0 dBc from the
+transistor thd bench (``bench/model_runs.py`` at every corner, datasheet, section 6.4). In runs
+at tt with the earlier parameters of section 6.3, the figure stayed at -68.2 dBc with the input
+limit removed and fell to -124.8 dBc with the output limit removed. At 50 kHz the states x1 to x4 stay below 0.08 V and
+x5 reaches 0.22 V against OTA5's swing of 0.65 V. A tanh has lost gain long before its limit,
+while the class-A output stage keeps its gain until close to it. A limit fitted to each OTA's
+static transfer in the in-place fixture, with the same swing and a sharper knee, would remove
+this, and was not built, so the model's distortion figures are pessimistic and are recorded as
+such.
+
+Three traps were met. A DC sweep of the overdriven in-place fixture needed gmin stepping at
+every point and minutes a point, so the overdrive is held in a transient for 100 us each way,
+and the levels settle within 0.1 mV by 50 us. The noise run with its device split writes
+22,146 vectors, and spicelib was stopped reading it for memory, so that run writes an ASCII raw
+file, read by the script's own reader. In ngspice 45 the per-instance total of an OSDI device
+(``onoise_total_n0``) is not the sum of its sources, and in one run it printed an unrelated
+entry, so the script takes ``onoise_total`` and the per-source entries, whose squares add up to
+it.
