@@ -80,8 +80,9 @@ dhoflf departs from it in five ways.
 - **Predistortion from in-place OTA figures.** Each OTA is characterised in place, loaded by
   its capacitor modules, series resistors, summing node and the next stage exactly as in the
   filter (inplace bench). Its A0, wt and second pole at every corner set the conductance of
-  each integrator's resistors and the series resistor of each module, so that the high pole
-  pair keeps its Q over the corners.
+  each integrator's resistors and the series resistor of each module, so that the passband
+  ripple holds at every corner. The Q of the high pole pair still follows the OTAs' wt, which
+  the series resistors do not track (section 6.3).
 - **Capacitor modules and tuning.** Every integrating capacitor is built from identical
   modules (15 pF fixed, 1.75, 3.5 and 7 pF switched by T0 to T2), each behind its own series
   resistor. One static 3-bit code tunes all five integrators together against the spread of
@@ -199,7 +200,7 @@ The blocks are listed below with their files.
 =================
 
 The table below gives every row of both configurations at every corner, from one whole
-sign-off run, ``.ci/run`` on a clean clone of commit 3d06f68 (``signoff run
+sign-off run, ``.ci/run`` on a clean clone of commit bf5e39e (``signoff run
 signoff/core.toml`` and ``signoff run signoff/dhoflf.toml``). The From column says what was
 simulated: the whole filter with integrator 1 extracted from its layout (parasitic
 capacitance) and the other blocks from their schematics with estimated wire loads and module
@@ -368,19 +369,19 @@ and the pending list gives every row that is not met.
      - at most 3
      - %
      - model, extracted integ1, rest schematic
-     - 0.1868
-     - 0.6837
-     - 0.04809
-     - 0.4208
-     - 0.04857
+     - 0.1497
+     - 0.5644
+     - 0.02099
+     - 0.1053
+     - 0.03279
    * - model_q
      - at least 5.389, at most 5.723
      - 
      - model, extracted integ1, rest schematic
-     - 5.592
-     - 5.573
-     - 5.942
-     - 5.371
+     - 5.582
+     - 5.506
+     - 5.736
+     - 5.287
      - 5.592
    * - wakeup_final
      - at most 5
@@ -499,53 +500,62 @@ leaves out the start-up of the bias and the common-mode loops.
      - fast_cold
      - fast_hot
    * - 0
-     - 328.5 / 5.993 / 16.2
-     - 267.6 / 5.696 / 19.6
-     - 251.0 / 5.942 / 21.1
-     - 443.8 / 6.072 / 12.9
-     - 415.8 / 6.466 / 14.0
+     - 328.6 / 5.816 / 16.1
+     - 267.2 / 5.498 / 18.0
+     - 250.8 / 5.736 / 21.0
+     - 444.3 / 5.916 / 11.9
+     - 416.3 / 6.298 / 13.9
    * - 1
-     - 296.4 / 5.827 / 17.8
-     - 241.2 / 5.573 / 20.0
-     - 226.4 / 5.781 / 23.3
-     - 400.8 / 5.898 / 13.2
-     - 375.6 / 6.225 / 15.4
+     - 296.3 / 5.803 / 17.8
+     - 240.9 / 5.506 / 19.9
+     - 226.1 / 5.716 / 23.3
+     - 400.9 / 5.910 / 13.2
+     - 375.7 / 6.244 / 15.4
    * - 2
-     - 269.4 / 5.695 / 19.5
-     - 218.7 / 5.474 / 21.9
-     - 205.7 / 5.652 / 25.5
-     - 364.5 / 5.759 / 14.5
-     - 341.7 / 6.037 / 15.6
+     - 269.2 / 5.790 / 19.6
+     - 218.7 / 5.495 / 21.9
+     - 205.4 / 5.695 / 25.6
+     - 364.4 / 5.902 / 14.5
+     - 341.6 / 6.198 / 16.9
    * - 3
-     - 247.4 / 5.592 / 19.5
-     - 200.2 / 5.396 / 23.8
-     - 188.8 / 5.552 / 25.5
-     - 334.9 / 5.651 / 15.6
-     - 314.1 / 5.892 / 16.9
+     - 247.3 / 5.582 / 19.5
+     - 199.8 / 5.357 / 23.8
+     - 188.6 / 5.512 / 25.5
+     - 334.9 / 5.667 / 15.7
+     - 314.1 / 5.912 / 16.9
    * - 4
-     - 228.1 / 5.506 / 21.1
-     - 184.2 / 5.330 / 25.8
-     - 173.9 / 5.468 / 27.6
-     - 309.1 / 5.561 / 15.6
-     - 290.0 / 5.772 / 18.2
+     - 228.0 / 5.500 / 21.1
+     - 183.8 / 5.291 / 25.7
+     - 173.7 / 5.443 / 27.6
+     - 309.3 / 5.575 / 15.6
+     - 290.1 / 5.789 / 18.2
    * - 5
-     - 211.6 / 5.436 / 22.6
-     - 170.8 / 5.276 / 27.7
-     - 161.3 / 5.400 / 29.6
-     - 286.9 / 5.488 / 16.7
-     - 269.9 / 5.675 / 19.5
+     - 212.1 / 5.505 / 22.6
+     - 170.9 / 5.304 / 27.7
+     - 161.4 / 5.442 / 29.7
+     - 287.6 / 5.585 / 16.7
+     - 269.9 / 5.782 / 19.5
    * - 6
-     - 196.9 / 5.375 / 24.2
-     - 159.0 / 5.230 / 29.6
-     - 150.1 / 5.341 / 31.7
-     - 267.1 / 5.424 / 17.9
-     - 251.9 / 5.592 / 19.1
+     - 196.8 / 5.361 / 24.2
+     - 158.6 / 5.192 / 29.6
+     - 149.9 / 5.315 / 31.7
+     - 267.2 / 5.422 / 17.9
+     - 252.0 / 5.592 / 19.1
    * - 7
-     - 184.5 / 5.325 / 25.7
-     - 148.8 / 5.190 / 31.5
-     - 140.5 / 5.292 / 33.7
-     - 250.2 / 5.371 / 19.0
-     - 236.3 / 5.523 / 20.3
+     - 183.7 / 5.240 / 25.6
+     - 148.1 / 5.110 / 31.3
+     - 140.0 / 5.207 / 33.6
+     - 249.4 / 5.287 / 18.9
+     - 235.7 / 5.436 / 20.3
+
+At the transistors' best codes the model's high-pair Q runs from 5.287 at fast_cold (code 7)
+to 5.736 at slow_hot (code 0), 8.1% of the design's 5.556, while model_q allows 5.389 to 5.723.
+The series resistors ahead of each module give a phase advance that follows the trimmed RC
+product, 1.13 to 1 between these corners in integrator 1, while the in-place wt of OTA1 spreads
+1.68 to 1, so no centring of the predistortion holds the row. The model's ripple follows the
+transistors' within 0.23 dB at every corner (1.31 against 1.08 dB at slow_hot). A module whose
+series resistance grows at the low codes would follow the lag, and needs the drawn core
+redone (design notes, section 6.4).
 
 6.4 Noise and distortion of the model
 -------------------------------------
@@ -709,13 +719,15 @@ The three plots are written by ``doc/plots.py`` from the runs of the sign-off ru
 ========
 
 Every row of the specification is built and run at every corner, the whole filter with the
-extracted core of integrator 1. The rows below are not met in the sign-off run of section 5
-(``.ci/run`` of 3d06f68), and each stands in ``signoff/pending`` with its reason.
+extracted core of integrator 1. The items below are not met in the sign-off run of section 5
+(``.ci/run`` of bf5e39e), and each stands in ``signoff/pending`` with its reason.
 
 - noise: 260.6 uV at tt and 239.3 uV at slow_cold against 200 uV. Three attempts are recorded
   in the design notes.
-- model_q: the model's high-pair Q is 5.942 at slow_hot (code 0) and 5.371 at fast_cold
-  (code 7) against 5.389 to 5.723. The planted model fault is not counted while model_q is
+- model_q: the model's high-pair Q is 5.287 at fast_cold (code 7) and 5.736 at slow_hot
+  (code 0) against 5.389 to 5.723. With three recorded attempts and the analysis of section 6.3
+  it is out of reach for the drawn core as it stands.
+- chain_r3_slip: the planted model fault aims at model_q and is not counted while that row is
   missed.
-- THD against amplitude and frequency and the noise spectrum are not run on the model, which
-  is linear and has no noise sources.
+- The model's THD is 13.8 dB above that of the transistors at 1 Vpp and 50 kHz (section 6.4),
+  so its distortion figures are pessimistic.

@@ -28,7 +28,7 @@ that releases the reset switches. Every integrating capacitor is built from tuni
 ## Results
 
 Every row of both sign-off configurations at every corner, from one whole sign-off run:
-`.ci/run` on a clean clone of commit 3d06f68, 32 minutes on 8 cores. The From column
+`.ci/run` on a clean clone of commit bf5e39e, 38 minutes on 8 cores. The From column
 says what was simulated: the whole filter with integrator 1 extracted from its layout (with
 its parasitic capacitance) and the other blocks from their schematics, with estimated wire
 loads and module parasitics; the drawn core alone; or the Verilog-A model compared with those
@@ -54,8 +54,8 @@ datasheet holds the same table. What is not met yet, with its reason, is listed 
 | function | at least 0 | dB | extracted integ1, rest schematic | 1.486 | 1.348 | 1.325 | 1.685 | 1.653 |
 | stability_dm | at least 55 | deg | extracted integ1, rest schematic | 62.21 | 63.45 | 67.05 | 57.14 | 56.56 |
 | stability_cm | at least 45 | deg | extracted integ1, rest schematic | 56.02 | 48.63 | 54.83 | 55.03 | 55.98 |
-| model_agreement | at most 3 | % | model, extracted integ1, rest schematic | 0.1868 | 0.6837 | 0.04809 | 0.4208 | 0.04857 |
-| model_q | at least 5.389, at most 5.723 |  | model, extracted integ1, rest schematic | 5.592 | 5.573 | 5.942 | 5.371 | 5.592 |
+| model_agreement | at most 3 | % | model, extracted integ1, rest schematic | 0.1497 | 0.5644 | 0.02099 | 0.1053 | 0.03279 |
+| model_q | at least 5.389, at most 5.723 |  | model, extracted integ1, rest schematic | 5.582 | 5.506 | 5.736 | 5.287 | 5.592 |
 | wakeup_final | at most 5 | % | extracted integ1, rest schematic | 0.2784 | 0.01424 | 0.147 | 0.868 | 0.6984 |
 | polarity | at most 10 | deg | extracted integ1, rest schematic | 1.097 | 1.123 | 1.082 | 1.077 | 1.08 |
 | band_edge_mismatch | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 245.1 to 247.8 |  |  |  |  |
