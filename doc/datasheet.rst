@@ -553,9 +553,10 @@ to 5.736 at slow_hot (code 0), 8.1% of the design's 5.556, while model_q allows 
 The series resistors ahead of each module give a phase advance that follows the trimmed RC
 product, 1.13 to 1 between these corners in integrator 1, while the in-place wt of OTA1 spreads
 1.68 to 1, so no centring of the predistortion holds the row. The model's ripple follows the
-transistors' within 0.23 dB at every corner (1.31 against 1.08 dB at slow_hot). A module whose
-series resistance grows at the low codes would follow the lag, and needs the drawn core
-redone (design notes, section 6.4).
+transistors' within 0.23 dB at every corner (1.31 against 1.08 dB at slow_hot). Series
+resistance placed ahead of the fixed plates alone would grow at the low codes and follow part
+of the lag, and brings the spread to 5.4% at best on the model's equations, the rest being the
+temperature spread of wt at one process corner (design notes, section 6.4).
 
 6.4 Noise and distortion of the model
 -------------------------------------

@@ -1348,10 +1348,16 @@ integrator 1, Rs C is 4.70 ns at slow_hot and 4.16 ns at fast_cold (ratio 1.13),
 in-place wt is 33.2 and 55.8 MHz (ratio 1.68). The advance of a series resistor ahead of the
 whole module follows the trimmed RC product, and the lag follows the OTA. A module whose
 advance grows at the low codes would follow the lag, because the slow corners trim to the low
-codes. Parallel branches of time constants t_i give Rs = sum(C_i t_i)/C^2, so a third of the
-advance placed ahead of the fixed plates alone would give slow_hot about 1.7 times the advance
-of fast_cold. That needs the module generator, the drawn core, its layout sign-off and the
-predistortion redone, and was not done. The row is listed as out of reach with its three
+codes. Parallel branches of time constants t_i give Rs = sum(C_i t_i)/C^2, so a part of the
+advance placed ahead of the fixed plates alone grows at the low codes. On the model's
+equations, with the parameters of the sign-off run of bf5e39e and each integrator's series
+resistance at code 3 kept (``design/series_split.py``), a share of 0.2, 0.33 and 0.5 of the advance moved ahead of the fixed plates gives a Q of
+5.314 to 5.679, 5.332 to 5.643 and 5.355 to 5.654 over the corners, against 5.287 to 5.736 now.
+The spread falls to 5.4% at best, and what is left is the spread of wt with temperature at one
+process corner (fast_cold at code 7 against fast_hot at code 6), which no passive advance can
+follow. Holding 3% would then also need an OTA bias whose gm follows the resistors over
+temperature. That needs a new module generator, the drawn core and its layout sign-off
+redone, a new bias block and the predistortion redone, and was not done. The row is listed as out of reach with its three
 recorded attempts (sections 6.2, 4.11 and this one), and its best figures are those above.
 
 6.5 Noise and distortion on the model
