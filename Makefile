@@ -90,8 +90,8 @@ model-sweeps: $(VENV)/ready model
 	exit $$status
 
 # noise spectrum and THD sweeps of the model at every corner. Each corner's
-# model bench leaves the corner header and the cells in its run folder, and
-# bench/model_runs.py refits the model from them in a folder of its own. A
+# model bench leaves the corner header, the cells and its fitted parameters in
+# its run folder, and bench/model_runs.py takes them into a folder of its own. A
 # missed row of the model bench fails the target but leaves the runs to go on.
 MODEL_RUNS := build/signoff/dhoflf.sim.model/spec/model
 
@@ -105,7 +105,7 @@ model-noise model-thd: model-%: $(VENV)/ready model
 	    [ -f $$folder/header.spice ] || { echo "$$corner: no model run folder"; status=1; continue; }; \
 	    SIGNOFF_DIR=$(abspath build/sweeps/model_$*)/$$corner \
 	    SIGNOFF_HEADER=$$folder/header.spice SIGNOFF_NETLIST=$$folder/cells.spice \
-	        python3 bench/model_runs.py --runs $* \
+	        python3 bench/model_runs.py --fit $$folder --runs $* \
 	        > build/sweeps/model_$*_$$corner.log 2>&1 || status=1; \
 	    echo "== model $* $$corner"; cat build/sweeps/model_$*_$$corner.log; \
 	done; \

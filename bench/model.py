@@ -9,7 +9,8 @@ come from runs at this corner: the in-place OTA figures of the inplace bench at
 the transistors' best code, the resistors of the netlists, and the capacitance
 and series resistance from each summing node to its output at every code,
 taken from the integrator cells themselves. The model is swept over the codes
-and compared with the transistors at their best code. Needs build/model/dhoflf_model.osdi (make model).
+and compared with the transistors at their best code. Needs
+build/model/dhoflf_model.osdi (make model).
 """
 
 import argparse

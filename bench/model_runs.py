@@ -4,12 +4,13 @@
 # ==============================================================================
 """Output noise and THD of the Verilog-A model, fitted at the corner.
 
-    python3 bench/model_runs.py [--runs noise|thd|all]
+    python3 bench/model_runs.py --fit FOLDER [--runs noise|thd|all]
 
-Run with SIGNOFF_HEADER and SIGNOFF_NETLIST of a model run folder and a run
-folder of its own in SIGNOFF_DIR (make model-noise, make model-thd). The
-model's parameters come from the same block runs as in the model bench, and
-its noise and limits from transistor runs at the corner:
+FOLDER is the run folder of the model bench at the corner. Run with its
+SIGNOFF_HEADER and SIGNOFF_NETLIST and a run folder of its own in SIGNOFF_DIR
+(make model-noise, make model-thd). The model takes the parameters that the
+model bench fitted there (model_parameters.json), and its noise and limits
+from transistor runs at the corner:
 
 - OTA noise: the noise of each OTA's devices in a .noise run of the whole
   filter at the best code, split by device and referred to that OTA's input
@@ -27,6 +28,7 @@ written to model_runs_noise.csv and model_runs_thd.csv in SIGNOFF_DIR.
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -171,11 +173,12 @@ def integrator_gains(ohms):
     return gains
 
 
-def fixture_limits(ohms, code):
+def fixture_limits(ohms, code, fit):
     """{k: (output swing, input limit)} of every OTA at CODE, half-differential volts.
 
-    Needs the nodeset of the inplace measurement at CODE in the run folder."""
-    nodeset = spice.run_folder() / ("inplace_settle_c%d.nodeset" % code)
+    Needs the nodeset of the inplace measurement at CODE in the model bench's
+    run folder FIT."""
+    nodeset = fit / ("inplace_settle_c%d.nodeset" % code)
     if not nodeset.exists():
         raise MeasureError("%s is missing: the in-place figures come first" % nodeset)
     pairs = {k: pair_devices(k) for k in inplace_bench.INTEGRATORS}
@@ -207,7 +210,7 @@ def fixture_limits(ohms, code):
         raise MeasureError("in-place deck: no single line '%s'" % source)
     text = text.replace(source, "Vdrive    drive 0   PWL(0 0 1u 1 %g 1 %g -1)"
                         % (HOLD_S, HOLD_S + 1e-6))
-    text = text.replace(".control", ".include %s\n\n.control" % nodeset.name, 1)
+    text = text.replace(".control", ".include %s\n\n.control" % nodeset, 1)
     folder = run("model_runs_limits", text)
 
     figures = {}
@@ -483,14 +486,16 @@ def write_csv(name, header, rows):
 # Main
 # ------------------------------------------------------------------------------
 
-def fitted_model():
-    """Parameters at the transistors' best code with the block runs of the corner,
-    and the code."""
-    code = spice.trim(spice.code_search("model_runs_tr"))["code"]
-    ota = inplace_bench.measure(code)
-    ohms = model_bench.resistances()
-    branches = model_bench.integrating_branches(ohms)
-    p = model_bench.parameters(ota, ohms, branches, code)
+def fitted_model(fit):
+    """The code and the parameters at that code that the model bench fitted in
+    its run folder FIT, as resistances and as the model's parameters."""
+    path = fit / model_bench.PARAMETER_FILE
+    if not path.is_file():
+        raise MeasureError("%s is missing: run the model bench at this corner first" % path)
+    data = json.loads(path.read_text())
+    code = data["code"]
+    ohms = dict(data["parameters"][str(code)])
+    p = dict(ohms)
     p["rin"] += SOURCE_OHMS
     return code, ohms, p
 
@@ -550,8 +555,8 @@ def noise_runs(p, code, figures):
                                        "transistor_resistor_nv_rthz"], rows)
 
 
-def thd_runs(p, ohms, code, figures):
-    limits = fixture_limits(ohms, code)
+def thd_runs(p, ohms, code, fit, figures):
+    limits = fixture_limits(ohms, code, fit)
     linear = dict(p)
     for k, (swing, linear_range) in limits.items():
         p["vsw%d" % k], p["vlin%d" % k] = swing, linear_range
@@ -583,15 +588,17 @@ def thd_runs(p, ohms, code, figures):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--runs", choices=("noise", "thd", "all"), default="all")
+    parser.add_argument("--fit", type=Path, required=True,
+                        help="run folder of the model bench at the same corner")
     arguments = parser.parse_args()
     figures = {}
     try:
-        code, ohms, p = fitted_model()
+        code, ohms, p = fitted_model(arguments.fit.resolve())
         figures["code"] = code
         if arguments.runs in ("noise", "all"):
             noise_runs(p, code, figures)
         if arguments.runs in ("thd", "all"):
-            thd_runs(p, ohms, code, figures)
+            thd_runs(p, ohms, code, arguments.fit.resolve(), figures)
     except (MeasureError, OSError) as error:
         report(figures)
         print("model_runs: %s" % error, file=sys.stderr)

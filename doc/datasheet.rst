@@ -564,8 +564,8 @@ temperature spread of wt at one process corner (design notes, section 6.4).
 The model carries the thermal noise of every resistor and the input noise of every OTA, and a
 tanh limit on each OTA's output and input pair. The limits have unit slope at rest, so the AC
 response is that of section 6.1. ``bench/model_runs.py`` (``make model-noise``, ``make
-model-thd``) fits the model at the corner as the model bench does, with the bench source of
-1 kOhm a side added to Rin. Each OTA's input noise is the noise of its devices in the
+model-thd``) takes the parameters that the model bench fitted at the corner, with the bench
+source of 1 kOhm a side added to Rin. Each OTA's input noise is the noise of its devices in the
 transistor noise run at the best code, referred to its input through the model's transfer and
 fitted with a white and a flicker part up to 300 kHz, so the OTA share of the model's noise
 agrees with the transistors by construction, and the resistor share is an independent check of
@@ -576,8 +576,10 @@ only, because the half circuit is odd-symmetric.
 
 The table below gives these runs at every corner (``bench/model_runs.py --runs all`` in a run
 folder of its own for each corner, with the corner headers and cells of ``.ci/run`` of
-1e6a9f1 on a clean clone, whose netlists are unchanged since). Noise is integrated from 1 kHz
-to 1 MHz.
+1e6a9f1 on a clean clone, whose netlists are unchanged since, and a version of the script
+that fitted the parameters itself). At tt the script as it stands, on the model bench's run
+folder of ``.ci/run`` of adef86c, gives every figure of the table unchanged. Noise is
+integrated from 1 kHz to 1 MHz.
 
 .. list-table::
    :header-rows: 1

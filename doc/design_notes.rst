@@ -1299,7 +1299,9 @@ gave every OTA a gain about 16% low and looked at first like a fault of the in-p
 Cause: the model gave every integrator the capacitance of one estimated module
 (``tune_cap_est``) times the module count, and its series resistor at its DC value. The
 transadmittance from output to summing node of each cell, with its OTA off, shows otherwise
-(slow_hot):
+(slow_hot, the branch decks of the model bench as it now stands, run on the corner header and
+cells of ``.ci/run`` of 1e6a9f1; the model bench of ``signoff sim signoff/dhoflf.toml model
+--corner slow_hot`` prints the same figures at code 0):
 
 .. list-table::
    :header-rows: 1
@@ -1360,14 +1362,23 @@ temperature. That needs a new module generator, the drawn core and its layout si
 redone, a new bias block and the predistortion redone, and was not done. The row is listed as out of reach with its three
 recorded attempts (sections 6.2, 4.11 and this one), and its best figures are those above.
 
+Two smaller failures came with this work. The row's attempts were first given to signoff as
+the row's ``out_of_reach`` list of sentences, and the sign-off run of bf5e39e reported an error
+for it, because that key takes files of attempt records. Fix: the key was removed, and the
+attempts stand in this section and in the pending list. ``make model-sweeps`` kept only the
+summary line of each corner, because every ``signoff sim`` run empties the bench's run folder,
+so the per-code figures of all but the last corner were lost. Fix: the target copies each
+corner's printed figures to ``build/sweeps`` before the next corner runs, and ``doc/tables.py
+--sweeps`` reads them there.
+
 6.5 Noise and distortion on the model
 -------------------------------------
 
 The model carries the thermal noise of every resistor, 2kT/R a half-circuit resistor because it
 stands for one resistor a side, the input noise of every OTA (white and flicker), and a tanh
 limit on each OTA's output and input pair, of unit slope at rest. ``bench/model_runs.py``
-(``make model-noise``, ``make model-thd``) fits the model as the model bench does and takes the
-OTA noise from a device split of the transistor noise run at the best code, referred to each
+(``make model-noise``, ``make model-thd``) takes the parameters that the model bench fitted in
+its run folder at the same corner, and the OTA noise from a device split of the transistor noise run at the best code, referred to each
 OTA's input through the model's own transfer.
 
 Failure: the model's THD at 1 Vpp and 50 kHz is -68.2 dBc at tt, against -82.0 dBc from the
