@@ -6,7 +6,7 @@ CONFIG   := signoff/dhoflf.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BENCHES  := function wakeup startup trim noise thd supply loop drift inplace model
+BENCHES  := function wakeup startup trim noise thd supply loop drift inplace compression model
 CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -28,21 +28,25 @@ $(VENV)/ready: requirements.txt
 # Typical-corner characterisation of the whole filter
 # ------------------------------------------------------------------------------
 
-# Every bench runs even when an earlier one misses a row; the table holds the
-# row lines of signoff sim, and a miss or a failed run gives the exit status.
-characterise: $(VENV)/ready model
+# Every bench runs at tt, and at slow_cold where its rows are held there only,
+# even when an earlier one misses a row. The table gathers the row lines of
+# signoff sim; a miss or a failed run gives the exit status at the end.
+SLOW_COLD_ONLY := compression
+
+characterise: $(VENV)/ready layout model
 	python3 design/flf.py
+	rm -rf build/characterise
 	mkdir -p build/characterise
 	status=0; \
 	for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 \
+	    corner=tt; \
+	    case " $(SLOW_COLD_ONLY) " in *" $$bench "*) corner=slow_cold;; esac; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 \
 	        > build/characterise/$$bench.log 2>&1 || status=1; \
 	    cat build/characterise/$$bench.log; \
 	done; \
-	echo "== rows at tt (schematic)"; \
-	for bench in $(BENCHES); do \
-	    grep -h "^row " build/characterise/$$bench.log || { echo "$$bench: no row line"; status=1; }; \
-	done; \
+	echo "== rows of the whole filter, integrator 1 extracted"; \
+	python3 doc/tables.py --characterise build/characterise || status=1; \
 	exit $$status
 
 # wake-up with the bias of OTA1 held off 5 us, recorded outside sign-off

@@ -9,7 +9,8 @@ come from runs at this corner: the in-place OTA figures of the inplace bench at
 the transistors' best code, the resistors of the netlists, and the capacitance
 and series resistance from each summing node to its output at every code,
 taken from the integrator cells themselves. The model is swept over the codes
-and compared with the transistors at their best code. Needs
+and compared with the transistors at their best code: the ripple edge, and the
+Q of the high pole pair by the same pole fit on both responses. Needs
 build/model/dhoflf_model.osdi (make model).
 """
 
@@ -25,6 +26,7 @@ import inplace as inplace_bench
 from design import flf
 import spice
 from spice import ROOT, MeasureError, deck_head, read_raw, report, response, run
+from spice import poles as response_poles
 
 OSDI = ROOT / "build" / "model" / "dhoflf_model.osdi"
 PARAMETER_FILE = "model_parameters.json"
@@ -334,6 +336,8 @@ def main():
         model_edge = response.ripple_edge(f, gain_db)
         model_trim = spice.trim(model)
         q = high_pair_q(by_code[code])
+        q_fit, _, _ = response_poles.high_pair(f, h)
+        transistor_q, _, _ = response_poles.high_pair(*transistors[code])
         settling = model_wakeup(by_code)
     except MeasureError as error:
         print("model: %s" % error, file=sys.stderr)
@@ -349,6 +353,9 @@ def main():
         "model_code":        model_trim["code"],
         "q_high":            q,
         "q_error_pct":       abs(q / Q_TARGET - 1) * 100,
+        "q_high_fit":        q_fit,
+        "transistor_q_high": transistor_q,
+        "q_agreement_pct":   abs(q_fit / transistor_q - 1) * 100,
     }
     for k in range(1, 6):
         figures["c%d_pf" % k] = by_code[code]["c%d" % k] * 1e12

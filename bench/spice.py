@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import response  # noqa: E402
+from measure import poles, response  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
 from measure.rawfile import read_last_point, read_raw  # noqa: E402
 

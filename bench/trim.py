@@ -5,8 +5,7 @@
 
 import sys
 
-from spice import MeasureError, code_search, report, response, trim
-
+from spice import MeasureError, code_search, poles, report, response, trim
 
 
 def main():
@@ -15,6 +14,7 @@ def main():
         figures = trim(responses)
         f, h = responses[figures["code"]]
         polarity = abs(response.phase_deg(f, h, 1e3))
+        quality, pair_hz, fit_error = poles.high_pair(f, h)
     except MeasureError as error:
         print("trim: %s" % error, file=sys.stderr)
         return 1
@@ -26,6 +26,9 @@ def main():
         "untuned_edge_khz":     figures["untuned_edge_khz"],
         "atten_1mhz_db":        figures["atten_1mhz_db"],
         "phase_1khz_deg":       polarity,
+        "q_high":               quality,
+        "q_high_khz":           pair_hz / 1e3,
+        "q_fit_error_pct":      fit_error * 100,
     })
     return 0
 

@@ -1399,3 +1399,84 @@ file, read by the script's own reader. In ngspice 45 the per-instance total of a
 (``onoise_total_n0``) is not the sum of its sources, and in one run it printed an unrelated
 entry, so the script takes ``onoise_total`` and the per-source entries, whose squares add up to
 it.
+
+7 Noise and the high-Q pair on the transistors
+==============================================
+
+7.1 Q measured on the transistors
+---------------------------------
+
+Until this section the Q of the 5.556 pair was read only from the model's equations, whose
+OTA figures are fits, so an out-of-reach claim rested on the model. ``measure/poles.py`` now
+fits N(s)/D(s), with D of fifth order and N of second, to the complex response from 1 kHz to
+375 kHz by Sanathanan-Koerner iteration in s normalised to 250 kHz, and returns the Q and
+frequency of the pair with the largest Q. Its tests recover 5.556 within 0.2% on the analytic
+response, read a pair set 5% high as high, find the pair of a response at half the edge at half
+the frequency, absorb a pole at 20 MHz and a DC gain of 0.97 within 0.5%, and fail on a NaN, a
+real or short record and a response that is not a filter. On the trim bench's responses the fit
+misses by less than 0.12%, and its Q moves by less than 0.01% when the fit stops anywhere from
+320 to 600 kHz.
+
+The trim bench prints ``q_high`` at the best code, and the project's row ``q_high`` holds it
+within 3% of 5.556 (5.389 to 5.723) at every corner. ``model_q`` now holds the model's Q
+against the transistors' at the same code within 1.5%, both taken with the same fit (the fit
+on the model's response agrees with the eigenvalues of its equations to four digits). The
+planted fault ``chain_r3_slip`` aims at ``q_high``.
+
+The figures before any circuit change follow (``signoff sim signoff/dhoflf.toml trim`` and
+``model`` at every corner, ``--samples 0``, on f976e3d with this measurement, integrator 1
+extracted).
+
+.. list-table:: High-pair Q before the redesign
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Q, transistors
+     - Q, model
+     - Model against transistors
+   * - tt
+     - 3
+     - 5.475
+     - 5.582
+     - +1.96%
+   * - slow_cold
+     - 1
+     - 5.364
+     - 5.506
+     - +2.65%
+   * - slow_hot
+     - 0
+     - 5.542
+     - 5.736
+     - +3.50%
+   * - fast_cold
+     - 7
+     - 5.260
+     - 5.287
+     - +0.53%
+   * - fast_hot
+     - 6
+     - 5.543
+     - 5.592
+     - +0.89%
+
+On the transistors the Q spans 5.260 to 5.543, 5.1% of 5.556, against the model's 8.1%, and it
+sits low: slow_cold and fast_cold miss the row's 5.389. The model reads high at the low codes by
+2 to 3.5% and agrees within 0.9% at codes 6 and 7, so the out-of-reach claim of section 6.4,
+made on the model's spread, does not hold on the transistors, and the model has an error that
+grows as the code falls, which the edge row did not show (0.02 to 0.56%).
+
+7.2 Full-scale tone where the inner states peak
+-----------------------------------------------
+
+The THD row at 50 kHz cannot see an inner state clip, because the states x1 to x4 peak near
+the band edge at about 2.1 to 2.2 times the input (design file equations at a state scale of
+2.3, largest for x4 at 241 kHz). The command bench ``compression`` trims the filter, finds the
+frequency where the largest inner state peaks from an AC run at the best code, and runs a
+1 Vpp and a 0.1 Vpp differential tone there from rest with the filter enabled, reading each
+output by Fourier over ten periods after 100 us. The project's row ``band_edge_compression``
+holds the gain change at most 0.2 dB at slow_cold, and ``inner_swing`` prints the largest
+excursion of an inner state from VCM. At the state scale of 1.8 (f976e3d) it gave 0.042 dB and
+0.409 V at 232.5 kHz, code 1 (``signoff sim signoff/dhoflf.toml compression --corner
+slow_cold``, 7.8 minutes on one core).

@@ -2,17 +2,20 @@
 # ==============================================================================
 # tables.py            Results tables from a whole sign-off run
 # ==============================================================================
-"""python3 doc/tables.py [--rst] [--sweep]: one line a row, one column a corner.
+"""python3 doc/tables.py [--rst] [--sweep] [--characterise FOLDER]: one line a row.
 
 Reads spec/values.csv that `signoff run` leaves for each configuration in
 build/signoff/, so the tables in the README and datasheet are made from one
 whole run. Mismatch rows give the least and greatest sample. --sweep gives
 the model bench's figures at every code instead, from its printed lines in the
-run or, with --sweeps, in the folder of make model-sweeps.
+run or, with --sweeps, in the folder of make model-sweeps. --characterise
+gathers the row lines that signoff sim printed into the logs of make
+characterise, one line a row with signoff's verdict and what was simulated.
 """
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -121,6 +124,47 @@ def sweep_lines(root, sweeps=None):
     return lines
 
 
+# row line of signoff sim: "row NAME, VERDICT on the NETLIST: VALUE UNIT (LIMIT) at WHERE",
+# or "row NAME, not measured: REASON"
+ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured) on the (\S+): (\S+) (.*?)\s*\((.*)\) at (.+)$")
+ROW_UNMEASURED = re.compile(r"^row (\S+), not measured: (.*)$")
+
+
+def characterise_lines(folder, root):
+    """Table of the row lines in the .log files of FOLDER; missed and unmeasured rows flagged."""
+    logs = sorted(folder.glob("*.log"))
+    if not logs:
+        raise SystemExit("tables: no logs in %s; run make characterise" % folder)
+    header = ["Row", "Value", "Unit", "Limit", "Where", "Verdict", "From"]
+    body, missed = [], 0
+    for log in logs:
+        found = 0
+        for line in log.read_text(errors="replace").splitlines():
+            if not line.startswith("row "):
+                continue
+            found += 1
+            match = ROW_LINE.match(line)
+            if match:
+                name, verdict, netlist, value, unit, limit, where = match.groups()
+                origin = source("dhoflf", netlist, root)
+                body.append([name, value, unit.strip(), limit, where, verdict, origin])
+                missed += verdict == "missed"
+                continue
+            match = ROW_UNMEASURED.match(line)
+            if not match:
+                raise SystemExit("tables: %s: unreadable row line: %s" % (log.name, line))
+            body.append([match.group(1), "", "", "", "", "not measured", match.group(2)])
+            missed += 1
+        if not found:
+            body.append([log.stem, "", "", "", "", "no row line", "see %s" % log])
+            missed += 1
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines.extend("| " + " | ".join(row) + " |" for row in body)
+    lines.append("")
+    lines.append("%d rows, %d missed or not measured" % (len(body), missed))
+    return lines, missed
+
+
 def text(value):
     if isinstance(value, tuple):
         return "%.4g to %.4g" % value
@@ -133,7 +177,12 @@ def main():
     parser.add_argument("--root", type=Path, default=ROOT, help="checkout that ran signoff")
     parser.add_argument("--sweep", action="store_true", help="model figures at every code")
     parser.add_argument("--sweeps", type=Path, help="with --sweep, a build/sweeps folder")
+    parser.add_argument("--characterise", type=Path, help="folder of make characterise's logs")
     args = parser.parse_args()
+    if args.characterise:
+        lines, missed = characterise_lines(args.characterise, args.root)
+        print("\n".join(lines))
+        return 1 if missed else 0
     if args.sweep:
         print("\n".join(sweep_lines(args.root, args.sweeps)))
         return 0
