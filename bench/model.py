@@ -93,17 +93,20 @@ print %s > resistors.txt
 
 
 def integrating_branches(ohms):
-    """Capacitance and series resistance from each summing node to its output, per code.
+    """Capacitance and series resistance from the summing nodes to the outputs, per code.
 
     Every integrator cell (integrator 1 as drawn and extracted, where signoff
-    supplies it) is placed with its OTA, CMFB and reset switch off. The output
-    of one side carries AC 1, every other port sits on a DC source, and the
-    current into the summing node on that side gives the branch impedance
-    Z = 1/Y, read as the series resistor plus select switches (Re Z) and the
-    integrating capacitance (-1/(w Im Z)). Capacitance to ground on either end
-    and on the node between resistor and plates does not enter Y. Integrator 1
-    also holds R11 from output to summing node, whose conductance (OHMS) is
-    taken out of Y."""
+    supplies it) is placed with its OTA, CMFB and reset switch off. The outputs
+    carry AC +1 and -1, as the filter drives them, every other port sits on a
+    DC source, and half the difference of the currents into the two summing
+    nodes gives the differential branch impedance Z = 1/Y, read as the series
+    resistor plus select switches (Re Z) and the integrating capacitance
+    (-1/(w Im Z)). A differential drive counts coupling from one side's plates
+    to the other side's output with its sign, and averages the two sides,
+    which differ by about 0.4% in the drawn core. Capacitance to ground on
+    either end and on the node between resistor and plates does not enter Y.
+    Integrator 1 also holds R11 from each output to a summing node, whose
+    conductance (OHMS) is taken out of Y."""
     off = {"vcm": "vmid", "bias_ota": "vdd", "bias_cm": "vdd", "en": "0", "enb": "vdd",
            "rst": "0", "t2": "t2", "t1": "t1", "t0": "t0", "vdd": "vdd", "vss": "0"}
     branches = {k: {} for k in range(1, 6)}
@@ -111,13 +114,15 @@ def integrating_branches(ohms):
         bits = [("{vdd}" if code >> bit & 1 else "0") for bit in (2, 1, 0)]
         lines = ["Vmid  vmid  0  DC {vdd/2}"]
         for k in range(1, 6):
-            nets = dict(off, outp="o%dp" % k, outn="vmid", oxp="o%dp" % k, oxn="vmid",
-                        sump="vmid", sumn="s%dn" % k)
+            nets = dict(off, outp="o%dp" % k, outn="o%dn" % k, oxp="o%dp" % k, oxn="o%dn" % k,
+                        sump="s%dp" % k, sumn="s%dn" % k)
             if k == 1:
                 nets.update({port: "vmid" for port in
                              ("inp", "inn", "x2p", "x2n", "x3p", "x3n", "x4p", "x4n", "x5p", "x5n")})
-            lines += ["Vo%d  o%dp  0  DC {vdd/2} AC 1" % (k, k),
-                      "Vs%d  s%dn  0  DC {vdd/2}" % (k, k),
+            lines += ["Vop%d  o%dp  0  DC {vdd/2} AC 1" % (k, k),
+                      "Von%d  o%dn  0  DC {vdd/2} AC -1" % (k, k),
+                      "Vsp%d  s%dp  0  DC {vdd/2}" % (k, k),
+                      "Vsn%d  s%dn  0  DC {vdd/2}" % (k, k),
                       inplace_bench.instance("Xint%d" % k, "integ%d" % k, nets)]
         text = deck_head("model: integrating branches at code %d" % code) + """%s
 Vdd   vdd  0  {vdd}
@@ -133,19 +138,22 @@ print %s > branches.txt
 .endc
 .end
 """ % (spice.levels_text(inplace_bench.LEVELS), bits[0], bits[1], bits[2], "\n".join(lines),
-       PROBE_HZ, PROBE_HZ, " ".join("i(vs%d)" % k for k in range(1, 6)))
+       PROBE_HZ, PROBE_HZ, " ".join("i(vs%s%d)" % (side, k) for k in range(1, 6) for side in "np"))
         folder = run("model_branches_c%d" % code, text)
         printed = {}
         for line in (folder / "branches.txt").read_text().splitlines():
-            match = re.match(r"\s*i\(vs(\d)\)\s*=\s*(\S+),\s*(\S+)", line, re.IGNORECASE)
+            match = re.match(r"\s*i\(vs([np])(\d)\)\s*=\s*(\S+),\s*(\S+)", line, re.IGNORECASE)
             if match:
-                printed[int(match.group(1))] = complex(float(match.group(2)), float(match.group(3)))
-        if sorted(printed) != [1, 2, 3, 4, 5]:
-            raise MeasureError("model_branches_c%d: currents printed for %s" % (code, sorted(printed)))
+                printed[(match.group(1).lower(), int(match.group(2)))] = complex(
+                    float(match.group(3)), float(match.group(4)))
+        expected = sorted((side, k) for k in range(1, 6) for side in "np")
+        if sorted(printed) != expected:
+            raise MeasureError("model_branches_c%d: currents printed for %s"
+                               % (code, sorted(printed)))
         omega = 2 * math.pi * PROBE_HZ
-        for k, current in printed.items():
-            # the branch's current flows on into the summing node's source
-            admittance = current
+        for k in range(1, 6):
+            # each branch's current flows on into its summing node's source
+            admittance = (printed[("n", k)] - printed[("p", k)]) / 2
             if k == 1:
                 admittance -= 1 / ohms["r11"]
             impedance = 1 / admittance

@@ -1480,3 +1480,29 @@ holds the gain change at most 0.2 dB at slow_cold, and ``inner_swing`` prints th
 excursion of an inner state from VCM. At the state scale of 1.8 (f976e3d) it gave 0.042 dB and
 0.409 V at 232.5 kHz, code 1 (``signoff sim signoff/dhoflf.toml compression --corner
 slow_cold``, 7.8 minutes on one core).
+
+7.3 Model Q against the transistors
+-----------------------------------
+
+Failure: with the Q measured on the transistors (section 7.1), the model read 2 to 3.5% high
+at the low codes. An AC run of the whole filter at tt, code 3, with every state and summing node
+saved, showed where. With the model's own resistors and branches, the currents into every
+summing node balance within 0.05% of the branch current on the schematic cells, but integrator
+1 as drawn and extracted left 0.31%, nearly in phase with its branch current: the transistors'
+integrator 1 had 0.3% more gain than the model's. On the schematic of integrator 1 the model
+and the transistors agree within 0.19% (same deck with ``--schematic``).
+
+Cause: the model bench measured each branch from one side only (the P output driven, the P
+summing node read, the N side held at DC). The drawn core's two sides differ. Driven
+differentially at 250 kHz, the N side carries 0.37% less capacitance than the P side, and
+coupling from the top plates of one side to the other side's output (up to 69 fF on one
+module) counts against the integrating capacitance when the outputs move in opposite
+directions. The single-ended reading of the P side was 0.29% above the differential one.
+Removing the couplings of OTA1 and CMFB1 from the extracted netlist, or the 76 fF from
+``sump`` to the drain of the opposite input device, changed nothing.
+
+Fix: ``integrating_branches`` drives the two outputs with AC +1 and -1 and takes half the
+difference of the summing-node currents. The model bench then gives a Q of 5.4713 against the
+transistors' 5.4749 at tt (0.06%) and 5.5416 against 5.5422 at slow_hot (0.01%), with edge
+errors of 0.025% at both (``signoff sim signoff/dhoflf.toml model`` at tt and slow_hot on
+55d51f5 with this change).
