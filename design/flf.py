@@ -35,7 +35,7 @@ ORDER = 5
 EPSILON = 0.5088
 EDGE_HZ = 250e3
 OMEGA = 2 * math.pi * EDGE_HZ
-SCALE = [1.8, 1.8, 1.8, 1.8, 1.0]          # state swing scale factors s1..s5
+SCALE = [2.3, 2.3, 2.3, 2.3, 1.0]          # state swing scale factors s1..s5
 MODULES = [4, 2, 2, 2, 1]                   # tuning-capacitor modules per side
 MODULE_NOMINAL_F = 20e-12                   # C(code)/C0 = (60 + 7 code)/80
 MODULE_PARASITIC_F = 1.18e-12               # extracted, per module at 20 pF (netlist/gen_tune_cap.py)

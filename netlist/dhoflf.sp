@@ -29,8 +29,8 @@ XR3P      x2p  s3p  vss sky130_fd_pr__res_high_po W=5.73 L=261.37 $ 14.9k, 1584 
 XR3N      x2n  s3n  vss sky130_fd_pr__res_high_po W=5.73 L=261.37
 XR4P      x3p  s4p  vss sky130_fd_pr__res_high_po W=5.73 L=261.72 $ 14.92k
 XR4N      x3n  s4n  vss sky130_fd_pr__res_high_po W=5.73 L=261.72
-XR5P      x4p  s5p  vss sky130_fd_pr__res_high_po W=2.85 L=468.08 $ 53.54k
-XR5N      x4n  s5n  vss sky130_fd_pr__res_high_po W=2.85 L=468.08
+XR5P      x4p  s5p  vss sky130_fd_pr__res_high_po W=2.85 L=600.10 $ 68.6k
+XR5N      x4n  s5n  vss sky130_fd_pr__res_high_po W=2.85 L=600.10
 
 * estimated wiring
 Xwire     x1p x1n x2p x2n x3p x3n x4p x4n outp outn s1p s1n s2p s2n s3p s3n
