@@ -12,9 +12,9 @@ vpin  ib_ota1  0  {vdd/2}
 bref  vdd  iref  i = 10u*min(1, max(0, (v(vdd) - v(iref))/0.1))
 cenb  enb  0  0.5p
 
-* PMOS diode loads on the other outputs
+* PMOS diode loads as in the OTAs on the other outputs
 .subckt load pin vdd
-XMLD  pin  pin  vdd  vdd  sky130_fd_pr__pfet_01v8  L=1  W=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMLD  pin  pin  vdd  vdd  sky130_fd_pr__pfet_01v8  L=1  W=5  nf=2  ad=0.725  as=1.45  pd=5.58  ps=11.16
 .ends load
 XL2   ib_ota2  vdd  load
 XL3   ib_ota3  vdd  load
@@ -25,8 +25,6 @@ XL7   ib_cm2   vdd  load
 XL8   ib_cm3   vdd  load
 XL9   ib_cm4   vdd  load
 XL10  ib_cm5   vdd  load
-XLD   diode    vdd  load
-idio  diode    0    5u
 
 XDUT  iref  en  enb  rdy  rst  ib_ota1  ib_ota2  ib_ota3  ib_ota4  ib_ota5
 +     ib_cm1  ib_cm2  ib_cm3  ib_cm4  ib_cm5  vdd  vss  bias
@@ -34,33 +32,52 @@ XDUT  iref  en  enb  rdy  rst  ib_ota1  ib_ota2  ib_ota3  ib_ota4  ib_ota5
 .control
 set num_threads=1
 op
-let vload = v(diode)
-echo "pin_with_4_1_diode = $&vload"
-let vtop = v(vdd) - 0.3
-let vend = v(vdd) - 0.25
+let vload = v(ib_ota2)
+let vtop = v(vdd) - 0.5
+let vend = v(vdd) - 0.45
+echo "pin_with_ota_diode = $&vload"
+set vd = "$&vload"
 set vt = "$&vtop"
 set ve = "$&vend"
+
+* sweep of the pin, currents against the one at the OTA diode
 dc vpin 0 $ve 0.005
 let iout = -i(vpin)
-meas dc i_ref find iout at=$vt
-foreach vp 0.15 0.2 0.25 0.3 0.35 0.5
-  meas dc i_at find iout at=$vp
-  let frac = i_at/i_ref
-  echo "fraction_at_$vp = $&frac"
-end
+meas dc i_ref find iout at=$vd
+meas dc i_0p2 find iout at=0.2
+meas dc i_0p25 find iout at=0.25
+meas dc i_0p3 find iout at=0.3
+let frac_0p2 = i_0p2/i_ref
+let frac_0p25 = i_0p25/i_ref
+let frac_0p3 = i_0p3/i_ref
+echo "fraction_at_0p2 = $&frac_0p2"
+echo "fraction_at_0p25 = $&frac_0p25"
+echo "fraction_at_0p3 = $&frac_0p3"
+meas dc i_top find iout at=$vt
+let frac_top = i_top/i_ref
+echo "fraction_at_vdd_minus_0p5 = $&frac_top"
+
+* worst over the working range
+meas dc i_least min iout from=0.3 to=$vt
+meas dc i_most max iout from=0.3 to=$vt
+let frac_least = i_least/i_ref
+let frac_most = i_most/i_ref
+echo "fraction_least_0p3_to_top = $&frac_least"
+echo "fraction_most_0p3_to_top = $&frac_most"
+
 let target = 0.98*i_ref
 meas dc v_98 when iout=target cross=1
 echo "compliance_98pct = $&v_98"
 let target = 0.95*i_ref
 meas dc v_95 when iout=target cross=1
 echo "compliance_95pct = $&v_95"
-let vlow = $vt - 0.6
-set vl = "$&vlow"
-meas dc i_low find iout at=$vl
-let rout = 0.6/(i_ref - i_low)
+
+* output resistance over the working range
+let vspan = $vt - 0.3
+let rout = vspan/(i_top - i_0p3)
 let rout_meg = rout/1e6
 echo "rout_megohm = $&rout_meg"
 let iref_ua = i_ref*1e6
-echo "iout_ua_at_vdd_minus_0p3 = $&iref_ua"
+echo "iout_ua_at_ota_diode = $&iref_ua"
 .endc
 .end

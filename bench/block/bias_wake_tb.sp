@@ -14,12 +14,12 @@ bref  vdd  iref  i = 10u*v(en)/{vdd}*min(1, max(0, (v(vdd) - v(iref))/0.1))
 * enable load of ten blocks
 cenb  enb  0  0.5p
 
-* PMOS diode loads, sensed at the pin
+* PMOS diode loads as in the OTAs, sensed at the pin
 * The load source current is not used because the PMOS model shows a slowly
 * decaying source-to-body current after the step.
 .subckt load pin vdd
 vsense  sense  pin  0
-XMLD    sense  sense  vdd  vdd  sky130_fd_pr__pfet_01v8  L=1  W=4  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMLD    sense  sense  vdd  vdd  sky130_fd_pr__pfet_01v8  L=1  W=5  nf=2  ad=0.725  as=1.45  pd=5.58  ps=11.16
 .ends load
 XL1   ib_ota1  vdd  load
 XL2   ib_ota2  vdd  load

@@ -8,10 +8,12 @@ figure is the wake-up time: 60 us to 1% of the final output.
 The filter is a follow-the-leader-feedback (FLF) active-RC design. Five integrators, each a
 two-stage Miller OTA with its own common-mode feedback, are cascaded, and every integrator
 output is fed back to the summing node of the first. Fully differential signals replace the
-inverters of a single-ended FLF, because a sign is set by crossing two wires. A cascoded
-bias block distributes the 10 uA reference, powers the filter down and raises a ready level
-that releases the reset switches. Every integrating capacitor is built from tuning modules
-(15 pF fixed and 1.75, 3.5 and 7 pF selected by the 3-bit code T2..T0).
+inverters of a single-ended FLF, because a sign is set by crossing two wires. A
+constant-gm bias block, started from the 10 uA reference, sets every OTA and CMFB current so
+that the input pairs' transconductance follows the poly resistors. It also powers the filter
+down and raises a ready level that releases the reset switches. Every integrating capacitor
+is built from tuning modules (15 pF fixed and 1.75, 3.5 and 7 pF selected by the 3-bit code
+T2..T0).
 
 ```
  INP/INN --- Rin ---+
