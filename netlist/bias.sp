@@ -5,8 +5,8 @@
 * The currents come from a beta multiplier on res_high_po, so the gm of a device
 * at the core's density follows the filter resistors. Every output mirrors the
 * core device directly on its own cascoded gate lines (ng, ncg), at the density
-* of the OTA1 input pair, because a PMOS copy to a separate master gained up to
-* 2% over the corners. The core PMOS needs 1.2 to 1.3 V of VSG at ss and -40 C,
+* of the OTA1 input pair, because a PMOS copy to a separate master moved by up
+* to 2% over the corners. The core PMOS needs 1.2 to 1.3 V of VSG at ss and -40 C,
 * which leaves no room for PMOS cascodes at 1.62 V.
 *
 * IREF only starts the core: a mirror of it pulls pg down until a copy of the
@@ -74,7 +74,7 @@ XMTH  cmp     gr      vss     vss     sky130_fd_pr__nfet_01v8          L=8      
 
 * lagged replica
 XRL   pg      pl      vss             sky130_fd_pr__res_high_po_0p35   L=200                                                                           $ about 190 kOhm
-XMCL  vdd     pl      vdd     vdd     sky130_fd_pr__pfet_01v8          L=15      W=15      nf=1      ad=4.35   as=4.35   pd=30.58  ps=30.58            $ about 2 pF with the replica gate
+XMCL  vdd     pl      vdd     vdd     sky130_fd_pr__pfet_01v8          L=15      W=15      nf=1      ad=4.35   as=4.35   pd=30.58  ps=30.58            $ about 3.5 pF with the replica gate
 XMPR  cmp     pl      vdd     vdd     sky130_fd_pr__pfet_01v8          L=8       W=32      nf=4      ad=4.64   as=6.96   pd=33.16  ps=49.74
 
 * held low during the kick
