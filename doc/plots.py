@@ -2,13 +2,14 @@
 # ==============================================================================
 # plots.py             Datasheet curves from a whole sign-off run
 # ==============================================================================
-"""python3 doc/plots.py [--root CHECKOUT], after signoff run signoff/dhoflf.toml.
+"""python3 doc/plots.py [--root CHECKOUT] [--run NAME], after signoff run signoff/dhoflf.toml.
 
 Reads the run folders that signoff run left under build/signoff/dhoflf/spec
 and writes doc/response_corners.png, doc/wakeup_tt.png and doc/noise_tt.png.
 The noise deck of the run at tt is run once more in its folder to write the
-spectrum, which the noise bench integrates but does not keep. The PNG files
-are generated and committed with this script.
+spectrum, which the noise bench integrates but does not keep. Each title
+names what was simulated and the run (by default the commit of the checkout).
+The PNG files are generated and committed with this script.
 """
 
 import argparse
@@ -30,6 +31,8 @@ from measure import response  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+SOURCE = "integrator 1 extracted, the rest schematic"
+RUN = {"name": ""}
 
 
 def differential(path, extra=()):
@@ -70,7 +73,7 @@ def response_plot(spec):
     band.legend(fontsize=6)
     for axis in (whole, band):
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("dhoflf response at each corner's best code, schematic (trim bench)",
+    figure.suptitle("dhoflf response at each corner's best code, %s\n(trim bench, %s)" % (SOURCE, RUN["name"]),
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/response_corners.png", dpi=80)
@@ -85,7 +88,7 @@ def wakeup_plot(spec):
     axis.set_ylabel("mV")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("Wake-up with 100 mV in, schematic, tt (wakeup bench)", fontsize=9)
+    axis.set_title("Wake-up with 100 mV in, tt, %s\n(wakeup bench, %s)" % (SOURCE, RUN["name"]), fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/wakeup_tt.png", dpi=80)
 
@@ -112,7 +115,7 @@ def noise_plot(spec):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.set_title("Differential output noise, schematic, tt (noise bench)", fontsize=9)
+    axis.set_title("Differential output noise, tt, %s\n(noise bench, %s)" % (SOURCE, RUN["name"]), fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc/noise_tt.png", dpi=80)
 
@@ -120,7 +123,14 @@ def noise_plot(spec):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", type=Path, default=ROOT, help="checkout that ran signoff")
+    parser.add_argument("--run", help="name of the run for the titles (default: its commit)")
     args = parser.parse_args()
+    if args.run:
+        RUN["name"] = args.run
+    else:
+        commit = subprocess.run(["git", "-C", str(args.root), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+        RUN["name"] = "signoff run of %s" % commit
     spec = args.root / "build" / "signoff" / "dhoflf" / "spec"
     response_plot(spec)
     wakeup_plot(spec)
