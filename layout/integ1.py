@@ -605,10 +605,12 @@ def build_rows(draw, devices, strips):
     for name in ["Xota/XC1", "Xota/XC2", "Xota/XR1", "Xota/XR2", "Xota/XC4", "Xota/XC3"]:
         place_passive(current, devices, strips, name)
 
-    # summing resistors, each pair interdigitated, dummies at both ends
+    # summing resistors, dummies at both ends
+    # R12 and R13 move the high Q most, so their eight segments share one
+    # centroid, P and N of each as well as the two resistors.
     current = row("summing")
-    order = ["XRinP", "XRinN", "XR11P", "XR11N", "XR12P1", "XR12N1", "XR12N2", "XR12P2",
-             "XR13P1", "XR13N1", "XR13N2", "XR13P2", "XR14P", "XR14N", "XR15P", "XR15N"]
+    order = ["XRinP", "XRinN", "XR11P", "XR11N", "XR12P1", "XR13P1", "XR12N1", "XR13N1",
+             "XR13N2", "XR12N2", "XR13P2", "XR12P2", "XR14P", "XR14N", "XR15P", "XR15N"]
     dummy = strips["XR11P"]
     current.resistor(dummy, "vss", "vss")
     index = 0
