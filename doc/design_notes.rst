@@ -1506,3 +1506,78 @@ difference of the summing-node currents. The model bench then gives a Q of 5.471
 transistors' 5.4749 at tt (0.06%) and 5.5416 against 5.5422 at slow_hot (0.01%), with edge
 errors of 0.025% at both (``signoff sim signoff/dhoflf.toml model`` at tt and slow_hot on
 55d51f5 with this change).
+
+7.4 Bias that tracks the resistors
+----------------------------------
+
+After trimming, w0 = 1/(R C(code)) is fixed, so each integrator's lag and gain error follow its
+OTA's wt alone. With a fixed share of the bench reference, OTA1's in-place wt spread 1.68 to 1
+over the corners, mostly because gm = I/(n UT) falls with temperature. ``netlist/bias.sp`` now
+takes its currents from a beta multiplier (K = 4) on a res_high_po strip of the filter's width
+(5.73 um, 175 um long, 9.99 kOhm). Its reference device runs at 0.25 uA per square, the density
+of OTA1's input pair, and each of the ten outputs mirrors it directly on cascoded gate lines.
+IREF only starts the core: a mirror of it pulls the core's PMOS gate down until a copy of the
+core current exceeds IREF/40. The product of a pair's gm and the strip's resistance then
+spreads +-3.7% over the five corners (pair at L 2) against +-20.7% with the fixed-current cell
+(``bench/block/bias_gm_tb.sp`` at the five corners and five crossings, schematic). The OTA
+currents follow: 0.75 times nominal at slow_cold and 1.33 times at fast_hot.
+
+Failures met on the way, each with its fix:
+
+* A plain beta multiplier moved gm R by 4.8% between 1.62 and 1.98 V at tt through the
+  channel-length modulation of the devices that are not diodes. Self-biased cascodes on both
+  core NMOS bring it to 0.5%.
+* The first cascode bias resistor (0.35 um strip, 30 um) left the reference device at 45 mV of
+  VDS, in triode. It is 40 um long, for a drop of 0.17 to 0.25 V.
+* A PMOS copy of the core current into a separate master moved the pin-to-core ratio by 1.8%
+  over the corners. The core PMOS needs 1.2 to 1.3 V of VSG at ss and -40 C, which leaves no room
+  for PMOS cascodes at 1.62 V, so every output mirrors the core NMOS directly (ratio 0.999 to
+  1.001).
+* A strong start-up kick into the cascode line overshot the core to twice its current, and
+  ready rose with ib_ota1 at 1.3 to 3.5 times its final value. A weak kick left the core 2 to
+  3 us to settle, and the ready test fired with ib_ota1 at 73 to 76%. The kick is now an
+  IREF-mirrored 8 uA on the PMOS gate, ended by the current comparison: the core reaches 90% in
+  1.7 to 2.0 us with no overshoot.
+* With the core devices at L 2 the gate line of all outputs carried about 7 pF and settled too
+  slowly; at L 1 it is about 1.7 pF.
+* With ``cmp`` high for not ready, the threshold PMOS's channel charge at turn-on pulled
+  ``cmp`` to -0.36 V and ready glitched. The sense is reversed so that injection pushes towards
+  not ready, and ``cmp`` is held low during the kick. The small tap current and the tap PMOS's
+  injection then let the replica win briefly, so the tap and threshold run at 4 uA and L 8.
+* During a supply ramp at ff, 1.62 V, -40 C, ``cmp`` floated to 0.6 of VDD through the
+  replica's junction and gate coupling, and ready pulsed at 0.83 V of supply. 72 fF of MIM on
+  ``cmp`` and a weak pull-down in the reset inverter hold it.
+* ngspice reads a parameter named ``ln`` as the logarithm, and an instance name that repeats
+  another's stops the run ("device already exists").
+
+Power-down at fast_hot reads 0.0104 uA for the whole filter, and the active current at tt
+1.3208 mA, of which the bias takes 16.5 uA (supply bench, old OTAs, extracted core). The
+startup row read 0.55 to 5.85 mV and the wakeup row 18.4 to 41.9 us over the corners, slow_cold
+being 5 us slower than before because its OTAs get 0.75 times their nominal current.
+
+Left open: the output currents match less well than before. Over ten samples at slow_cold
+ib_ota1 has a sigma of 4.6%, about 3.1% between outputs (W 20, L 1 in weak inversion) and the
+rest common to all outputs, from the core's two devices acting on about 40 mV across the
+strip. The old cell gave about 1.7% per output. This is about 0.6% of sigma on the high-pair Q.
+
+7.5 Ready level under mismatch
+------------------------------
+
+The kit models threshold mismatch only: 3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8
+(``sw_mm_vth0`` in the kit's global models), times the model's W, L and W L factors. A current
+ratio then has sigma = gm/I sqrt(sigma1^2 + sigma2^2), with gm/I from the operating point at
+slow_cold. The old comparator (NMOS tap and replica W 1 L 4, sigma VT 2.07 mV, gm/I 13.1/V, and
+PMOS W 10 L 2 and W 9 L 2, sigma VT 1.39 and 1.47 mV, gm/I 20.3/V) gave 3.84% and 4.10%, 5.6% in
+all at slow_cold and 4.7% at tt. A part hangs once the error exceeds +11.1%, 2.0 sigma, so about
+2.4% of parts at slow_cold and 0.9% at tt would never release the reset; the same deck with the
+old cell hangs on seed 2 of ten. The new comparator has a PMOS tap and replica of W 32 L 8
+(256 um^2, sigma VT 0.358 mV, gm/I 13.4/V, 0.68%) and NMOS diode and threshold of W 8 L 8 and
+W 7.2 L 8 (sigma VT 0.418 and 0.442 mV, gm/I 14.0/V, 0.85%): 1.09% in all at slow_cold, so the
+11.1% margin is 10 sigma. W 4 L 16 was not used, because at a current high enough to be fast
+such a PMOS needs 1.45 V of VSG at slow_cold.
+
+The bias bench (``bench/bias.sp``) times ready from the enable edge and prints the share of
+ib_ota1's final current at that moment. Its row ``ready_mismatch`` holds ready within 5 us over
+ten fixed-seed samples at slow_cold: 3.42 to 3.70 us, with ib_ota1 at 0.987 to 0.991 of its
+final value (``signoff sim signoff/dhoflf.toml bias --corner slow_cold --samples 10``). The
+block deck gives 3.0 to 4.0 us at the five corners and five crossings.
