@@ -7,7 +7,7 @@
 .subckt integ3 outp outn oxp oxn sump sumn vcm bias_ota bias_cm en enb rst t2 t1 t0 vdd vss
 
 * amplifier and common-mode loop
-Xota      sump sumn oxp  oxn  cmc bias_ota en enb vdd vss        ota3
+Xota      sump sumn oxp  oxn  cmc bias_ota en enb t2 t1 t0 vdd vss ota3
 Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb2
 
 * capacitor, two modules a side, each behind its own series resistor

@@ -2,25 +2,20 @@
 * ota3.sp            Two-stage Miller OTA of integrator 3
 * ==============================================================================
 
-.subckt ota3 inp inn outp outn cmc bias en enb vdd vss
+.subckt ota3 inp inn outp outn cmc bias en enb t2 t1 t0 vdd vss
 
 * bias reference
 XMB1   bias  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=5      nf=2   ad=0.725   as=1.45    pd=3.08    ps=6.16    $ takes the 5 uA from the bias pin
 XMB2   nb    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the tail reference
-XMB3   ns    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the sink reference
+XMB3   ns    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.25   nf=1   ad=0.6525  as=0.6525  pd=5.08    ps=5.08    $ 2.25 uA into the sink reference, XM17 adds 0.25 uA
+XMB7   nr    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 0.25 uA sets the gate of the triode devices
 XMB4   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10     nf=2   ad=1.45    as=2.9     pd=5.58    ps=11.16   $ 0.25 uA/sq, weak inversion like the tail
 XMB5   ns    ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 0.6 uA/sq sets the output sinks
 
 * input pair
-XM1    xp    inp   tail  vss  sky130_fd_pr__nfet_01v8 L=1.5  W=105    nf=10  ad=15.225  as=18.27   pd=55.4    ps=66.48   $ 0.28 uA/sq, long for flicker noise
-XM2    xn    inn   tail  vss  sky130_fd_pr__nfet_01v8 L=1.5  W=105    nf=10  ad=15.225  as=18.27   pd=55.4    ps=66.48  
+XM1    gp    inp   tail  vss  sky130_fd_pr__nfet_01v8 L=2.1  W=147    nf=14  ad=21.31   as=24.36   pd=151.1   ps=172.6     $ 0.29 uA/sq, 309 um2 for flicker noise
+XM2    gn    inn   tail  vss  sky130_fd_pr__nfet_01v8 L=2.1  W=147    nf=14  ad=21.31   as=24.36   pd=151.1   ps=172.6  
 XM0    tail  nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=160    nf=32  ad=23.2    as=24.65   pd=89.28   ps=94.86   $ 40 uA, VDS near 0.15 V at slow_cold
-
-* input cascode
-XM11   gp    ncas  xp    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=50     nf=5   ad=8.7     as=8.7     pd=31.74   ps=31.74   $ 0.20 uA/sq
-XM12   gn    ncas  xn    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=50     nf=5   ad=8.7     as=8.7     pd=31.74   ps=31.74  
-XM13   ncas  ncas  tail  vss  sky130_fd_pr__nfet_01v8 L=4    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ dense diode, the pair keeps about 0.12 V of VDS
-XMB6   ncas  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about 1 uA into the cascode bias diode
 
 * first-stage loads
 XM3    gp    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=40     nf=4   ad=5.8     as=8.7     pd=21.16   ps=31.74   $ 20 uA, 4.0x the CMFB diode
@@ -33,14 +28,80 @@ XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=
 * output stage
 XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=70     nf=7   ad=11.6    as=11.6    pd=42.32   ps=42.32   $ 85 uA at 0.61 uA/sq
 XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=70     nf=7   ad=11.6    as=11.6    pd=42.32   ps=42.32  
-XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=68     nf=34  ad=9.86    as=10.44   pd=43.86   ps=46.44   $ class A, above the 82 uA peak
-XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=68     nf=34  ad=9.86    as=10.44   pd=43.86   ps=46.44  
+XM7    outp  sp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=68     nf=34  ad=9.86    as=10.44   pd=43.86   ps=46.44   $ sink, class AB in the band
+XM8    outn  sn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=68     nf=34  ad=9.86    as=10.44   pd=43.86   ps=46.44  
 
-* Miller compensation
-XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=11.8                                                         $ 3.00 kOhm puts the zero near the output pole
-XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=11.8
-XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=30 L=30                                                                $ 1.8 pF sets wt = gm1/Cc
-XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* class-AB drive of the sinks
+* The sink gates follow gp and gn through XC3 and XC4 in the band and are held
+* at ns below about 100 kHz through XM15 and XM16, whose gate XM17 sets so that
+* each reads about 1.5 MOhm at every corner.
+XC3    gp    sp    sky130_fd_pr__cap_mim_m3_1 W=23.4 L=23.4
+XC4    gn    sn    sky130_fd_pr__cap_mim_m3_1 W=23.4 L=23.4
+XM15   sp    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=6    W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42   
+XM16   sn    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=6    W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42   
+XM17   nr    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=1    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 0.25 uA, in weak inversion like the triode devices
+
+* Miller compensation, switched with the code as the integrating capacitors
+XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=5.36                                                         $ 1.50 kOhm, the zero for the class-AB gm of the output
+XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=5.36
+XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=27.9 L=27.9                                        $ fixed 60/80 of Cc0 = 2.100 pF
+XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=27.9 L=27.9
+
+* bit 0, 7/80 of Cc0
+XMI0P  tb0   t0    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
+XMI0N  tb0   t0    vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMS0P  zp    t0    c0p   w0p  sky130_fd_pr__nfet_01v8 L=0.15 W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ select switch, width follows the capacitor
+XMW0P  w0p   t0    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV0P  w0p   tb0   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK0P  c0p   tb0   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
+XMH0P  c0p   t0    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC0P0  c0p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XMS0N  zn    t0    c0n   w0n  sky130_fd_pr__nfet_01v8 L=0.15 W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMW0N  w0n   t0    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV0N  w0n   tb0   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK0N  c0n   tb0   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMH0N  c0n   t0    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC0N0  c0n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+
+* bit 1, 14/80 of Cc0
+XMI1P  tb1   t1    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
+XMI1N  tb1   t1    vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMS1P  zp    t1    c1p   w1p  sky130_fd_pr__nfet_01v8 L=0.15 W=2      nf=2   ad=0.29    as=0.58    pd=2.58    ps=5.16    $ select switch, width follows the capacitor
+XMW1P  w1p   t1    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV1P  w1p   tb1   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK1P  c1p   tb1   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
+XMH1P  c1p   t1    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC1P0  c1p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC1P1  c1p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XMS1N  zn    t1    c1n   w1n  sky130_fd_pr__nfet_01v8 L=0.15 W=2      nf=2   ad=0.29    as=0.58    pd=2.58    ps=5.16
+XMW1N  w1n   t1    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV1N  w1n   tb1   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK1N  c1n   tb1   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMH1N  c1n   t1    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC1N0  c1n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC1N1  c1n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+
+* bit 2, 28/80 of Cc0
+XMI2P  tb2   t2    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
+XMI2N  tb2   t2    vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMS2P  zp    t2    c2p   w2p  sky130_fd_pr__nfet_01v8 L=0.15 W=4      nf=4   ad=0.58    as=0.87    pd=5.16    ps=7.74    $ select switch, width follows the capacitor
+XMW2P  w2p   t2    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV2P  w2p   tb2   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK2P  c2p   tb2   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
+XMH2P  c2p   t2    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC2P0  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC2P1  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC2P2  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC2P3  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XMS2N  zn    t2    c2n   w2n  sky130_fd_pr__nfet_01v8 L=0.15 W=4      nf=4   ad=0.58    as=0.87    pd=5.16    ps=7.74
+XMW2N  w2n   t2    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV2N  w2n   tb2   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK2N  c2n   tb2   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMH2N  c2n   t2    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC2N0  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC2N1  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC2N2  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC2N3  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
@@ -48,6 +109,7 @@ XS2    nb    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=
 XS3    ns    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 XS4    gp    en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 XS5    gn    en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
-XS6    ncas  enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
+XS7    sp    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
+XS8    sn    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 
 .ends ota3

@@ -82,7 +82,7 @@ Vc3   vc3  0    {vdd}
 Vd3   d3   0    dc 0 ac 1
 Ep3   ip3  vcm  d3  0  0.5
 En3   in3  vcm  d3  0  -0.5
-Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb vo3 0 ota3
+Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb 0 vo3 vo3 vo3 0 ota3
 Xcm3  op3 on3 vcm cmc3 bc3 en enb vc3 0 cmfb2
 Ibo3  bo3  0    5u
 Ibc3  bc3  0    5u

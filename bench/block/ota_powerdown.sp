@@ -36,7 +36,7 @@ Vip3  ip3  vcm  0
 Vin3  in3  vcm  0
 Vop3  op3  vcm  0
 Von3  on3  vcm  0
-Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb vo3 0 ota3
+Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb 0 vo3 vo3 vo3 0 ota3
 Xcm3  op3 on3 vcm cmc3 bo3c en enb vc3 0 cmfb2
 
 Vo4   vo4  0    {vdd}

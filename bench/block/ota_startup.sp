@@ -4,6 +4,7 @@ ota_startup supply ramp with EN high, integrators 1 to 5
 * ==============================================================================
 
 .param cscale = 1
+.param tcode = {floor((80*cscale - 60)/7 + 0.5)}
 
 * ------------------------------------------------------------------------------
 * Integrator fixtures
@@ -60,7 +61,11 @@ Cwn   ln   0    0.5p
 .ends integ2
 
 .subckt integ3 dp lp dn ln vcm vdd en enb
-Xota  inp  inn  dp   dn   cmc  bo   en  enb  vdd  0  ota3
+Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota3
+* Miller bits of OTA3 at the code of cscale, which the capacitors follow
+Vt2   t2   0    {vdd*floor(tcode/4)}
+Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
 Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)

@@ -47,7 +47,7 @@ Rln22 on2 vcm 15.92k
 * ------------------------------------------------------------------------------
 Ep3   ip3  vcm  d    0  {0.5*scale3}
 En3   in3  vcm  d    0  {-0.5*scale3}
-Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb vdd 0 ota3
+Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb 0 vdd vdd vdd 0 ota3
 Xcm3  op3 on3 vcm cmc3 bc3 en enb vdd 0 cmfb2
 Ibo3  bo3  0    5u
 Ibc3  bc3  0    5u
