@@ -36,7 +36,9 @@ RESISTOR = re.compile(r"^r\.(\S+?)(?:\.x\d+)?\.(rbody|rhead)(?:_(\w+))?$")
 # OTA device roles, by instance name
 ROLES = {"xm1": "pair", "xm2": "pair", "xm3": "load", "xm4": "load", "xm0": "tail",
          "xm11": "cascode", "xm12": "cascode", "xm5": "output", "xm6": "output",
-         "xm7": "sink", "xm8": "sink", "xm9": "start-up", "xm10": "start-up"}
+         "xm7": "sink", "xm8": "sink", "xm9": "start-up", "xm10": "start-up",
+         "xm21": "replica", "xm22": "replica", "xm23": "replica", "xm24": "replica",
+         "xm25": "sink", "xm26": "sink"}
 
 
 class SplitError(Exception):

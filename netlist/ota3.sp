@@ -7,15 +7,20 @@
 * bias reference
 XMB1   bias  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=5      nf=2   ad=0.725   as=1.45    pd=3.08    ps=6.16    $ takes the 5 uA from the bias pin
 XMB2   nb    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the tail reference
-XMB3   ns    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.25   nf=1   ad=0.6525  as=0.6525  pd=5.08    ps=5.08    $ 2.25 uA into the sink reference, XM17 adds 0.25 uA
-XMB7   nr    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 0.25 uA sets the gate of the triode devices
+XMB3   ns    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the sink reference
 XMB4   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10     nf=2   ad=1.45    as=2.9     pd=5.58    ps=11.16   $ 0.25 uA/sq, weak inversion like the tail
 XMB5   ns    ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 0.6 uA/sq sets the output sinks
 
 * input pair
-XM1    gp    inp   tail  vss  sky130_fd_pr__nfet_01v8 L=2.1  W=147    nf=14  ad=21.31   as=24.36   pd=151.1   ps=172.6     $ 0.29 uA/sq, 309 um2 for flicker noise
-XM2    gn    inn   tail  vss  sky130_fd_pr__nfet_01v8 L=2.1  W=147    nf=14  ad=21.31   as=24.36   pd=151.1   ps=172.6  
+XM1    xp    inp   tail  vss  sky130_fd_pr__nfet_01v8 L=2.1  W=147    nf=14  ad=21.315  as=24.36   pd=77.56   ps=88.64   $ 0.28 uA/sq, twice the area for flicker noise
+XM2    xn    inn   tail  vss  sky130_fd_pr__nfet_01v8 L=2.1  W=147    nf=14  ad=21.315  as=24.36   pd=77.56   ps=88.64  
 XM0    tail  nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=160    nf=32  ad=23.2    as=24.65   pd=89.28   ps=94.86   $ 40 uA, VDS near 0.15 V at slow_cold
+
+* input cascode
+XM11   gp    ncas  xp    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=50     nf=5   ad=8.7     as=8.7     pd=31.74   ps=31.74   $ 0.20 uA/sq
+XM12   gn    ncas  xn    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=50     nf=5   ad=8.7     as=8.7     pd=31.74   ps=31.74  
+XM13   ncas  ncas  tail  vss  sky130_fd_pr__nfet_01v8 L=4    W=1.15   nf=1   ad=0.3335  as=0.3335  pd=2.88    ps=2.88    $ pair and cascode keep 60 mV at slow_cold from 0.7 to 1.4 times the bias
+XMB6   ncas  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about 1 uA into the cascode bias diode
 
 * first-stage loads
 XM3    gp    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=40     nf=4   ad=5.8     as=8.7     pd=21.16   ps=31.74   $ 20 uA, 4.0x the CMFB diode
@@ -26,26 +31,27 @@ XM9    gp    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=
 XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58  
 
 * output stage
-XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=70     nf=7   ad=11.6    as=11.6    pd=42.32   ps=42.32   $ 85 uA at 0.61 uA/sq
-XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=70     nf=7   ad=11.6    as=11.6    pd=42.32   ps=42.32  
-XM7    outp  sp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=68     nf=34  ad=9.86    as=10.44   pd=43.86   ps=46.44   $ sink, class AB in the band
-XM8    outn  sn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=68     nf=34  ad=9.86    as=10.44   pd=43.86   ps=46.44  
+XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=80     nf=8   ad=11.6    as=14.5    pd=42.32   ps=52.9      $ 93 uA at rest
+XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=80     nf=8   ad=11.6    as=14.5    pd=42.32   ps=52.9
+XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=26     nf=13  ad=4.06    as=4.06    pd=18.06   ps=18.06     $ fixed 0.3 of the sink
+XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=26     nf=13  ad=4.06    as=4.06    pd=18.06   ps=18.06
 
-* class-AB drive of the sinks
-* The sink gates follow gp and gn through XC3 and XC4 in the band and are held
-* at ns below about 100 kHz through XM15 and XM16, whose gate XM17 sets so that
-* each reads about 1.5 MOhm at every corner.
-XC3    gp    sp    sky130_fd_pr__cap_mim_m3_1 W=23.4 L=23.4
-XC4    gn    sn    sky130_fd_pr__cap_mim_m3_1 W=23.4 L=23.4
-XM15   sp    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=6    W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42   
-XM16   sn    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=6    W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42   
-XM17   nr    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=1    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 0.25 uA, in weak inversion like the triode devices
+* class-AB sinks
+* The rest of each sink mirrors a tenth of the other side's PMOS, so the
+* sink grows as the other output drives harder. The common-mode gain of the
+* stage is 0.3 of the differential one, and Iq is XM7's current over 0.3.
+XM21   rp    gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58     $ replica of XM6 at a tenth
+XM22   rn    gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58
+XM23   rp    rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=8      nf=4   ad=1.16    as=1.74    pd=5.16    ps=7.74
+XM24   rn    rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=8      nf=4   ad=1.16    as=1.74    pd=5.16    ps=7.74
+XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=48     nf=24  ad=6.96    as=7.54    pd=30.96   ps=33.54     $ 7x the replica, 0.7 of the sink
+XM26   outn  rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=48     nf=24  ad=6.96    as=7.54    pd=30.96   ps=33.54
 
 * Miller compensation, switched with the code as the integrating capacitors
-XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=5.36                                                         $ 1.50 kOhm, the zero for the class-AB gm of the output
-XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=5.36
-XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=27.9 L=27.9                                        $ fixed 60/80 of Cc0 = 2.100 pF
-XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=27.9 L=27.9
+XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=7.51                                                       $ 2.00 kOhm, the zero for the class-AB gm of the output
+XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=7.51
+XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=31.68 L=31.68                                        $ fixed 60/80 of Cc0 = 2.700 pF
+XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=31.68 L=31.68
 
 * bit 0, 7/80 of Cc0
 XMI0P  tb0   t0    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
@@ -55,13 +61,13 @@ XMW0P  w0p   t0    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=
 XMV0P  w0p   tb0   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMK0P  c0p   tb0   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
 XMH0P  c0p   t0    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XC0P0  c0p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC0P0  c0p   outp  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
 XMS0N  zn    t0    c0n   w0n  sky130_fd_pr__nfet_01v8 L=0.15 W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMW0N  w0n   t0    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMV0N  w0n   tb0   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMK0N  c0n   tb0   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMH0N  c0n   t0    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XC0N0  c0n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC0N0  c0n   outn  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
 
 * bit 1, 14/80 of Cc0
 XMI1P  tb1   t1    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
@@ -71,15 +77,15 @@ XMW1P  w1p   t1    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=
 XMV1P  w1p   tb1   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMK1P  c1p   tb1   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
 XMH1P  c1p   t1    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XC1P0  c1p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
-XC1P1  c1p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC1P0  c1p   outp  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XC1P1  c1p   outp  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
 XMS1N  zn    t1    c1n   w1n  sky130_fd_pr__nfet_01v8 L=0.15 W=2      nf=2   ad=0.29    as=0.58    pd=2.58    ps=5.16
 XMW1N  w1n   t1    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMV1N  w1n   tb1   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMK1N  c1n   tb1   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMH1N  c1n   t1    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XC1N0  c1n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
-XC1N1  c1n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC1N0  c1n   outn  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XC1N1  c1n   outn  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
 
 * bit 2, 28/80 of Cc0
 XMI2P  tb2   t2    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
@@ -89,19 +95,19 @@ XMW2P  w2p   t2    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=
 XMV2P  w2p   tb2   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMK2P  c2p   tb2   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
 XMH2P  c2p   t2    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XC2P0  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
-XC2P1  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
-XC2P2  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
-XC2P3  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC2P0  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XC2P1  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XC2P2  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XC2P3  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
 XMS2N  zn    t2    c2n   w2n  sky130_fd_pr__nfet_01v8 L=0.15 W=4      nf=4   ad=0.58    as=0.87    pd=5.16    ps=7.74
 XMW2N  w2n   t2    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMV2N  w2n   tb2   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMK2N  c2n   tb2   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
 XMH2N  c2n   t2    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
-XC2N0  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
-XC2N1  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
-XC2N2  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
-XC2N3  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.33 L=9.33
+XC2N0  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XC2N1  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XC2N2  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
+XC2N3  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=10.62 L=10.62
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
@@ -109,7 +115,6 @@ XS2    nb    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=
 XS3    ns    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 XS4    gp    en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 XS5    gn    en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
-XS7    sp    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
-XS8    sn    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
+XS6    ncas  enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 
 .ends ota3

@@ -7,8 +7,7 @@
 * bias reference
 XMB1   bias  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=5      nf=2   ad=0.725   as=1.45    pd=3.08    ps=6.16    $ takes the 5 uA from the bias pin
 XMB2   nb    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the tail reference
-XMB3   ns    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.25   nf=1   ad=0.6525  as=0.6525  pd=5.08    ps=5.08    $ 2.25 uA into the sink reference, XM17 adds 0.25 uA
-XMB7   nr    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 0.25 uA sets the gate of the triode devices
+XMB3   ns    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the sink reference
 XMB4   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10     nf=2   ad=1.45    as=2.9     pd=5.58    ps=11.16   $ 0.25 uA/sq, weak inversion like the tail
 XMB5   ns    ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 0.6 uA/sq sets the output sinks
 
@@ -32,26 +31,27 @@ XM9    gp    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=
 XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58  
 
 * output stage
-XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=40     nf=4   ad=5.8     as=8.7     pd=21.16   ps=31.74   $ 50 uA at 0.62 uA/sq
-XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=40     nf=4   ad=5.8     as=8.7     pd=21.16   ps=31.74  
-XM7    outp  sp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=40     nf=20  ad=5.8     as=6.38    pd=25.8    ps=28.38   $ sink, class AB in the band
-XM8    outn  sn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=40     nf=20  ad=5.8     as=6.38    pd=25.8    ps=28.38  
+XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=44     nf=4   ad=6.38    as=9.57    pd=23.16   ps=34.74     $ 57 uA at rest
+XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=44     nf=4   ad=6.38    as=9.57    pd=23.16   ps=34.74
+XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=16     nf=8   ad=2.32    as=2.9     pd=10.32   ps=12.9      $ fixed 0.3 of the sink
+XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=16     nf=8   ad=2.32    as=2.9     pd=10.32   ps=12.9
 
-* class-AB drive of the sinks
-* The sink gates follow gp and gn through XC3 and XC4 in the band and are held
-* at ns below about 100 kHz through XM15 and XM16, whose gate XM17 sets so that
-* each reads about 1.5 MOhm at every corner.
-XC3    gp    sp    sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3
-XC4    gn    sn    sky130_fd_pr__cap_mim_m3_1 W=19.3 L=19.3
-XM15   sp    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=6    W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42   
-XM16   sn    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=6    W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42   
-XM17   nr    nr    ns    vss  sky130_fd_pr__nfet_01v8 L=1    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 0.25 uA, in weak inversion like the triode devices
+* class-AB sinks
+* The rest of each sink mirrors a tenth of the other side's PMOS, so the
+* sink grows as the other output drives harder. The common-mode gain of the
+* stage is 0.3 of the differential one, and Iq is XM7's current over 0.3.
+XM21   rp    gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=4.4    nf=1   ad=1.276   as=1.276   pd=9.38    ps=9.38      $ replica of XM6 at a tenth
+XM22   rn    gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=4.4    nf=1   ad=1.276   as=1.276   pd=9.38    ps=9.38
+XM23   rp    rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=4      nf=2   ad=0.58    as=1.16    pd=2.58    ps=5.16
+XM24   rn    rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=4      nf=2   ad=0.58    as=1.16    pd=2.58    ps=5.16
+XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=22     nf=11  ad=3.48    as=3.48    pd=15.48   ps=15.48     $ 7x the replica, 0.7 of the sink
+XM26   outn  rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=22     nf=11  ad=3.48    as=3.48    pd=15.48   ps=15.48
 
 * Miller compensation
-XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=7.51                                                         $ 2.00 kOhm, the zero for the class-AB gm of the output
-XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=7.51
-XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3                                                            $ 1.6 pF sets wt = gm1/Cc
-XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=9.65                                                       $ 2.50 kOhm, the zero for the class-AB gm of the output
+XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=9.65
+XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=30.68 L=30.68                                                          $ 1.9 pF, 1.6 pF left 51 deg in place at fast_cold
+XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=30.68 L=30.68
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
@@ -60,7 +60,5 @@ XS3    ns    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=
 XS4    gp    en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 XS5    gn    en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 XS6    ncas  enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
-XS7    sp    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
-XS8    sn    enb   vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
 
 .ends ota4

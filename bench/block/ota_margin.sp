@@ -61,13 +61,8 @@ foreach share 070 100 140
   reset
   op
   foreach ota 2 3 4
-    if $ota = 3
-      set nmos = ( xm0 xm1 xm2 xm9 xm10 )
-    else
-      set nmos = ( xm0 xm1 xm2 xm11 xm12 xm13 xm9 xm10 )
-    end
     let lowest = 1e3
-    foreach dev $nmos
+    foreach dev xm0 xm1 xm2 xm11 xm12 xm13 xm9 xm10
       let m = 1e3 * (@m.xota{$ota}.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xota{$ota}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
       echo "ota$ota$dot$ib$share$dot$dev$dot$each = $&m"
       if m < lowest
