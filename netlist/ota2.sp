@@ -33,18 +33,20 @@ XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=
 * output stage
 XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=110    nf=11  ad=17.4    as=17.4    pd=63.48   ps=63.48     $ 130 uA at rest
 XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=110    nf=11  ad=17.4    as=17.4    pd=63.48   ps=63.48
-XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=36     nf=18  ad=5.22    as=5.8     pd=23.22   ps=25.8      $ fixed 0.3 of the sink
+XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=36     nf=18  ad=5.22    as=5.8     pd=23.22   ps=25.8      $ fixed 46 uA, 0.35 of the sink
 XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=36     nf=18  ad=5.22    as=5.8     pd=23.22   ps=25.8
 
 * class-AB sinks
-* The rest of each sink mirrors a tenth of the other side's PMOS, so the
-* sink grows as the other output drives harder. The common-mode gain of the
-* stage is 0.3 of the differential one, and Iq is XM7's current over 0.3.
+* The rest of each sink mirrors a tenth of the other side's PMOS, so the sink
+* grows as the other output drives harder. The stage's common-mode gain is
+* about 0.35 of the differential one, and Iq is XM7's current over 0.35.
+* Channel-length modulation of the replica and its mirror raises that ratio
+* above the width ratio, so XM25 was sized from the operating point.
 XM21   rp    gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=11     nf=1   ad=3.19    as=3.19    pd=22.58   ps=22.58     $ replica of XM6 at a tenth
 XM22   rn    gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=11     nf=1   ad=3.19    as=3.19    pd=22.58   ps=22.58
 XM23   rp    rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=10     nf=5   ad=1.74    as=1.74    pd=7.74    ps=7.74
 XM24   rn    rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=10     nf=5   ad=1.74    as=1.74    pd=7.74    ps=7.74
-XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=62     nf=31  ad=9.28    as=9.28    pd=41.28   ps=41.28     $ 7x the replica, 0.7 of the sink
+XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=62     nf=31  ad=9.28    as=9.28    pd=41.28   ps=41.28     $ 0.65 of the sink at rest
 XM26   outn  rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=62     nf=31  ad=9.28    as=9.28    pd=41.28   ps=41.28
 
 * Miller compensation

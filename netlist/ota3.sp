@@ -31,20 +31,22 @@ XM9    gp    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=
 XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58  
 
 * output stage
-XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=80     nf=8   ad=11.6    as=14.5    pd=42.32   ps=52.9      $ 93 uA at rest
+XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=80     nf=8   ad=11.6    as=14.5    pd=42.32   ps=52.9      $ 94 uA at rest
 XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=80     nf=8   ad=11.6    as=14.5    pd=42.32   ps=52.9
-XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=26     nf=13  ad=4.06    as=4.06    pd=18.06   ps=18.06     $ fixed 0.3 of the sink
+XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=26     nf=13  ad=4.06    as=4.06    pd=18.06   ps=18.06     $ fixed 33 uA, 0.35 of the sink
 XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=26     nf=13  ad=4.06    as=4.06    pd=18.06   ps=18.06
 
 * class-AB sinks
-* The rest of each sink mirrors a tenth of the other side's PMOS, so the
-* sink grows as the other output drives harder. The common-mode gain of the
-* stage is 0.3 of the differential one, and Iq is XM7's current over 0.3.
+* The rest of each sink mirrors a tenth of the other side's PMOS, so the sink
+* grows as the other output drives harder. The stage's common-mode gain is
+* about 0.35 of the differential one, and Iq is XM7's current over 0.35.
+* Channel-length modulation of the replica and its mirror raises that ratio
+* above the width ratio, so XM25 was sized from the operating point.
 XM21   rp    gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58     $ replica of XM6 at a tenth
 XM22   rn    gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58
 XM23   rp    rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=8      nf=4   ad=1.16    as=1.74    pd=5.16    ps=7.74
 XM24   rn    rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=8      nf=4   ad=1.16    as=1.74    pd=5.16    ps=7.74
-XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=48     nf=24  ad=6.96    as=7.54    pd=30.96   ps=33.54     $ 7x the replica, 0.7 of the sink
+XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=48     nf=24  ad=6.96    as=7.54    pd=30.96   ps=33.54     $ 0.65 of the sink at rest
 XM26   outn  rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=48     nf=24  ad=6.96    as=7.54    pd=30.96   ps=33.54
 
 * Miller compensation, switched with the code as the integrating capacitors

@@ -31,20 +31,22 @@ XM9    gp    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=
 XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58  
 
 * output stage
-XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=44     nf=4   ad=6.38    as=9.57    pd=23.16   ps=34.74     $ 57 uA at rest
+XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=44     nf=4   ad=6.38    as=9.57    pd=23.16   ps=34.74     $ 60 uA at rest
 XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=44     nf=4   ad=6.38    as=9.57    pd=23.16   ps=34.74
-XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=16     nf=8   ad=2.32    as=2.9     pd=10.32   ps=12.9      $ fixed 0.3 of the sink
+XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=16     nf=8   ad=2.32    as=2.9     pd=10.32   ps=12.9      $ fixed 21 uA, 0.35 of the sink
 XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=16     nf=8   ad=2.32    as=2.9     pd=10.32   ps=12.9
 
 * class-AB sinks
-* The rest of each sink mirrors a tenth of the other side's PMOS, so the
-* sink grows as the other output drives harder. The common-mode gain of the
-* stage is 0.3 of the differential one, and Iq is XM7's current over 0.3.
+* The rest of each sink mirrors a tenth of the other side's PMOS, so the sink
+* grows as the other output drives harder. The stage's common-mode gain is
+* about 0.35 of the differential one, and Iq is XM7's current over 0.35.
+* Channel-length modulation of the replica and its mirror raises that ratio
+* above the width ratio, so XM25 was sized from the operating point.
 XM21   rp    gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=4.4    nf=1   ad=1.276   as=1.276   pd=9.38    ps=9.38      $ replica of XM6 at a tenth
 XM22   rn    gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=4.4    nf=1   ad=1.276   as=1.276   pd=9.38    ps=9.38
 XM23   rp    rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=4      nf=2   ad=0.58    as=1.16    pd=2.58    ps=5.16
 XM24   rn    rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=4      nf=2   ad=0.58    as=1.16    pd=2.58    ps=5.16
-XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=22     nf=11  ad=3.48    as=3.48    pd=15.48   ps=15.48     $ 7x the replica, 0.7 of the sink
+XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=22     nf=11  ad=3.48    as=3.48    pd=15.48   ps=15.48     $ 0.65 of the sink at rest
 XM26   outn  rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=22     nf=11  ad=3.48    as=3.48    pd=15.48   ps=15.48
 
 * Miller compensation
