@@ -19,7 +19,7 @@ XM0    tail  nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=160    nf=32  ad=
 * input cascode
 XM11   gp    ncas  xp    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=50     nf=5   ad=8.7     as=8.7     pd=31.74   ps=31.74   $ 0.20 uA/sq
 XM12   gn    ncas  xn    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=50     nf=5   ad=8.7     as=8.7     pd=31.74   ps=31.74  
-XM13   ncas  ncas  tail  vss  sky130_fd_pr__nfet_01v8 L=4    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ dense diode, the pair keeps about 0.12 V of VDS
+XM13   ncas  ncas  tail  vss  sky130_fd_pr__nfet_01v8 L=4    W=1.15   nf=1   ad=0.3335  as=0.3335  pd=2.88    ps=2.88    $ pair and cascode keep 60 mV at slow_cold from 0.7 to 1.4 times the bias
 XMB6   ncas  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ about 1 uA into the cascode bias diode
 
 * first-stage loads
@@ -31,16 +31,29 @@ XM9    gp    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=
 XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58  
 
 * output stage
-XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=100    nf=10  ad=14.5    as=17.4    pd=52.9    ps=63.48   $ 120 uA at 0.60 uA/sq
-XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=100    nf=10  ad=14.5    as=17.4    pd=52.9    ps=63.48  
-XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=96     nf=48  ad=13.92   as=14.5    pd=61.92   ps=64.5    $ class A, above the 115 uA peak
-XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=96     nf=48  ad=13.92   as=14.5    pd=61.92   ps=64.5   
+XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=110    nf=11  ad=17.4    as=17.4    pd=63.48   ps=63.48     $ 130 uA at rest
+XM6    outn  gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=110    nf=11  ad=17.4    as=17.4    pd=63.48   ps=63.48
+XM7    outp  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=36     nf=18  ad=5.22    as=5.8     pd=23.22   ps=25.8      $ fixed 46 uA, 0.35 of the sink
+XM8    outn  ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=36     nf=18  ad=5.22    as=5.8     pd=23.22   ps=25.8
+
+* class-AB sinks
+* The rest of each sink mirrors a tenth of the other side's PMOS, so the sink
+* grows as the other output drives harder. The stage's common-mode gain is
+* about 0.35 of the differential one, and Iq is XM7's current over 0.35.
+* Channel-length modulation of the replica and its mirror raises that ratio
+* above the width ratio, so XM25 was sized from the operating point.
+XM21   rp    gn    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=11     nf=1   ad=3.19    as=3.19    pd=22.58   ps=22.58     $ replica of XM6 at a tenth
+XM22   rn    gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=11     nf=1   ad=3.19    as=3.19    pd=22.58   ps=22.58
+XM23   rp    rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=10     nf=5   ad=1.74    as=1.74    pd=7.74    ps=7.74
+XM24   rn    rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=10     nf=5   ad=1.74    as=1.74    pd=7.74    ps=7.74
+XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=62     nf=31  ad=9.28    as=9.28    pd=41.28   ps=41.28     $ 0.65 of the sink at rest
+XM26   outn  rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=62     nf=31  ad=9.28    as=9.28    pd=41.28   ps=41.28
 
 * Miller compensation
-XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=11.8                                                         $ 3.00 kOhm puts the zero near the output pole
-XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=11.8
-XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=26 L=26                                                            $ 1.35 pF, 1.1 pF left 57 deg in place at fast_cold
-XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=7.51                                                       $ 2.00 kOhm, the zero for the class-AB gm of the output
+XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=7.51
+XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2                                                            $ 1.5 pF, 1.35 pF left 55.7 deg in place at fast_cold
+XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   
