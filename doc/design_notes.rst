@@ -1581,3 +1581,53 @@ ib_ota1's final current at that moment. Its row ``ready_mismatch`` holds ready w
 ten fixed-seed samples at slow_cold: 3.42 to 3.70 us, with ib_ota1 at 0.987 to 0.991 of its
 final value (``signoff sim signoff/dhoflf.toml bias --corner slow_cold --samples 10``). The
 block deck gives 3.0 to 4.0 us at the five corners and five crossings.
+
+7.6 OTA2 to OTA4 at the larger swing
+------------------------------------
+
+At the state scale of 2.3 a full-scale tone near the band edge takes the inner states to about
++-0.55 V a side, and the peak output currents of OTA2 to OTA4 rise about 1.28 times. Their
+output stages are now class AB: 0.35 of each sink stays on the fixed gate ``ns`` and the other
+0.65 copies a tenth of the opposite side's output PMOS (XM21 to XM26), so a sink can reach
+about 1.65 times its rest current while the OTA keeps two poles in place. Rest currents at tt
+are 130, 94 and 60 uA a side for OTA2, OTA3 and OTA4. OTA3's Miller capacitor is a fixed plate
+of 60/80 of Cc0 (2.7 pF) and bits of 7, 14 and 28 unit plates selected by T2..T0 with the switch
+scheme of the tuning module, so its in-place wt at tt reads 27.25, 20.4 and 15.24 MHz at codes
+0, 3 and 7, in the ratios 81/60 and 81/109 of the integrating capacitance. OTA3's pair has
+twice its area (147/2.1), which takes its output noise from 63.9 to 51.4 uV at tt. The input
+cascodes stay. ``bench/block/ota_margin.sp`` prints VDS - VDSAT of every first-stage device at
+0.7, 1.0 and 1.4 times the bias current: the least is 60.8 mV at slow_cold.
+
+OTA2 and OTA4 keep fixed Miller capacitors. Integrator 2's gain error spans 0.52 to 0.91% and
+integrator 4's 0.64 to 1.12% over the corners, which move the high Q by -0.85% and +1.10%.
+Both follow the same wt spread with opposite sensitivities (-2.2 and +2.3% per 1%), so together
+they move it by 0.25%.
+
+Failures met, each with its fix:
+
+* With the output transconductance doubled, the nulling resistors of 3 kOhm left a flat gain
+  region above the zero, and the loops crossed at 100 to 160 MHz (integrator 3 at -7 degrees,
+  integrator 2 at 17 to 20 degrees at slow_cold). They are now 1.5 to 2.5 kOhm.
+* Long triode devices (L 20) holding the sink gates made the operating point fail at
+  slow_cold. The gate now comes from a small diode, about 1.3 MOhm at every corner.
+* A first class-AB stage coupled the sinks capacitively. It put a step near 50 to 100 kHz
+  into the OTA response (the real part of 1/A moved by 35%), OTA3's two-pole fit missed by 12
+  to 16%, and OTA2's fit at fast_cold came out with a negative second-order term, so the
+  inplace bench failed. The direct cross-coupled sinks replaced it.
+* OTA3 without its input cascode fell to 56 dB of in-place gain, and without the cascode
+  diode's 1 uA in the tail its loads carried 20.5 uA against four times the CMFB diode, which
+  left 12.6 mV of common-mode error on x3 (startup row 15.7 mV). The cascode was restored, and
+  a pair of four times the area lost margin at code 0, so it has twice the area.
+* Channel-length modulation raised the copied share of the sinks to 0.73 to 0.81 instead of
+  0.7, leaving rest currents 15 to 60% high. The widths are set from the operating point.
+* Integrator 4 read 51.2 degrees at fast_cold with 2 kOhm and 1.6 pF; it has 2.5 kOhm and
+  1.9 pF. Integrator 2 (55.7 degrees) went to 2 kOhm and 1.5 pF.
+* In ngspice a variable named ``scale`` clashes with the SCALE option, and signoff reads a
+  dotted figure name as a plot prefix.
+
+With these OTAs and the old bias (extracted core of the old OTA1, ``--samples 0``): active
+current 1.408 mA at tt, startup 0.55 to 5.88 mV, wakeup 19.8 to 37.8 us, THD -77.4 dBc at tt and
+-81.7 dBc at slow_cold, stability_dm at least 57.5 degrees (integrator 1), noise 204.6 uV at tt
+and 187.4 uV at slow_cold. A transient at slow_cold, code 1, with every bias pin at 0.7 times its
+current (IREF at 7 uA) gave a gain change of +0.18 dB for a 1 Vpp tone at 232 kHz, with x1
+swinging from 0.17 to 1.44 V: OTA1's output stage, which these changes leave alone, limits it.
