@@ -36,6 +36,7 @@ MATCH_TOLERANCE = 1e-3
 PROBE_HZ = 100e3
 PROBE_VOLTS = 0.1
 STEP_VOLTS = 0.1
+SWITCHED_MILLER = (1, 3)    # OTAs whose Miller capacitors are switched by T2..T0
 
 # resistor groups of one side, as the design file names them
 GROUPS = {name.lower(): (path, pattern.replace("[PN]", "P"))
@@ -164,13 +165,24 @@ print %s > branches.txt
     return branches
 
 
-def parameters(ota, ohms, branches, code):
-    """Model parameters at CODE."""
+def miller_share(code):
+    """Switched Miller capacitance at CODE, in the integrating capacitors' ratio."""
+    return (60 + 7 * code) / 80
+
+
+def parameters(ota, ohms, branches, code, measured_code):
+    """Model parameters at CODE from OTA figures measured at MEASURED_CODE.
+
+    OTAs whose Miller capacitors follow the code have their wt scaled by the
+    ratio of those capacitances; the other figures are taken as measured.
+    """
     values = dict(ohms)
     for k in range(1, 6):
         values["c%d" % k], values["rs%d" % k] = branches[k][code]
         values["a0%d" % k] = 10 ** (ota["ota%d_a0_db" % k] / 20)
         values["wt%d" % k] = ota["ota%d_wt_hz" % k]
+        if k in SWITCHED_MILLER:
+            values["wt%d" % k] *= miller_share(measured_code) / miller_share(code)
         values["p2%d" % k] = ota["ota%d_p2_hz" % k]
     return values
 
@@ -327,7 +339,7 @@ def main():
         ota = inplace_bench.measure(code)
         ohms = resistances()
         branches = integrating_branches(ohms)
-        by_code = {sweep_code: parameters(ota, ohms, branches, sweep_code)
+        by_code = {sweep_code: parameters(ota, ohms, branches, sweep_code, code)
                    for sweep_code in spice.CODES}
         model = model_sweep(by_code)
 

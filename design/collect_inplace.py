@@ -2,13 +2,19 @@
 # ==============================================================================
 # collect_inplace.py   In-place OTA figures of every corner into a CSV
 # ==============================================================================
-"""Runs the inplace bench at each corner through signoff and writes the figures.
+"""Trims the filter at every corner and writes the in-place OTA figures there.
 
 Run from the project root: python3 design/collect_inplace.py [--out FILE]
+
+The trim bench runs through signoff at every corner at once. Its run folders
+hold each corner's model header and cells, and the inplace bench then runs on
+them at that corner's best code, one process a corner, because the Miller
+capacitors of OTA1 and OTA3 and the integrating capacitors change with the code.
 """
 
 import argparse
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -18,26 +24,51 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/dhoflf.toml"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 OUTPUT = "design/inplace_figures.csv"
-FIELDS = ("corner", "ota", "wt_hz", "a0_db", "p2_hz")
+FIELDS = ("corner", "code", "ota", "wt_hz", "a0_db", "p2_hz")
+TRIM_RUNS = ROOT / "build" / "signoff" / "dhoflf.sim.trim" / "spec" / "trim"
+RUNS = ROOT / "build" / "collect"
 
 
-def corner_figures(corner):
-    """{name: value} printed by the inplace bench at CORNER, or SystemExit."""
-    command = ["signoff", "sim", CONFIG, "inplace", "--corner", corner, "--samples", "0"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    # a missed row still leaves its figures, which are recorded all the same
-    match = re.search(r"^inplace %s: (.*)$" % corner, text, re.MULTILINE)
-    if not match or "exited with" in match.group(1) or "SIGNOFF ERROR" in text:
-        raise SystemExit("inplace bench failed at %s:\n%s" % (corner, text))
-    if result.returncode != 0:
-        print("note: %s" % "; ".join(re.findall(r"^row .*missed.*$", text, re.MULTILINE)
-                                     or ["signoff exited with %d" % result.returncode]))
+def printed(text, name):
+    """{figure: value} of the line 'NAME: a=1, b=2' in TEXT, or SystemExit."""
+    match = re.search(r"^%s: (.*)$" % re.escape(name), text, re.MULTILINE)
+    if not match or "exited with" in match.group(1):
+        raise SystemExit("no figures for %s:\n%s" % (name, text))
     figures = {}
     for item in match.group(1).split(","):
-        name, _, value = item.strip().partition("=")
-        figures[name] = float(value)
+        key, _, value = item.strip().partition("=")
+        figures[key] = float(value)
     return figures
+
+
+def best_codes(corners):
+    """{corner: best code} from one trim run through signoff at every corner."""
+    command = ["signoff", "sim", CONFIG, "trim", "--samples", "0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if "SIGNOFF ERROR" in text:
+        raise SystemExit("trim bench failed:\n%s" % text)
+    return {corner: int(printed(text, "trim %s" % corner)["code"]) for corner in corners}
+
+
+def inplace_runs(codes):
+    """Start the inplace bench at each corner's code on that corner's trim run folder."""
+    runs = {}
+    for corner, code in codes.items():
+        source = TRIM_RUNS / corner
+        folder = RUNS / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in ("header.spice", "cells.spice"):
+            if not (source / name).is_file():
+                raise SystemExit("%s is missing" % (source / name))
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder),
+                           SIGNOFF_HEADER=str(source / "header.spice"),
+                           SIGNOFF_NETLIST=str(source / "cells.spice"), SIGNOFF_CORNER=corner)
+        log = open(folder / "inplace.log", "w")
+        runs[corner] = (subprocess.Popen([sys.executable, "bench/inplace.py", "--code", str(code)],
+                                         cwd=ROOT, env=environment, stdout=log,
+                                         stderr=subprocess.STDOUT), log)
+    return runs
 
 
 def main():
@@ -46,25 +77,38 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     args = parser.parse_args()
 
+    codes = best_codes(args.corners)
+    runs = inplace_runs(codes)
     rows = []
     for corner in args.corners:
-        figures = corner_figures(corner)
+        process, log = runs[corner]
+        process.wait()
+        log.close()
+        text = (RUNS / corner / "inplace.log").read_text()
+        if process.returncode != 0:
+            raise SystemExit("inplace bench failed at %s:\n%s" % (corner, text))
+        figures = {}
+        for line in text.splitlines():
+            name, _, value = line.partition(" = ")
+            if value:
+                figures[name.strip()] = float(value)
         for k in range(1, 6):
             try:
-                rows.append((corner, k, figures["ota%d_wt_hz" % k], figures["ota%d_a0_db" % k],
-                             figures["ota%d_p2_hz" % k]))
+                rows.append((corner, codes[corner], k, figures["ota%d_wt_hz" % k],
+                             figures["ota%d_a0_db" % k], figures["ota%d_p2_hz" % k]))
             except KeyError as error:
                 raise SystemExit("inplace bench at %s printed no %s" % (corner, error))
-        print("%-10s " % corner + "  ".join("OTA%d %.1f MHz %.1f dB %.2f MHz" % (
-            row[1], row[2] / 1e6, row[3], row[4] / 1e6) for row in rows[-5:]))
+        print("%-10s code %d " % (corner, codes[corner]) + "  ".join(
+            "OTA%d %.1f MHz %.1f dB %.2f MHz" % (row[2], row[3] / 1e6, row[4], row[5] / 1e6)
+            for row in rows[-5:]))
 
     with open(ROOT / args.out, "w", newline="") as handle:
         handle.write("# Generated by design/collect_inplace.py from the inplace bench "
-                     "(extracted integrator 1, code 3). Do not edit.\n")
+                     "(extracted integrator 1, each corner's best code). Do not edit.\n")
         writer = csv.writer(handle)
         writer.writerow(FIELDS)
-        for corner, k, wt, gain, pole in rows:
-            writer.writerow([corner, k, "%.5g" % wt, "%.4f" % gain, "%.5g" % pole])
+        for corner, code, k, wt, gain, pole in rows:
+            writer.writerow([corner, code, k, "%.5g" % wt, "%.4f" % gain, "%.5g" % pole])
     return 0
 
 
