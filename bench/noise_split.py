@@ -27,6 +27,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ("ota1", "ota2", "ota3", "ota4", "ota5", "cmfb1", "cmfb2", "bias", "tune_cap", "tune_cap_est",
           "reset_switch")
+# cells that signoff supplies in the run folder, above the leaves
+DRAWN = ("integ1",)
 
 ANALYSIS = re.compile(r"^noise\s+(.*\S)\s*$", re.MULTILINE)
 ENTRY = re.compile(r"^onoise_total([._])(\S+)\s+=\s+(\S+)\s*$")
@@ -62,7 +64,7 @@ def split_deck(folder, netlist):
         if cells not in text:
             raise SplitError("the deck does not include %s" % cells)
         text = text.replace(".include %s" % cells, "\n".join(
-            ".include %s" % (ROOT / "netlist" / ("%s.sp" % cell)) for cell in LEAVES))
+            ".include %s" % (ROOT / "netlist" / ("%s.sp" % cell)) for cell in LEAVES + DRAWN))
     return text
 
 

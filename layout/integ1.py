@@ -602,8 +602,28 @@ def build_rows(draw, devices, strips):
         units.append(current.dummy("Xota/XM1"))
         current.segment(units)
     current = row("ota_rc")
-    for name in ["Xota/XC1", "Xota/XC2", "Xota/XR1", "Xota/XR2", "Xota/XC4", "Xota/XC3"]:
+    for name in ["Xota/XC2P", "Xota/XC1P", "Xota/XC0P", "Xota/XCF1", "Xota/XCF2", "Xota/XR1",
+                 "Xota/XR2", "Xota/XCF4", "Xota/XCF3", "Xota/XC0N", "Xota/XC1N", "Xota/XC2N"]:
         place_passive(current, devices, strips, name)
+
+    # Miller bit switches, each in an isolated p-well of one deep n-well
+    current = row("ota_bits", deep=True)
+    last = None
+    sections = [[f"Xota/XMI{bit}N" for bit in range(3)]
+                + [f"Xota/XMW{bit}{side}{end}" for side in "PN" for bit in range(3) for end in "AS"]
+                + [f"Xota/XMP{bit}{side}N" for side in "PN" for bit in range(3)],
+                [f"Xota/XMI{bit}P" for bit in range(3)]
+                + [f"Xota/XMP{bit}{side}P" for side in "PN" for bit in range(3)]]
+    sections += [[f"Xota/XMS{bit}{side}"] for side in "PN" for bit in range(3)]
+    for section in sections:
+        units = []
+        for name in section:
+            units += current.units(name)
+        if last == "n" and units[0][0] == "n":
+            current.separator()
+        current.segment(units)
+        last = units[0][0]
+    current.deep_nwell()
 
     # summing resistors, each pair interdigitated, dummies at both ends
     current = row("summing")
@@ -697,6 +717,7 @@ def main():
         tracks = max(channel_tracks({net for net, _, _ in row.terminals}).values()) + 1
         if row.deep:
             cursor -= DEEP_GAP
+        if row.name == "switches":
             tracks += 5 * len(ARRAY_ORDER)
         dx, dy = snap(-box.center().x), snap(cursor - box.top)
         draw.top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(dx, dy)))

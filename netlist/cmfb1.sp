@@ -16,13 +16,13 @@ XC1    outp  avg   sky130_fd_pr__cap_mim_m3_1 W=5 L=5                           
 XC2    outn  avg   sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * error amplifier
-XM1    cmc   avg   sa    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=30     nf=4   ad=4.35    as=6.525   pd=16.16   ps=24.24   $ 0.17 uA/sq for tail headroom
-XM2    dref  vcm   sb    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=30     nf=4   ad=4.35    as=6.525   pd=16.16   ps=24.24  
-XR3    sa    sb    vss   sky130_fd_pr__res_high_po_0p35 L=19.14                                                        $ degeneration sets the CM loop gain, no DC drop
-XM3    sa    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=40     nf=8   ad=5.8     as=7.25    pd=22.32   ps=27.9    $ 10 uA split tail
-XM4    sb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=40     nf=8   ad=5.8     as=7.25    pd=22.32   ps=27.9   
-XM5    cmc   cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=15     nf=2   ad=2.175   as=4.35    pd=8.08    ps=16.16   $ 0.5 uA/sq, mirrored by the OTA loads
-XM6    dref  dref  vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=15     nf=2   ad=2.175   as=4.35    pd=8.08    ps=16.16  
+XM1    cmc   avg   sa    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=48     nf=4   ad=6.96    as=10.44   pd=25.16   ps=37.74    $ error pair
+XM2    dref  vcm   sb    vss  sky130_fd_pr__nfet_01v8 L=0.5  W=48     nf=4   ad=6.96    as=10.44   pd=25.16   ps=37.74
+XR3    sa    sb    vss   sky130_fd_pr__res_high_po_0p35 L=19.14
+XM3    sa    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=64     nf=8   ad=9.28    as=11.6    pd=34.32   ps=42.9     $ split tail
+XM4    sb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=64     nf=8   ad=9.28    as=11.6    pd=34.32   ps=42.9
+XM5    cmc   cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=21.7   nf=4   ad=3.146   as=4.72    pd=12.01   ps=18.02    $ mirrored by the OTA loads
+XM6    dref  dref  vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=21.7   nf=4   ad=3.146   as=4.72    pd=12.01   ps=18.02
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   

@@ -8,7 +8,7 @@
 + vcm bias_ota bias_cm en enb rst t2 t1 t0 vdd vss
 
 * amplifier and common-mode loop
-Xota      sump sumn oxp  oxn  cmc bias_ota en enb vdd vss        ota1
+Xota      sump sumn oxp  oxn  cmc bias_ota en enb t2 t1 t0 vdd vss ota1
 Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb1
 
 * input, crossed

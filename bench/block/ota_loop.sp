@@ -4,13 +4,18 @@ ota_loop integrator loop gain of ota1 to ota5 by double injection
 * ==============================================================================
 
 .param cscale = 1
+.param ncode = {floor((80*cscale - 60)/7 + 0.5)}
 
 * ------------------------------------------------------------------------------
 * Integrator fixtures
 * ------------------------------------------------------------------------------
 
 .subckt integ1 dp lp dn ln vcm vdd en enb
-Xota  inp  inn  dp   dn   cmc  bo   en  enb  vdd  0  ota1
+Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota1
+* Miller bits at the code nearest to the capacitor scale
+Vt2   t2   0    {vdd*floor(ncode/4)}
+Vt1   t1   0    {vdd*(floor(ncode/2) - 2*floor(ncode/4))}
+Vt0   t0   0    {vdd*(ncode - 2*floor(ncode/2))}
 Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb1
 Ibo   bo   0    5u
 Ibc   bc   0    5u

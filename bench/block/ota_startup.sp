@@ -4,6 +4,7 @@ ota_startup supply ramp with EN high, integrators 1 to 5
 * ==============================================================================
 
 .param cscale = 1
+.param ncode = {floor((80*cscale - 60)/7 + 0.5)}
 
 * ------------------------------------------------------------------------------
 * Integrator fixtures
@@ -12,7 +13,11 @@ ota_startup supply ramp with EN high, integrators 1 to 5
 * BIAS block, so it sinks nothing while its pin is at 0 V.
 
 .subckt integ1 dp lp dn ln vcm vdd en enb
-Xota  inp  inn  dp   dn   cmc  bo   en  enb  vdd  0  ota1
+Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota1
+* Miller bits at the code nearest to the capacitor scale
+Vt2   t2   0    {vdd*floor(ncode/4)}
+Vt1   t1   0    {vdd*(floor(ncode/2) - 2*floor(ncode/4))}
+Vt0   t0   0    {vdd*(ncode - 2*floor(ncode/2))}
 Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb1
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)
