@@ -1399,3 +1399,320 @@ file, read by the script's own reader. In ngspice 45 the per-instance total of a
 (``onoise_total_n0``) is not the sum of its sources, and in one run it printed an unrelated
 entry, so the script takes ``onoise_total`` and the per-source entries, whose squares add up to
 it.
+
+7 OTA1 for noise, headroom and switched compensation
+====================================================
+
+7.1 Design
+----------
+
+OTA1 keeps its NMOS input pair, the input cascode biased from the tail, the PMOS loads on the
+CMFB's ``cmc``, the 0.5 uA start-up sinks, the class-A output stage and the power-down
+switches. The pair, its current and the loads are larger for noise, the cascode is shorter so
+that the pair node stays fast, and the Miller capacitors are switched by T2..T0 in the ratio of
+the integrating capacitors, Cc(code) = 8 pF (60 + 7 code)/80. With a bias whose gm follows the
+resistors, wt/w0 then holds over code and corners. The changed devices are listed below (W/L
+in um, per side).
+
+.. list-table:: OTA1 and CMFB1 before and after
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+   * - Input pair XM1, XM2
+     - 240/1, 60 uA
+     - 600/1, 95 uA
+   * - Tail XM0
+     - 480/1, 120 uA
+     - 800/1, 190 uA at tt
+   * - Input cascode XM11, XM12
+     - 150/0.5
+     - 200/0.35
+   * - Loads XM3, XM4
+     - 90/0.75
+     - 142/0.75
+   * - Output stage XM5 to XM8
+     - 120/0.5, 150 uA
+     - unchanged
+   * - Nulling resistor XR1, XR2
+     - 1.55 kOhm
+     - 1.19 kOhm
+   * - Miller capacitor
+     - 3.5 pF
+     - 6 pF fixed, bits of 0.7, 1.4 and 2.8 pF
+   * - CMFB1 diodes XM5, XM6
+     - 15/0.75 at 10 uA
+     - 21.7/0.75 at 16 uA
+   * - CMFB1 error pair, tail halves
+     - 30/0.5, 40/1
+     - 48/0.5, 64/1
+
+Each bit is an NMOS switch (W 2, 4 and 8 um, L 0.15, for equal Ron C) from the node between the
+nulling resistor and the capacitors to the bit's plate, in an isolated p-well that is tied to
+that node while the bit is selected and to VSS while it is idle. A transmission gate parks an
+idle plate on the output, as in ``tune_cap``, so it neither floats nor loads the output. OTA1
+gains the ports T2..T0, and the filter draws 89 uA more at tt (1.393 against 1.304 mA,
+schematic, supply bench).
+
+7.2 Headroom
+------------
+
+``bench/block/ota1_headroom.sp`` prints VDS - VDSAT of every first-stage device of OTA1 loaded
+by the filter's resistors, with the bias pin currents scaled by ``ibscale`` (0.7 at slow_cold
+and 1.4 at fast_hot for a bias whose gm follows the resistors). The figures below are in mV,
+from the simulator's VDSAT (``signoff sim`` of the deck from a configuration under ``build/``
+that holds the corners and the block decks).
+
+.. list-table:: First-stage margins, VDS - VDSAT (mV)
+   :header-rows: 1
+
+   * - Case
+     - Tail
+     - Pair
+     - Cascode
+     - Load
+     - Start-up sink
+   * - slow_cold, before
+     - 88
+     - 86
+     - 84
+     - 1119
+     - 334
+   * - slow_cold, before, bias 0.7
+     - 103
+     - 77
+     - 113
+     - 1108
+     - 364
+   * - slow_cold
+     - 100
+     - 79
+     - 86
+     - 1115
+     - 335
+   * - slow_cold, bias 0.7
+     - 115
+     - 68
+     - 114
+     - 1106
+     - 365
+   * - fast_cold
+     - 273
+     - 73
+     - 316
+     - 1076
+     - 734
+   * - fast_hot, bias 1.4
+     - 305
+     - 112
+     - 333
+     - 851
+     - 868
+
+At slow_cold the stack holds 0.147 V across the tail, 0.124 V across the pair and 0.130 V
+across the cascode under gp = 0.401 V, for 1.6 times the current and 2.5 times the pair area
+of the first cut. The simulator's VDSAT is about 50 mV there, while 4 UT is 80 mV at -40 C,
+so by that measure the pair keeps 43 mV and the cascode 50 mV (30 and 75 mV with the bias at
+0.7). A wider output device would raise gp, but it costs loop margin (section 7.6).
+
+7.3 Noise
+---------
+
+The split of the noise bench's runs (``bench/noise_split.py``, schematic of integrator 1, uV
+rms from 1 kHz to 1 MHz) is given below, before and after.
+
+.. list-table:: Noise split
+   :header-rows: 1
+
+   * - Group
+     - tt before
+     - tt after
+     - slow_cold before
+     - slow_cold after
+   * - OTA1 pair, flicker / thermal
+     - 124.6 / 53.0
+     - 80.5 / 39.2
+     - 119.4 / 42.7
+     - 76.7 / 31.4
+   * - OTA1 loads, flicker / thermal
+     - 49.7 / 32.4
+     - 37.5 / 24.0
+     - 46.7 / 27.9
+     - 35.1 / 20.6
+   * - OTA1 start-up sinks and cascodes
+     - 6.7, 3.4
+     - 3.8, 3.4
+     - 6.0, 3.3
+     - 3.5, 3.5
+   * - Resistors
+     - 105.3
+     - 105.5
+     - 97.2
+     - 97.1
+   * - Total
+     - 208.8
+     - 178.2
+     - 192.7
+     - 163.1
+
+With integrator 1 extracted the noise bench gives 177.7 uV at tt and 161.4 uV at slow_cold.
+The pair's flicker noise still leads. Its area is bounded by the loop margin (section 7.6),
+and loads longer than 0.75 um lower the ``cmc`` pole of the common-mode loop.
+
+7.4 In-place figures
+--------------------
+
+The inplace bench (schematic, code 3) gives OTA1's figures below, wt (MHz) / A0 (dB) /
+p2 (MHz). With integrator 1 extracted, wt is 33.3, 33.2, 25.6, 43.9 and 33.5 MHz.
+
+.. list-table:: OTA1 in place
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+     - After, bias scaled
+   * - tt
+     - 45.8 / 71.2 / 4.02
+     - 35.6 / 71.2 / 4.40
+     -
+   * - slow_cold
+     - 45.4 / 73.4 / 4.26
+     - 35.4 / 73.1 / 4.83
+     - 23.2 / 71.1 (0.7)
+   * - slow_hot
+     - 35.4 / 70.2 / 3.28
+     - 27.4 / 70.2 / 3.60
+     -
+   * - fast_cold
+     - 60.1 / 71.9 / 5.17
+     - 46.9 / 71.8 / 5.64
+     -
+   * - fast_hot
+     - 46.2 / 68.0 / 4.06
+     - 35.9 / 68.2 / 4.37
+     - 49.8 / 70.0 (1.4)
+
+The row ``ota_gain_in_place`` is met at every corner, with OTA2 still the lesser (66.9 dB at
+fast_hot). OTA1's wt at code 3 is 22% below the first cut's. The reasons are in section 7.6.
+
+7.5 Loop margins
+----------------
+
+The loop bench (schematic) and the core bench (integrator 1 extracted from the layout of
+section 7.7) give OTA1's differential and common-mode margins at codes 0 and 7, in degrees.
+Code 0 is the worst case at every corner, because its Miller capacitance is 0.75 of Cc0 and
+its wt is the highest.
+
+.. list-table:: OTA1 loop margins, code 0 / code 7
+   :header-rows: 1
+
+   * - Corner
+     - Differential, schematic
+     - Common mode, schematic
+     - Differential, extracted
+   * - tt
+     - 77.5 / 97.0
+     - 59.8 / 68.1
+     - 62.4 / 83.6
+   * - slow_cold
+     - 68.8 / 75.2
+     - 56.7 / 64.9
+     - 62.6 / 74.5
+   * - slow_hot
+     - 82.7 / 100.1
+     - 59.5 / 67.8
+     - 66.8 / 87.2
+   * - fast_cold
+     - 71.5 / 91.9
+     - 58.9 / 67.2
+     - 57.8 / 79.5
+   * - fast_hot
+     - 71.5 / 91.2
+     - 58.7 / 66.8
+     - 57.1 / 80.1
+
+Before, the schematic gave 71.8 to 89.4 degrees differential and 58.4 to 64.0 common mode, and
+the extracted core 56.7 to 67.1. With integrator 1 extracted, the loop bench gives its
+common-mode margin at code 0 as 54.6, 48.1, 53.2, 54.8 and 56.3 degrees (48.6 at slow_cold
+before). The rows ``stability_dm`` (56.8, integrator 4 at fast_hot)
+and ``stability_cm`` (56.7, integrator 1 at slow_cold) are met, and ``core_stability`` gives
+57.1 degrees at fast_hot. With the bias pin currents scaled as a tracking bias would set them
+(scratch copy of the bias block with OTA1's and CMFB1's mirrors scaled), integrator 1 keeps
+81.4 / 102.2 degrees differential and 60.8 / 67.8 common mode at slow_cold (0.7), and 73.0 /
+90.4 and 57.8 / 66.6 at fast_hot (1.4).
+
+7.6 Attempts
+------------
+
+The steps below were run with ``bench/loop.py`` on integrator 1 (codes 0 and 7) and the inplace
+bench, on frozen copies of the netlists, mostly at fast_cold and slow_cold.
+
+- No input cascode, pair 720/2: in-place A0 of 58.8 to 60.8 dB. The pair's output conductance
+  at VDS 0.25 to 0.4 V (12 uS at 76 uA, tt) set the first-stage gain near 42 dB, and L 4 or 8
+  only halves it. The cascode stays, biased as before.
+- Pair 720/2 with the cascode (output device 240/0.5): 28.7 degrees at tt, code 0. Pairs of
+  equal gate area (1440/1, 960/1.5) gave the same. The pair's gate capacitance on the summing
+  node is the cause: 4 pF from each input to VSS alone took 11 degrees at fast_cold, code 0,
+  and doubling the pair from 240/1 to 480/1 at equal wt took 10.5. A larger output stage (200
+  and 300 uA a side, nulling resistor retuned) gave back 0 to 3 degrees for 100 to 300 uA.
+- Output device 240/0.5 for a higher gp: 24 degrees at slow_cold, through the pole of the
+  nulling resistor with the larger gate capacitance. A nulling resistor of 1.9 kOhm took
+  fast_cold to 46 degrees, 1.07 kOhm took slow_cold from 55 to 69 and fast_cold down by 2, so
+  1.19 kOhm is drawn.
+- Loads of 80/1.5 and 100/1.5 on ``cmc``: common-mode margin 32 to 35 degrees at code 0, from
+  the pole of the CMFB1 diode against the load gate area near 8 MHz, and a common-mode swing
+  between 0.03 and 1.3 V for 90 us after enable at slow_cold. The noise and loop benches at
+  slow_cold then stopped at their check of the operating point against the settled state,
+  because the wake-up had not settled by 100 us. Loads at L 0.75 with CMFB1 at 16 uA a side
+  restore 57 to 60 degrees.
+- Miller capacitance Cc0 from 7.0 to 8.0 pF: 64.4 to 71.5 degrees at fast_cold, code 0, for
+  wt 40.5 to 35.6 MHz at tt. The extracted core gave 51.9 degrees at fast_hot with 7.0 pF.
+
+7.7 Layout
+----------
+
+``layout/integ1.py`` places the new devices: the bit plates in OTA1's capacitor row, mirrored
+about the axis, and the bit switches, inverters and park gates in a deep n-well row of their
+own, each switch in its own isolated p-well. DRC (KLayout and Magic) and LVS pass
+(``signoff run signoff/core.toml --only drc,lvs``). The rows were placed by the existing
+script and not redrawn for matching or parasitics.
+
+7.8 Passband
+------------
+
+The trim bench gives the ripple and edge below at each corner's best code, before and after
+on the schematic of integrator 1 and after with integrator 1 extracted. The predistortion was
+tuned to the extracted first cut, and on the schematic both columns miss the passband rows by
+the margin that DR24 recorded. With the extracted core the ripple at fast_hot (code 6) is
+2.01 dB against 1.5 dB, because OTA1's in-place wt is lower. The resistors were not changed,
+and the predistortion is to be redone from the in-place figures of section 7.4.
+
+.. list-table:: Passband, ripple (dB) / edge (kHz)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic, before
+     - Schematic, after
+     - Extracted, after
+   * - tt
+     - 2.72 / 196.4
+     - 2.61 / 196.9
+     - 1.35 / 247.7
+   * - slow_cold
+     - 2.79 / 194.6
+     - 2.81 / 194.5
+     - 1.10 / 240.6
+   * - slow_hot
+     - 2.72 / 183.3
+     - 2.75 / 183.1
+     - 1.12 / 250.6
+   * - fast_cold
+     - 2.67 / 195.8
+     - 2.26 / 185.7
+     - 1.44 / 252.7
+   * - fast_hot
+     - 2.61 / 197.6
+     - 2.17 / 186.2
+     - 2.01 / 252.4
