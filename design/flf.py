@@ -38,7 +38,7 @@ OMEGA = 2 * math.pi * EDGE_HZ
 SCALE = [2.3, 2.3, 2.3, 2.3, 1.0]          # state swing scale factors s1..s5
 MODULES = [4, 2, 2, 2, 1]                   # tuning-capacitor modules per side
 MODULE_NOMINAL_F = 20e-12                   # C(code)/C0 = (60 + 7 code)/80
-MODULE_PARASITIC_F = 1.18e-12               # extracted, per module at 20 pF (netlist/gen_tune_cap.py)
+MODULE_PARASITIC_F = 1.12e-12               # extracted, per module at code 3, driven differentially (design/module_parasitics.py)
 Q_TOLERANCE = 0.03                          # high-Q pair within 3%
 WT_SPREAD = 0.30                            # unity-gain frequency over corners
 # Share of the way from the corner mean of 1/A towards the worst corner. The

@@ -14,11 +14,14 @@ BIT_FINGERS = (8, 16, 32)  # select switch scales with its capacitor
 DIFF_LEN = 0.29            # um, source/drain strip length
 
 # parasitics of the drawn module: the capacitance that integrator 1's extraction
-# adds between summing node and output, per module, fitted by
-# design/module_parasitics.py (trim bench's run folder at tt) as a fixed part
-# and one part for each selected bit; to ground, shares of a plate
-FIXED_COUPLING_PF = 1.106  # with every code, 7.4% of the fixed 15 pF
-BIT_COUPLING_PF = (0.009, 0.061, 0.115)
+# adds between summing node and output, per module and driven differentially,
+# fitted by design/module_parasitics.py (trim bench's run folder at tt) as a
+# fixed part, one part for each selected bit and one coupling between each pair
+# of bit plates, which counts while the two bits differ; to ground, shares of a
+# plate
+FIXED_COUPLING_PF = 0.9536  # with every code, 6.4% of the fixed 15 pF
+BIT_COUPLING_PF = (0.0189, 0.0810, 0.1531)
+PLATE_COUPLING_PF = {(0, 1): 0.0541, (0, 2): 0.0024, (1, 2): 0.0611}
 TOP_TO_VSS = 0.005
 BOTTOM_TO_VSS = 0.0075
 UNIT_PF = 1.75
@@ -101,6 +104,11 @@ def module(name, title, loads):
     lines += caps("XCF", "a", 1, TRIM_SIDE, FIXED_UNITS, loads=loads, share=share) + [""]
     for index in range(3):
         lines += bit(index, loads)
+    if loads:
+        lines += ["* coupling between bit plates"]
+        lines += [f"CP{first}{second}   p{first}    p{second}   {value * 1e-12:.4g}"
+                  for (first, second), value in sorted(PLATE_COUPLING_PF.items())]
+        lines += [""]
     lines += [f".ends {name}"]
     text = "\n".join(line.rstrip() for line in lines) + "\n"
     Path(__file__).with_name(name + ".sp").write_text(text)
