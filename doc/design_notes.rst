@@ -1948,3 +1948,122 @@ and the predistortion is to be redone from the in-place figures of section 8.4.
      - 2.61 / 197.6
      - 2.17 / 186.2
      - 2.01 / 252.4
+
+7.7 Estimated modules and the predistortion on the new stack
+------------------------------------------------------------
+
+With the tracking bias, the switched Miller capacitors of OTA1 and OTA3 and the state scale of
+2.3, the in-place figures were collected at each corner's best code (``design/collect_inplace.py``
+now trims the filter through signoff and runs the inplace bench on each corner's run folder at
+its code). The unity-gain frequencies over w0 = 2 pi 250 kHz are given below, before (f976e3d,
+code 3 at every corner) and after (this state, each corner's best code).
+
+.. list-table:: In-place wt/w0, before / after
+   :header-rows: 1
+
+   * - Corner (code after)
+     - OTA1
+     - OTA2
+     - OTA3
+     - OTA4
+     - OTA5
+   * - tt (3)
+     - 172 / 133
+     - 145 / 144
+     - 111 / 82
+     - 127 / 117
+     - 42 / 41
+   * - slow_cold (1)
+     - 170 / 122
+     - 149 / 111
+     - 114 / 76
+     - 129 / 91
+     - 43 / 32
+   * - slow_hot (0)
+     - 133 / 137
+     - 112 / 109
+     - 86 / 82
+     - 97 / 89
+     - 32 / 31
+   * - fast_cold (7)
+     - 226 / 133
+     - 192 / 194
+     - 148 / 84
+     - 169 / 159
+     - 57 / 55
+   * - fast_hot (6)
+     - 173 / 141
+     - 142 / 188
+     - 110 / 85
+     - 126 / 153
+     - 42 / 53
+
+OTA1's spread over the corners fell from 1.70 to 1.15 to 1, and OTA3's from 1.72 to 1.12. The
+OTAs with fixed Miller capacitors now spread as the untrimmed RC product (1.79 to 1), because
+their gm follows the resistors while their capacitance does not; integrators 2 and 4 move the Q
+in opposite directions (section 7.6). What is left of OTA1's spread is slow_cold, where the
+L 1 tail mirror loses about 5% of its current at its low VDS (bias block deck, section 7.4).
+
+Failure: with this predistortion (design file, blend 0.1) the trim bench gave Q from 5.191
+(slow_hot, code 0) to 5.423 (slow_cold), and the model bench, which agreed with the transistors
+within 0.38% at every corner, put almost all of slow_hot's deficit on the ratio of the
+integrating capacitance of integrators 2 to 5 to that of integrator 1: with tt's ratios slow_hot
+rose by 4.3%. The estimated modules of integrators 2 to 5 did not follow the drawn module over
+the codes. Their parasitics had been fitted from a one-sided reading of the drawn module
+(section 7.3), and as a fixed part plus one part a bit, which left 59 fF a module at codes 0
+and 7 (0.37% at code 0, about 3% of Q through integrators 2 to 5).
+
+Cause and fix: the coupling between two bit plates joins summing node and output only while
+one is selected and the other parked on the output. ``design/module_parasitics.py`` now drives
+the outputs differentially and fits a fixed part (0.954 pF), one part a selected bit (0.019,
+0.081 and 0.153 pF) and one part for each pair of bits in different states (0.054, 0.002 and
+0.061 pF), which meets the eight codes exactly, and ``gen_tune_cap.py`` gives the estimated
+module capacitors between its bit plates. The design file's parasitic per module is the
+drawn one at code 3, 1.12 pF.
+
+With these modules and the design file's predistortion at a blend of -0.1 (``python3
+design/flf.py --blend -0.1 --apply``), the trim bench gives the figures below
+(``signoff sim signoff/dhoflf.toml trim --samples 0``, integrator 1 extracted).
+
+.. list-table:: High-pair Q on the transistors after the redesign
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Q
+     - Against 5.556
+     - Ripple (dB)
+     - Edge (kHz)
+   * - tt
+     - 3
+     - 5.539
+     - -0.3%
+     - 1.011
+     - 247.4
+   * - slow_cold
+     - 1
+     - 5.640
+     - +1.5%
+     - 1.094
+     - 241.5
+   * - slow_hot
+     - 0
+     - 5.545
+     - -0.2%
+     - 1.050
+     - 252.6
+   * - fast_cold
+     - 7
+     - 5.567
+     - +0.2%
+     - 1.073
+     - 252.1
+   * - fast_hot
+     - 6
+     - 5.466
+     - -1.6%
+     - 1.054
+     - 251.3
+
+The Q now spans 3.1% of 5.556 against 5.1% before the redesign, and every corner lies within
+1.6% of the design value. The noise bench gives 172.8 uV at tt on the same state.
