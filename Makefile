@@ -6,7 +6,7 @@ CONFIG   := signoff/dhoflf.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BENCHES  := function wakeup startup trim noise thd supply loop drift inplace compression model
+BENCHES  := compression model drift loop trim noise function wakeup supply thd startup inplace bias
 CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -29,21 +29,27 @@ $(VENV)/ready: requirements.txt
 # ------------------------------------------------------------------------------
 
 # Every bench runs at tt, and at slow_cold where its rows are held there only,
-# even when an earlier one misses a row. The table gathers the row lines of
-# signoff sim; a miss or a failed run gives the exit status at the end.
-SLOW_COLD_ONLY := compression
+# even when an earlier one misses a row; up to JOBS benches run side by side,
+# each in its own run folder with one ngspice thread. The table gathers the
+# row lines of signoff sim; a miss or a failed run gives the exit status at the
+# end.
+SLOW_COLD_ONLY := compression bias
+JOBS ?= $(shell nproc)
 
 characterise: $(VENV)/ready layout model
 	python3 design/flf.py
 	rm -rf build/characterise
 	mkdir -p build/characterise
+	printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I BENCH sh -c '\
+	    corner=tt; \
+	    case " $(SLOW_COLD_ONLY) " in *" BENCH "*) corner=slow_cold;; esac; \
+	    signoff sim $(CONFIG) BENCH --corner $$corner --samples 0 \
+	        > build/characterise/BENCH.log 2>&1; \
+	    echo $$? > build/characterise/BENCH.status' || true
 	status=0; \
 	for bench in $(BENCHES); do \
-	    corner=tt; \
-	    case " $(SLOW_COLD_ONLY) " in *" $$bench "*) corner=slow_cold;; esac; \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 \
-	        > build/characterise/$$bench.log 2>&1 || status=1; \
 	    cat build/characterise/$$bench.log; \
+	    [ "$$(cat build/characterise/$$bench.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== rows of the whole filter, integrator 1 extracted"; \
 	python3 doc/tables.py --characterise build/characterise || status=1; \

@@ -54,6 +54,7 @@ def tone_run(name, code, frequency, amplitude):
 %s
 .include bench/fixture.inc
 Vtone     dif  0    SIN(0 %.6g %.9g)
+.options klu
 .control
 set num_threads=1
 save %s

@@ -18,9 +18,9 @@ from measure.rawfile import read_raw  # noqa: E402
 TONE_AMPLITUDE = 0.25
 WINDOW = (60e-6, 100e-6)
 
-# wake-up: 100 mV in, DC gain R15/(Rin + 1k) with R15 = Rin = 25.9k
+# wake-up: 100 mV in, DC gain R15/(Rin + 1k) with R15 = Rin = 33.09k
 STEP_V = 0.1
-EXPECTED_GAIN = 25.9 / 26.9
+EXPECTED_GAIN = 33.09 / 34.09
 ENABLE_S = 10e-6
 
 

@@ -181,6 +181,17 @@ def settled_nodeset(code, extra="", levels=None):
     last microsecond is written, with every node. EXTRA is added to the deck
     and LEVELS gives the cells. Returns the file name; a circuit settled once in
     this process is not settled again.
+
+    Only the end state of the wake-up is used, and check_state holds every
+    later operating point to it, so the wake-up runs on KLU (which has no
+    .nodeset to honour here) with Gear integration, trtol = 50 instead of 7
+    and a step limit of 1 us. At fast_hot, code 3 its analysis took 18 s
+    against 55 s with the default solver, tolerances and a 200 ns limit, and
+    the state came within 0.1 mV of that run's on every node, as it did at
+    slow_cold. Trapezoidal integration at trtol = 50 left a switched well at
+    fast_hot 5.8 mV off (its ringing on a stiff node), which Gear damps. The
+    runs that start from the .nodeset keep the default solver, because KLU
+    drops a nodeset on a node that has no matrix element of its own.
     """
     levels = levels_text() if levels is None else levels
     key = (code, extra, levels)
@@ -193,9 +204,10 @@ def settled_nodeset(code, extra="", levels=None):
 .include bench/fixture.inc
 Vac       dif  0    DC 0
 %s
+.options klu method=gear trtol=50
 .control
 set num_threads=1
-tran 100n 100u 99u 200n uic
+tran 100n 100u 99u 1u uic
 write %s.raw
 .endc
 .end

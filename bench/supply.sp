@@ -15,6 +15,10 @@ Vdc       dif  0    0
 * gmin and source stepping and costs minutes, and the filter must start from
 * that state anyway.
 
+* KLU: the same waveforms as the default solver in two-thirds of the time
+* (function bench at tt); no .nodeset is given here for it to drop.
+.options klu
+
 .control
 set num_threads=1
 save i(vdd) v(sigp) v(sign) v(inp) v(inn)

@@ -35,7 +35,9 @@ ORDER = 5
 EPSILON = 0.5088
 EDGE_HZ = 250e3
 OMEGA = 2 * math.pi * EDGE_HZ
-SCALE = [2.3, 2.3, 2.3, 2.3, 1.0]          # state swing scale factors s1..s5
+# state swing scale factors s1..s5; s1 stays at 1.8 because OTA1's class-A output
+# stage limits x1 at a full-scale tone near the band edge (design notes, section 7.8)
+SCALE = [1.8, 2.3, 2.3, 2.3, 1.0]
 MODULES = [4, 2, 2, 2, 1]                   # tuning-capacitor modules per side
 MODULE_NOMINAL_F = 20e-12                   # C(code)/C0 = (60 + 7 code)/80
 MODULE_PARASITIC_F = 1.12e-12               # extracted, per module at code 3, driven differentially (design/module_parasitics.py)
@@ -415,6 +417,19 @@ def main():
     print("  %-12s" % "integrator" + "".join("%9d" % (k + 1) for k in range(5)))
     print("  %-12s" % "1% gain" + "".join("%+9.2f" % v for v in gain_sensitivity))
     print("  %-12s" % "1 mrad lead" + "".join("%+9.2f" % v for v in lead_sensitivity))
+
+    # state peaks against the input, which the scale sets, and the noise gain
+    # from integrator 1's input to the output at low frequency: the summing
+    # node's conductances over that of the output's branch
+    w = np.linspace(0.02, 2.0, 4000)
+    states = np.array([np.linalg.solve(1j * x * np.eye(5) - state, drive) for x in w])
+    print("\nState peaks against the input (scale %s)"
+          % " ".join("%.2f" % value for value in SCALE))
+    for k in range(5):
+        peak = int(np.argmax(np.abs(states[:, k])))
+        print("  x%d  %.3f at %.1f kHz" % (k + 1, abs(states[peak, k]), w[peak] * EDGE_HZ / 1e3))
+    print("  noise gain of integrator 1 at low frequency: %.2f"
+          % ((drive[0] - np.sum(state[0])) / -state[0, 4]))
 
     # integrator Q and OTA gain needed for a 3% high-Q tolerance, split evenly
     share = 100 * Q_TOLERANCE / 5

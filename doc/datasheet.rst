@@ -63,15 +63,16 @@ The top cell ``dhoflf`` has the pins below.
 
 Integrator k integrates the sum of its input currents on its capacitor Ck. The first
 integrator sums the input through Rin and the five states through R11 to R15, and each
-integrator k > 1 takes x(k-1) through Rk. The design file scales the states x1 to x4 by 1.8
-and leaves x5 at the output level. The DC gain is Rin/(Rin + 1 kOhm source) for the bench source,
-0.973, and the output is in phase with the input.
+integrator k > 1 takes x(k-1) through Rk. The design file scales the state x1 by 1.8, the
+states x2 to x4 by 2.3, and leaves x5 at the output level. The DC gain is Rin/(Rin + 1 kOhm
+source) for the bench source, 0.971, and the output is in phase with the input.
 
 3.2 Changes from the single-ended FLF
 -------------------------------------
 
-The textbook FLF filter is single-ended, with ideal integrators and inverters for its signs.
-dhoflf departs from it in five ways.
+The textbook FLF filter is single-ended, with ideal integrators and inverters for its signs,
+and its integrators' time constants are set by fixed resistors and capacitors. dhoflf departs
+from it in eight ways.
 
 - **Fully differential path.** A positive coefficient is a crossed pair of resistors and a
   negative one a direct pair, so no inverting amplifier is added and even-order distortion and
@@ -91,6 +92,25 @@ dhoflf departs from it in five ways.
 - **Ready-gated reset.** Reset switches short every integrating capacitor while EN is low and
   open only when the bias block's ready level rises, after a replica of OTA1's bias has
   settled. The filter then starts from zero states, which makes the wake-up repeatable.
+- **Bias that tracks the resistors.** The bias block is a beta multiplier on a res_high_po
+  strip of the filter's width, started from IREF, so every OTA input pair's transconductance
+  follows the filter's resistors: gm R spreads +-3.7% over the corners against +-20.7% for a
+  fixed share of IREF (bias block deck). After trimming, the filter's w0 = 1/(R C(code)) is
+  fixed, so each integrator's lag and gain error follow its OTA's wt = gm/Cc alone.
+- **Switched compensation.** The Miller capacitors of OTA1 and OTA3 are built from a fixed MIM
+  plate and three bits switched by T2..T0 in the ratio of the integrating capacitors,
+  Cc(code) = Cc0 (60 + 7 code)/80, with each switch on the low-swing side of its plate. With
+  the tracking bias, wt then follows w0 over code and corners: OTA1's in-place wt/w0 spreads
+  1.15 to 1 and OTA3's 1.12 to 1, against 1.70 and 1.72 with a fixed bias and fixed
+  capacitors. This holds the Q of the high pole pair within 3% of 5.556 at every corner on
+  the transistors. OTA2 and OTA4, with fixed Miller capacitors, move the Q in opposite
+  directions and largely cancel.
+- **State scaling for noise.** The inner states are scaled up to lower the noise gain from
+  OTA1's input to the output at low frequency from 20.9 (every state at 1.8) to 17.7: x2 to
+  x4 peak at 2.1 to 2.2 times the input near the edge, and OTA2 to OTA4 have class-AB output
+  sinks to drive them. x1 stays at 1.8, because OTA1's class-A output stage loses control of
+  x1 at 2.3; a row of the project's own holds the gain compression of a 1 Vpp tone where the
+  inner states peak, at slow_cold and 1.62 V.
 - **Split OTA outputs of the drawn core.** Every integrator brings its OTA outputs (oxp, oxn)
   out as ports of their own, joined to the integrator outputs in the top cell. In the drawn
   integrator 1 the two pins sit side by side, so that a loop probe can be put between them on
@@ -124,26 +144,26 @@ per side.
      - 1
      -
    * - Rin, R15
-     - 33.11 kOhm
+     - 33.09 kOhm
      -
      - raised conductance for OTA1
    * - R11, R12, R13, R14
-     - 7.815, 4.335, 7.514, 12.61 kOhm
+     - 7.810, 5.536, 9.594, 16.10 kOhm
      -
-     - raised conductance for OTA1
+     - raised conductance for OTA1; R12 and R13 as two strips each
    * - R2, R3, R4, R5
-     - 14.93, 14.90, 14.92, 53.54 kOhm
+     - 11.69, 14.89, 14.95, 68.75 kOhm
      -
      -
    * - Rs1 to Rs5, per module
-     - 187, 203, 269, 245, 758 Ohm
+     - 257, 216, 385, 275, 815 Ohm
      -
      - from the in-place OTA figures
 
 Each capacitor module sits behind its own series resistor of about 1/(wt C) of its
 integrator, which puts a zero against the phase lag of the OTA. The resistors are scaled for
-20 pF a module plus the 1.18 pF that the extraction of the drawn core adds between summing
-node and output (design notes, section 4.10).
+20 pF a module plus the 1.12 pF that the extraction of the drawn module shows between summing
+node and output at code 3, driven differentially (design notes, section 7.7).
 
 3.4 Tuning
 ----------
@@ -177,11 +197,13 @@ The blocks are listed below with their files.
      - Block
    * - ota1.sp to ota5.sp
      - Two-stage Miller OTA, NMOS input pair with input cascode, PMOS loads steered by the
-       CMFB, class-A output stage, Miller capacitor with a nulling resistor. OTA1 draws
-       120 uA in its tail, OTA5 drives the 5 pF ADC load.
+       CMFB, Miller capacitor with a nulling resistor. OTA1 draws 190 uA in its tail at tt
+       (pair 600/1) and has a class-A output stage and Miller capacitors of 6 pF plus bits of
+       0.7, 1.4 and 2.8 pF switched by T2..T0. OTA2 to OTA4 have class-AB output sinks; OTA3's
+       Miller capacitor is switched like OTA1's. OTA5 drives the 5 pF ADC load.
    * - cmfb1.sp, cmfb2.sp
      - Resistor-averaging continuous-time CMFB with an NMOS-pair error amplifier, powered
-       down with its OTA (10 uA for integrator 1, 5 uA for the others).
+       down with its OTA (16 uA a side for integrator 1, 5 uA for the others).
    * - bias.sp
      - Beta-multiplier core on res_high_po with self-biased cascodes, started from IREF,
        whose gm follows the filter resistors; ten cascoded outputs mirrored from the core at
@@ -693,11 +715,13 @@ linearity row is judged on the transistors only.
 ========
 
 Integrator 1 is drawn by ``layout/integ1.py`` on klayout.db into ``build/layout/integ1.gds``
-(never committed): 390 devices and 134 MIM unit plates. It has zero DRC errors in KLayout and
+(never committed): 432 devices and 140 MIM plates. It has zero DRC errors in KLayout and
 in Magic, and LVS matches, in the sign-off run above. OTA1's inner nets, its outputs and the
-summing nodes never run on neighbouring channel tracks or trunks, and OTA1's Miller capacitors
-are 3.5 pF, so that the extracted core keeps at least 56.7 degrees of OTA1's loop margin at
-every corner (core_stability). The whole filter runs with this extracted core; its operating
+summing nodes never run on neighbouring channel tracks or trunks. OTA1's switched Miller bits
+sit in its capacitor row, mirrored about the axis, with their switches in a deep n-well row of
+their own, each in its own isolated p-well. R12 and R13 are two parallel strips each, and
+their eight segments share one centroid with P and N interleaved. The extracted core keeps
+OTA1's loop margin at every corner (core_stability, section 5). The whole filter runs with this extracted core; its operating
 point comes from a DC servo of the benches that is anchored on the settled state and carries
 no current there (design notes, section 4.8).
 

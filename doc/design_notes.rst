@@ -1632,6 +1632,330 @@ and 187.4 uV at slow_cold. A transient at slow_cold, code 1, with every bias pin
 current (IREF at 7 uA) gave a gain change of +0.18 dB for a 1 Vpp tone at 232 kHz, with x1
 swinging from 0.17 to 1.44 V: OTA1's output stage, which these changes leave alone, limits it.
 
+7.7 Estimated modules and the predistortion on the new stack
+------------------------------------------------------------
+
+With the tracking bias, the switched Miller capacitors of OTA1 and OTA3 and the state scale of
+2.3, the in-place figures were collected at each corner's best code (``design/collect_inplace.py``
+now trims the filter through signoff and runs the inplace bench on each corner's run folder at
+its code). The unity-gain frequencies over w0 = 2 pi 250 kHz are given below, before (f976e3d,
+code 3 at every corner) and after (this state, each corner's best code).
+
+.. list-table:: In-place wt/w0, before / after
+   :header-rows: 1
+
+   * - Corner (code after)
+     - OTA1
+     - OTA2
+     - OTA3
+     - OTA4
+     - OTA5
+   * - tt (3)
+     - 172 / 133
+     - 145 / 144
+     - 111 / 82
+     - 127 / 117
+     - 42 / 41
+   * - slow_cold (1)
+     - 170 / 122
+     - 149 / 111
+     - 114 / 76
+     - 129 / 91
+     - 43 / 32
+   * - slow_hot (0)
+     - 133 / 137
+     - 112 / 109
+     - 86 / 82
+     - 97 / 89
+     - 32 / 31
+   * - fast_cold (7)
+     - 226 / 133
+     - 192 / 194
+     - 148 / 84
+     - 169 / 159
+     - 57 / 55
+   * - fast_hot (6)
+     - 173 / 141
+     - 142 / 188
+     - 110 / 85
+     - 126 / 153
+     - 42 / 53
+
+OTA1's spread over the corners fell from 1.70 to 1.15 to 1, and OTA3's from 1.72 to 1.12. The
+OTAs with fixed Miller capacitors now spread as the untrimmed RC product (1.79 to 1), because
+their gm follows the resistors while their capacitance does not; integrators 2 and 4 move the Q
+in opposite directions (section 7.6). What is left of OTA1's spread is slow_cold, where the
+L 1 tail mirror loses about 5% of its current at its low VDS (bias block deck, section 7.4).
+
+Failure: with this predistortion (design file, blend 0.1) the trim bench gave Q from 5.191
+(slow_hot, code 0) to 5.423 (slow_cold), and the model bench, which agreed with the transistors
+within 0.38% at every corner, put almost all of slow_hot's deficit on the ratio of the
+integrating capacitance of integrators 2 to 5 to that of integrator 1: with tt's ratios slow_hot
+rose by 4.3%. The estimated modules of integrators 2 to 5 did not follow the drawn module over
+the codes. Their parasitics had been fitted from a one-sided reading of the drawn module
+(section 7.3), and as a fixed part plus one part a bit, which left 59 fF a module at codes 0
+and 7 (0.37% at code 0, about 3% of Q through integrators 2 to 5).
+
+Cause and fix: the coupling between two bit plates joins summing node and output only while
+one is selected and the other parked on the output. ``design/module_parasitics.py`` now drives
+the outputs differentially and fits a fixed part (0.954 pF), one part a selected bit (0.019,
+0.081 and 0.153 pF) and one part for each pair of bits in different states (0.054, 0.002 and
+0.061 pF), which meets the eight codes exactly, and ``gen_tune_cap.py`` gives the estimated
+module capacitors between its bit plates. The design file's parasitic per module is the
+drawn one at code 3, 1.12 pF.
+
+With these modules and the design file's predistortion at a blend of -0.1 (``python3
+design/flf.py --blend -0.1 --apply``), the trim bench gives the figures below
+(``signoff sim signoff/dhoflf.toml trim --samples 0``, integrator 1 extracted).
+
+.. list-table:: High-pair Q on the transistors after the redesign
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Q
+     - Against 5.556
+     - Ripple (dB)
+     - Edge (kHz)
+   * - tt
+     - 3
+     - 5.539
+     - -0.3%
+     - 1.011
+     - 247.4
+   * - slow_cold
+     - 1
+     - 5.640
+     - +1.5%
+     - 1.094
+     - 241.5
+   * - slow_hot
+     - 0
+     - 5.545
+     - -0.2%
+     - 1.050
+     - 252.6
+   * - fast_cold
+     - 7
+     - 5.567
+     - +0.2%
+     - 1.073
+     - 252.1
+   * - fast_hot
+     - 6
+     - 5.466
+     - -1.6%
+     - 1.054
+     - 251.3
+
+The Q now spans 3.1% of 5.556 against 5.1% before the redesign, and every corner lies within
+1.6% of the design value. The noise bench gives 172.8 uV at tt on the same state.
+
+7.8 Full-scale tone at the state scale of 2.3
+--------------------------------------------
+
+Failure: with every inner state scaled by 2.3 (section 7.7), the compression row failed at
+slow_cold: a 1 Vpp tone at 233 kHz gained 0.88 dB against the small tone, with an inner swing of
+0.714 V (``.ci/run`` of fb64abc; the same figure from ``signoff sim signoff/dhoflf.toml
+compression --corner slow_cold``). x1 swung from 0.096 to 1.48 V.
+
+Cause: OTA1's output stage is class A (section 8.1), with 150 uA a side at nominal bias and
+0.75 of that at slow_cold, while OTA2 to OTA4 have class-AB sinks (section 7.6). At a scale of
+2.3 x1 peaks at 2.06 times the input near the edge, and x1 reached 0.096 V on its low side
+against 1.48 V on its high side: the output stage loses control of x1 on the low half-wave.
+Integrator 1's effective gain falls, and the high pair's Q rises by 6.6% for each 1% of that
+gain (design file sensitivities), so the gain near the edge grows instead of compressing.
+
+Fix: x1 keeps the scale of 1.8, and x2 to x4 keep 2.3. The design file's output gives the state
+peaks against the input and the noise gain from integrator 1's input to the output at low
+frequency (the summing node's conductances over the output branch's):
+
+.. list-table:: State scale against peak and noise gain (design file)
+   :header-rows: 1
+
+   * - Scale s1 / s2 to s4
+     - x1 peak
+     - x2 to x4 peaks
+     - Noise gain
+   * - 1.8 / 1.8 (first cut)
+     - 1.613
+     - 1.635 to 1.724
+     - 20.91
+   * - 2.3 / 2.3
+     - 2.061
+     - 2.089 to 2.203
+     - 16.80
+   * - 1.8 / 2.3 (drawn)
+     - 1.613
+     - 2.089 to 2.203
+     - 17.72
+
+The resistors were recomputed by the design file from the in-place figures of section 7.7
+(``python3 design/flf.py --blend -0.1 --apply``), and the layout redrawn by its script. The
+in-place figures were not collected again for this step: only integrator 1's resistors
+changed, and the transistors' Q below stays within 1.6% of the design value. The compression
+bench then gives +0.072 dB at 233 kHz, code 1, with an inner swing of 0.548 V at slow_cold
+(``signoff sim signoff/dhoflf.toml compression --corner slow_cold``, 11 minutes on one core).
+
+.. list-table:: Transistors at the drawn scale (trim bench, integrator 1 extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Q
+     - Against 5.556
+     - Ripple (dB)
+     - Edge (kHz)
+   * - tt
+     - 3
+     - 5.553
+     - -0.1%
+     - 1.012
+     - 247.5
+   * - slow_cold
+     - 1
+     - 5.644
+     - +1.6%
+     - 1.094
+     - 241.5
+   * - slow_hot
+     - 0
+     - 5.567
+     - +0.2%
+     - 1.033
+     - 252.8
+   * - fast_cold
+     - 7
+     - 5.571
+     - +0.3%
+     - 1.043
+     - 252.3
+   * - fast_hot
+     - 6
+     - 5.486
+     - -1.3%
+     - 1.050
+     - 251.5
+
+These come from ``signoff sim signoff/dhoflf.toml trim --samples 0`` at every corner. The noise
+bench gives 184.2 uV at tt and 172.5 uV at slow_cold (``signoff sim signoff/dhoflf.toml noise
+--samples 0``), against 172.8 uV at tt with x1 at 2.3.
+
+7.9 Noise attempts on the new stack
+-----------------------------------
+
+The noise attempts on the new stack, each judged by the noise bench at tt with integrator 1
+extracted, are listed below. The limit is 200 uV; the aim was 180 uV for 10% of margin.
+
+.. list-table:: Noise attempts (uV at tt / slow_cold)
+   :header-rows: 1
+
+   * - Attempt
+     - Noise
+     - Outcome
+   * - First cut, states at 1.8 (f976e3d)
+     - 260.6 / 239.3
+     - missed
+   * - OTA2 to OTA4 class AB, OTA3 pair 147/2.1, old OTA1 (section 7.6)
+     - 204.6 / 187.4
+     - missed at tt
+   * - OTA1 pair 600/1 at 190 uA, loads 142/0.75 (section 8.3)
+     - 177.7 / 161.4
+     - met, states at 1.8
+   * - Every state at 2.3 with the tracking bias (section 7.7)
+     - 172.8 / -
+     - met, but the compression row failed (section 7.8)
+   * - x1 at 1.8, x2 to x4 at 2.3 (drawn)
+     - 184.2 / 172.5
+     - met; the 180 uV aim missed by 4.2 uV at tt
+
+The split of the drawn state at tt (``python3 bench/noise_split.py`` on the noise bench's run
+folder) follows, in uV rms from 1 kHz to 1 MHz. Integrator 1 is extracted, so its devices
+are not named and are given as one group, with its resistors.
+
+.. list-table:: Noise split at tt, drawn state
+   :header-rows: 1
+
+   * - Group
+     - Flicker
+     - Thermal
+     - Total
+   * - Integrator 1 (OTA1, CMFB1, Rin, R11 to R15, switches)
+     - 93.8
+     - 82.7
+     - 125.0
+   * - R3, R2, R4, R5
+     - 0
+     - 55.6, 47.9, 36.0, 35.5
+     - 55.6, 47.9, 36.0, 35.5
+   * - OTA2, OTA3, OTA4, OTA5 pairs
+     - 44.1, 39.3, 33.4, 20.7
+     - 31.9, 32.9, 21.5, 16.1
+     - 54.4, 51.3, 39.7, 26.2
+   * - OTA3, OTA2, OTA4, OTA5 loads
+     - 24.8, 17.0, 15.1, 9.1
+     - 20.2, 19.7, 13.3, 9.9
+     - 32.0, 26.0, 20.1, 13.4
+   * - Total
+     - 122.8
+     - 104.1
+     - 184.2
+
+The scale of x1 was not raised above 1.8 again, since 2.3 failed the compression row and the
+remaining steps would move the noise by a few uV.
+
+7.10 Integrator 1 on its schematic and on its extraction
+--------------------------------------------------------
+
+The trim bench at tt was run with integrator 1 extracted and on its schematic (``signoff sim
+signoff/dhoflf.toml trim --corner tt``, with and without ``--schematic``), and once more on its
+schematic with its tuning modules replaced by the estimated modules that integrators 2 to 5
+use (a scratch copy of the netlist, outside the project):
+
+.. list-table:: Trim bench at tt, integrator 1 three ways
+   :header-rows: 1
+
+   * - Integrator 1
+     - Code
+     - Ripple (dB)
+     - Edge (kHz)
+     - High-pair Q
+   * - Extracted
+     - 3
+     - 1.012
+     - 247.5
+     - 5.553
+   * - Schematic
+     - 2
+     - 2.745
+     - 195.9
+     - 3.893
+   * - Schematic, estimated modules
+     - 3
+     - 1.055
+     - 247.0
+     - 5.481
+
+Almost all of the gap that the review recorded is the drawn modules' own capacitance (1.12 pF a
+module at code 3, section 7.7), which the kit's MIM devices on the schematic do not carry and
+the estimated modules do. The rest of the extraction, OTA1's wiring and the summing nodes,
+moves the Q by 1.3% and the edge by 0.2%. The passband therefore rests on the modules'
+parasitic capacitance, which the module's layout fixes, and not on OTA1's wiring.
+
+7.11 Planted R3 slip
+--------------------
+
+Failure: the planted fault ``chain_r3_slip`` drew R3 15% short (221 um for 261 um). Run on a
+copy of the project at tt, the trim bench stopped at its state check: x1 and x2 were still
+moving at 100 us, x2 by 0.19 V a side between 100 and 200 us, and the operating point lay
+23 mV from the wake-up's state. The design file's state matrix with integrator 3's gain
+raised by 17.6% has a pole pair in the right half-plane (real part +0.011 of w0): the slip
+makes an oscillator, no bench gives a value, and a crash is no catch.
+
+Fix: the slip is a wrong tens digit, 251.19 um for 261.19 um (3.8% short), which the design
+file puts at a Q of 7.97 with the filter stable. The trim bench on the patched copy at tt gives
+a Q of 7.973 and 3.73 dB of ripple, so ``q_high`` (and ``passband``) fail.
+
 8 OTA1 for noise, headroom and switched compensation
 ====================================================
 
@@ -1948,122 +2272,3 @@ and the predistortion is to be redone from the in-place figures of section 8.4.
      - 2.61 / 197.6
      - 2.17 / 186.2
      - 2.01 / 252.4
-
-7.7 Estimated modules and the predistortion on the new stack
-------------------------------------------------------------
-
-With the tracking bias, the switched Miller capacitors of OTA1 and OTA3 and the state scale of
-2.3, the in-place figures were collected at each corner's best code (``design/collect_inplace.py``
-now trims the filter through signoff and runs the inplace bench on each corner's run folder at
-its code). The unity-gain frequencies over w0 = 2 pi 250 kHz are given below, before (f976e3d,
-code 3 at every corner) and after (this state, each corner's best code).
-
-.. list-table:: In-place wt/w0, before / after
-   :header-rows: 1
-
-   * - Corner (code after)
-     - OTA1
-     - OTA2
-     - OTA3
-     - OTA4
-     - OTA5
-   * - tt (3)
-     - 172 / 133
-     - 145 / 144
-     - 111 / 82
-     - 127 / 117
-     - 42 / 41
-   * - slow_cold (1)
-     - 170 / 122
-     - 149 / 111
-     - 114 / 76
-     - 129 / 91
-     - 43 / 32
-   * - slow_hot (0)
-     - 133 / 137
-     - 112 / 109
-     - 86 / 82
-     - 97 / 89
-     - 32 / 31
-   * - fast_cold (7)
-     - 226 / 133
-     - 192 / 194
-     - 148 / 84
-     - 169 / 159
-     - 57 / 55
-   * - fast_hot (6)
-     - 173 / 141
-     - 142 / 188
-     - 110 / 85
-     - 126 / 153
-     - 42 / 53
-
-OTA1's spread over the corners fell from 1.70 to 1.15 to 1, and OTA3's from 1.72 to 1.12. The
-OTAs with fixed Miller capacitors now spread as the untrimmed RC product (1.79 to 1), because
-their gm follows the resistors while their capacitance does not; integrators 2 and 4 move the Q
-in opposite directions (section 7.6). What is left of OTA1's spread is slow_cold, where the
-L 1 tail mirror loses about 5% of its current at its low VDS (bias block deck, section 7.4).
-
-Failure: with this predistortion (design file, blend 0.1) the trim bench gave Q from 5.191
-(slow_hot, code 0) to 5.423 (slow_cold), and the model bench, which agreed with the transistors
-within 0.38% at every corner, put almost all of slow_hot's deficit on the ratio of the
-integrating capacitance of integrators 2 to 5 to that of integrator 1: with tt's ratios slow_hot
-rose by 4.3%. The estimated modules of integrators 2 to 5 did not follow the drawn module over
-the codes. Their parasitics had been fitted from a one-sided reading of the drawn module
-(section 7.3), and as a fixed part plus one part a bit, which left 59 fF a module at codes 0
-and 7 (0.37% at code 0, about 3% of Q through integrators 2 to 5).
-
-Cause and fix: the coupling between two bit plates joins summing node and output only while
-one is selected and the other parked on the output. ``design/module_parasitics.py`` now drives
-the outputs differentially and fits a fixed part (0.954 pF), one part a selected bit (0.019,
-0.081 and 0.153 pF) and one part for each pair of bits in different states (0.054, 0.002 and
-0.061 pF), which meets the eight codes exactly, and ``gen_tune_cap.py`` gives the estimated
-module capacitors between its bit plates. The design file's parasitic per module is the
-drawn one at code 3, 1.12 pF.
-
-With these modules and the design file's predistortion at a blend of -0.1 (``python3
-design/flf.py --blend -0.1 --apply``), the trim bench gives the figures below
-(``signoff sim signoff/dhoflf.toml trim --samples 0``, integrator 1 extracted).
-
-.. list-table:: High-pair Q on the transistors after the redesign
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - Q
-     - Against 5.556
-     - Ripple (dB)
-     - Edge (kHz)
-   * - tt
-     - 3
-     - 5.539
-     - -0.3%
-     - 1.011
-     - 247.4
-   * - slow_cold
-     - 1
-     - 5.640
-     - +1.5%
-     - 1.094
-     - 241.5
-   * - slow_hot
-     - 0
-     - 5.545
-     - -0.2%
-     - 1.050
-     - 252.6
-   * - fast_cold
-     - 7
-     - 5.567
-     - +0.2%
-     - 1.073
-     - 252.1
-   * - fast_hot
-     - 6
-     - 5.466
-     - -1.6%
-     - 1.054
-     - 251.3
-
-The Q now spans 3.1% of 5.556 against 5.1% before the redesign, and every corner lies within
-1.6% of the design value. The noise bench gives 172.8 uV at tt on the same state.

@@ -178,13 +178,11 @@ single-block runs at one corner, and added two cases from whole-filter runs of t
      - An OTA-gain fault reaches the model through the same block runs, so the edge
        agreement cannot catch it.
      - blocks model fault
-     - The model prints the Q of its high pole pair, from the eigenvalues of the same
-       equations that the compiled model is checked against, held within 3% of 5.556 by a row
-       of the project's own.
-     - model bench, row model_q at every corner; planted fault chain_r3_slip (R3 15% short),
-       aimed at model_q. The row is out of reach with the drawn core as it stands (Q 5.287 at
-       fast_cold to 5.736 at slow_hot, design notes, section 6.4), so the fault is not counted
-       and both stay in the pending list
+     - The model prints the Q of its high pole pair, and the fourth review (DR21) moved the
+       3% window onto the transistors: the row q_high holds the transistors' Q, and model_q
+       holds the model's Q against the transistors' at the same code within 1.5%.
+     - q_high and model_q rows (own), every corner; planted fault chain_r3_slip (R3 3.8%
+       short), aimed at q_high
    * - DR16
      - The 0.05 dB left for the core's parasitics is about 0.1% of integrator 1's
        capacitance, and integrators 2 to 5 stay schematic.
@@ -209,3 +207,91 @@ single-block runs at one corner, and added two cases from whole-filter runs of t
      - Each OTA is characterised in place, loaded as in the filter, and the design file
        predistorts from these figures.
      - inplace bench, every corner; design file output; design notes, section 5
+
+5 Fourth review
+===============
+
+The fourth review read the plan against the first cut's figures on the transistors: the noise
+row missed by 30%, and the high-pair Q had been judged on the model alone. It worked the
+operating points of OTA1, the noise split, the sensitivities of the Q and the ready comparator's
+mismatch by hand and in short block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - OTA1 at slow_cold and 1.62 V: tail, pair and input cascode share about 0.39 V under the
+       output PMOS's gate, each device 35 to 60 mV past 4 UT, so more current or area for
+       noise pushes one out of saturation (1.5 times the current took the loop margin to 35
+       degrees at slow_cold).
+     - blocks noise
+     - OTA1's pair is larger (600/1) at 1.6 times the current, and its input cascode is kept
+       at L 0.35 and re-biased: without it the in-place gain fell to 59 to 61 dB. At
+       slow_cold every first-stage device holds at least 68 mV beyond the simulator's VDSAT,
+       with the bias at 0.7 of nominal (design notes, sections 8.2 and 8.6). OTA2 to OTA4
+       keep at least 60.8 mV.
+     - OTA1 and OTA2 to OTA4 block decks printing the margins at slow_cold
+       (bench/block/ota1_headroom.sp, bench/block/ota_margin.sp); ota_gain_in_place (own),
+       stability_dm and stability_cm rows, core_stability, every corner; noise row
+   * - DR20
+     - The ready comparator's replica must exceed 0.9 of its tap with devices of W 1 L 4, a
+       ratio sigma of about 4 to 5.6%, so about 1 to 2% of parts keep the reset for good.
+       Ten samples of the whole filter cannot show it.
+     - blocks wake-up in about 1% of parts
+     - PMOS tap and replica of W 32 L 8 and NMOS of W 8 L 8: a ratio sigma of 1.09% at
+       slow_cold by the kit's Pelgrom coefficients, 10 sigma of margin (design notes,
+       section 7.5).
+     - ready_mismatch row (own), bias bench, 10 fixed-seed samples at slow_cold
+   * - DR21
+     - The high-pair Q was judged, and called out of reach, on the model only; the model's
+       OTA figures are fits, and model_agreement checks the edge alone.
+     - risks a wrong out-of-reach claim
+     - A pole fit of the trim bench's complex response gives the transistors' Q, tested on
+       the analytic response; the model is judged against it. The fit found the model 2 to
+       3.5% high at the low codes, from a one-sided reading of integrator 1's branches
+       (design notes, sections 7.1 and 7.3).
+     - q_high and model_q rows (own), every corner; measurement tests of the pole fit;
+       planted fault chain_r3_slip
+   * - DR22
+     - At fixed capacitance the noise of integrators 1 to 4 reaches the output as 1/s; the
+       states' scale sets the noise gain at OTA1's input (21.4). A larger scale lowers it but
+       raises the inner swing near the band edge, which the 50 kHz THD row cannot see.
+     - blocks noise
+     - States x2 to x4 scaled by 2.3 and x1 by 1.8, OTA2 to OTA4 given class-AB sinks for
+       the larger peak currents; x1 stays lower because OTA1's class-A output stage clips
+       at the larger scale (design notes, sections 7.6 and 7.8).
+     - noise row at tt and slow_cold; band_edge_compression row (own) at slow_cold
+   * - DR23
+     - A bias whose gm follows the resistors alone gives wt spreading as 1/(R Cc), about 1.79
+       to 1, because the trimmed w0 is fixed; most of the Q spread is integrator 1's gain
+       error, which series resistance cannot cancel.
+     - blocks the Q within 3%
+     - A beta-multiplier bias on a res_high_po strip of the filter's width, started from the
+       reference, and the Miller capacitors of OTA1 and OTA3 switched by T2..T0 in the
+       integrating capacitors' ratio. OTA1's in-place wt/w0 spreads 1.15 to 1 and OTA3's 1.12
+       to 1 over the corners, against 1.70 and 1.72 before (design notes, sections 7.4 and
+       7.7).
+     - q_high row (own), every corner; bias block deck (bench/block/bias_gm_tb.sp)
+   * - DR24
+     - Integrator 1 on its schematic instead of its extraction gave 2.73 dB of ripple and a
+       196 kHz edge at tt: the passband was tuned to OTA1's drawn parasitics through the noise
+       gain of 21.
+     - risks passband on silicon
+     - Lower noise gain from the scaling and wt/w0 held by the tracking; the trim bench run
+       with integrator 1 on its schematic and on its extraction, recorded side by side.
+     - design notes, section 7.9
+   * - DR25
+     - The summing resistors of integrator 1 were strips of different lengths, interleaved P
+       with N only; the Q moves -4.5, -9.3, +6.3, +3.2 and -0.9% per 1% of its coefficients,
+       so a gradient between R12 and R13 moves it most.
+     - risks Q under gradients
+     - R12 and R13 are each two parallel strips, and their eight segments share one centroid
+       with P and N interleaved. They are not built from one unit strip: the predistorted
+       values are not ratios of small whole numbers, and a unit strip would round them.
+     - layout script (layout/integ1.py); core LVS and core_stability

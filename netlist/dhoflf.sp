@@ -23,8 +23,8 @@ Xint5     outp outn outp outn s5p s5n
 +         vcm ib5 ic5 en enb rst t2 t1 t0 vdd vss                integ5
 
 * chain resistors, crossed
-XR2P      x1p  s2p  vss sky130_fd_pr__res_high_po W=5.73 L=262.60 $ 14.97k
-XR2N      x1n  s2n  vss sky130_fd_pr__res_high_po W=5.73 L=262.60
+XR2P      x1p  s2p  vss sky130_fd_pr__res_high_po W=5.73 L=204.78 $ 11.69k
+XR2N      x1n  s2n  vss sky130_fd_pr__res_high_po W=5.73 L=204.78
 XR3P      x2p  s3p  vss sky130_fd_pr__res_high_po W=5.73 L=261.19 $ 14.89k, 1584 um2 for 0.05%
 XR3N      x2n  s3n  vss sky130_fd_pr__res_high_po W=5.73 L=261.19
 XR4P      x3p  s4p  vss sky130_fd_pr__res_high_po W=5.73 L=262.25 $ 14.95k

@@ -13,7 +13,9 @@ constant-gm bias block, started from the 10 uA reference, sets every OTA and CMF
 that the input pairs' transconductance follows the poly resistors. It also powers the filter
 down and raises a ready level that releases the reset switches. Every integrating capacitor
 is built from tuning modules (15 pF fixed and 1.75, 3.5 and 7 pF selected by the 3-bit code
-T2..T0).
+T2..T0), and the Miller capacitors of OTA1 and OTA3 are switched by the same code in the same
+ratio, so that with the tracking bias each OTA's unity-gain frequency follows the filter's
+trimmed w0. The inner states x2 to x4 are scaled by 2.3 and x1 by 1.8 for noise.
 
 ```
  INP/INN --- Rin ---+
@@ -74,8 +76,11 @@ model_q, all three in `signoff/pending`.
 ## Use
 
 Two commands do all the set-up. The first runs the main job, the characterisation of the
-whole filter at the typical corner. The second passes the tests: the unit tests of the
-measurement code, then `signoff run` on every configuration in `signoff/`.
+whole filter: it draws the layout of integrator 1, compiles the model, runs every bench at
+tt (at slow_cold for the rows held there only) side by side on the machine's cores, and
+prints one table of rows, each marked met or missed, with what was simulated. It exits
+non-zero at the end if a row is missed or a run fails. The second passes the tests: the unit
+tests of the measurement code, then `signoff run` on every configuration in `signoff/`.
 
 ```
 make characterise
