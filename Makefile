@@ -30,10 +30,12 @@ $(VENV)/ready: requirements.txt
 
 # Every bench runs at tt, and at slow_cold where its rows are held there only,
 # even when an earlier one misses a row; up to JOBS benches run side by side,
-# each in its own run folder with one ngspice thread. The table gathers the
-# row lines of signoff sim; a miss or a failed run gives the exit status at the
-# end.
+# each in its own run folder with one ngspice thread. A bench whose only row is
+# held on mismatch samples runs its ten fixed-seed samples. The table gathers
+# the row lines of signoff sim; a miss or a failed run gives the exit status at
+# the end.
 SLOW_COLD_ONLY := compression bias
+SAMPLED_ONLY   := bias
 JOBS ?= $(shell nproc)
 
 characterise: $(VENV)/ready layout model
@@ -43,7 +45,9 @@ characterise: $(VENV)/ready layout model
 	printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I BENCH sh -c '\
 	    corner=tt; \
 	    case " $(SLOW_COLD_ONLY) " in *" BENCH "*) corner=slow_cold;; esac; \
-	    signoff sim $(CONFIG) BENCH --corner $$corner --samples 0 \
+	    samples=0; \
+	    case " $(SAMPLED_ONLY) " in *" BENCH "*) samples=10;; esac; \
+	    signoff sim $(CONFIG) BENCH --corner $$corner --samples $$samples \
 	        > build/characterise/BENCH.log 2>&1; \
 	    echo $$? > build/characterise/BENCH.status' || true
 	status=0; \
@@ -87,7 +91,7 @@ build/model/dhoflf_model.osdi: model/dhoflf_model.va
 
 # the model bench at every corner outside sign-off: every code and the wake-up
 # at every code; each run's printed figures are kept in build/sweeps
-model-sweeps: $(VENV)/ready model
+model-sweeps: $(VENV)/ready layout model
 	mkdir -p build/sweeps
 	status=0; \
 	for corner in $(CORNERS); do \
@@ -105,7 +109,7 @@ model-sweeps: $(VENV)/ready model
 # missed row of the model bench fails the target but leaves the runs to go on.
 MODEL_RUNS := build/signoff/dhoflf.sim.model/spec/model
 
-model-noise model-thd: model-%: $(VENV)/ready model
+model-noise model-thd: model-%: $(VENV)/ready layout model
 	mkdir -p build/sweeps
 	status=0; \
 	for corner in $(CORNERS); do \

@@ -46,9 +46,11 @@ WT_SPREAD = 0.30                            # unity-gain frequency over corners
 # Share of the way from the corner mean of 1/A towards the worst corner. The
 # search below picks 0.3 by this file's model, which is 0.16 dB pessimistic at
 # slow_hot on the extracted core; with 0.3 the trim bench's ten samples at
-# fast_cold reached 1.529 dB. -0.2 moves the predistortion towards fast_cold
-# (design notes, section 4.11).
-BLEND = -0.2
+# fast_cold reached 1.529 dB. -0.2 moved the predistortion towards fast_cold
+# (design notes, section 4.11); with the tracking bias and switched compensation
+# -0.1 centres the transistors' Q (design notes, section 7.7), and the drawn
+# values come from it.
+BLEND = -0.1
 
 SUMMING_PARASITIC_F = 1.5e-12               # switch junctions and wires per side
 

@@ -224,14 +224,14 @@ The blocks are listed below with their files.
 =================
 
 The table below gives every row of both configurations at every corner, from one whole
-sign-off run, ``.ci/run`` on a clean clone of commit bf5e39e (``signoff run
+sign-off run, ``.ci/run`` on a clean clone of commit 3fd84c2 (``signoff run
 signoff/core.toml`` and ``signoff run signoff/dhoflf.toml``). The From column says what was
 simulated: the whole filter with integrator 1 extracted from its layout (parasitic
 capacitance) and the other blocks from their schematics with estimated wire loads and module
-parasitics, the drawn core alone, or the model bench, whose figures come from the Verilog-A
-model next to those transistors. A mismatch row gives the least and greatest of its ten
-fixed-seed samples. The limits are those of the specification and of the project's own rows,
-and the pending list gives every row that is not met.
+parasitics, the bias block alone from its schematic, the drawn core alone, or the model
+bench, whose figures come from the Verilog-A model next to those transistors. A mismatch row
+gives the least and greatest of its ten fixed-seed samples. The limits are those of the
+specification and of the project's own rows. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -249,34 +249,34 @@ and the pending list gives every row that is not met.
      - at most 60
      - us
      - extracted integ1, rest schematic
-     - 25.82
-     - 36.93
-     - 33.65
-     - 19.21
-     - 19.96
+     - 25.22
+     - 38.05
+     - 34.88
+     - 22.34
+     - 18.44
    * - startup
      - at most 50
      - mV
      - extracted integ1, rest schematic
-     - 0.5556
-     - 5.324
-     - 4.26
-     - 5.907
-     - 2.426
+     - 0.5417
+     - 5.913
+     - 4.381
+     - 5.881
+     - 7.476
    * - passband
      - at most 1.5
      - dB
      - extracted integ1, rest schematic
-     - 1.067
-     - 1.173
-     - 1.079
-     - 1.263
-     - 1.014
+     - 1.012
+     - 1.094
+     - 1.033
+     - 1.043
+     - 1.05
    * - passband_mismatch
      - at most 1.5
      - dB
      - extracted integ1, rest schematic
-     - 1.038 to 1.207
+     - 1.019 to 1.316
      - 
      - 
      - 
@@ -285,35 +285,35 @@ and the pending list gives every row that is not met.
      - at least 230, at most 270
      - kHz
      - extracted integ1, rest schematic
-     - 246.9
-     - 239.6
-     - 250.9
-     - 249.2
-     - 252.1
+     - 247.5
+     - 241.5
+     - 252.8
+     - 252.2
+     - 251.5
    * - untuned_edge
      - printed, stretch
      - kHz
      - extracted integ1, rest schematic
-     - 246.9
-     - 199.1
-     - 188.1
-     - 334.5
-     - 314.3
+     - 247.5
+     - 200.9
+     - 188.8
+     - 335.4
+     - 314.7
    * - attenuation_1mhz
      - printed, stretch
      - dB
      - extracted integ1, rest schematic
-     - 76.65
-     - 78.08
-     - 75.55
-     - 76.27
-     - 75.54
+     - 76.43
+     - 77.08
+     - 75.33
+     - 76.01
+     - 76.01
    * - noise
      - at most 200
      - uV
      - extracted integ1, rest schematic
-     - 260.6
-     - 239.3
+     - 184.2
+     - 172.5
      - 
      - 
      - 
@@ -321,8 +321,8 @@ and the pending list gives every row that is not met.
      - at most -60
      - dBc
      - extracted integ1, rest schematic
-     - -81.96
-     - -85.09
+     - -82.34
+     - -76.01
      - 
      - 
      - 
@@ -330,7 +330,7 @@ and the pending list gives every row that is not met.
      - at most 1.6
      - mA
      - extracted integ1, rest schematic
-     - 1.304
+     - 1.515
      - 
      - 
      - 
@@ -343,21 +343,21 @@ and the pending list gives every row that is not met.
      - 
      - 
      - 
-     - 0.009949
+     - 0.01301
    * - temperature_drift
      - at most 1.5, stretch
      - dB
      - extracted integ1, rest schematic
-     - 1.157
-     - 1.233
-     - 1.233
-     - 1.263
-     - 1.263
+     - 1.053
+     - 1.098
+     - 1.098
+     - 1.052
+     - 1.052
    * - function_typical
      - at least 0
      - dB
      - extracted integ1, rest schematic
-     - 1.486
+     - 1.485
      - 
      - 
      - 
@@ -366,70 +366,97 @@ and the pending list gives every row that is not met.
      - at least 0
      - dB
      - extracted integ1, rest schematic
-     - 1.486
-     - 1.348
-     - 1.325
+     - 1.485
+     - 1.35
+     - 1.323
      - 1.685
-     - 1.653
+     - 1.652
    * - stability_dm
      - at least 55
      - deg
      - extracted integ1, rest schematic
-     - 62.21
-     - 63.45
-     - 67.05
-     - 57.14
-     - 56.56
+     - 60.18
+     - 63.67
+     - 64.55
+     - 55.62
+     - 56.82
    * - stability_cm
      - at least 45
      - deg
      - extracted integ1, rest schematic
-     - 56.02
-     - 48.63
-     - 54.83
-     - 55.03
-     - 55.98
+     - 56
+     - 54.72
+     - 54.54
+     - 56.28
+     - 55.07
    * - model_agreement
      - at most 3
      - %
      - model, extracted integ1, rest schematic
-     - 0.1497
-     - 0.5644
-     - 0.02099
-     - 0.1053
-     - 0.03279
-   * - model_q
+     - 0.07199
+     - 0.04233
+     - 0.01836
+     - 0.06043
+     - 0.09184
+   * - q_high
      - at least 5.389, at most 5.723
      - 
+     - extracted integ1, rest schematic
+     - 5.553
+     - 5.644
+     - 5.567
+     - 5.571
+     - 5.486
+   * - model_q
+     - at most 1.5
+     - %
      - model, extracted integ1, rest schematic
-     - 5.582
-     - 5.506
-     - 5.736
-     - 5.287
-     - 5.592
+     - 0.2307
+     - 0.3492
+     - 0.1208
+     - 0.3384
+     - 0.2822
+   * - band_edge_compression
+     - at most 0.2
+     - dB
+     - extracted integ1, rest schematic
+     - 
+     - 0.07244
+     - 
+     - 
+     - 
+   * - inner_swing
+     - printed, stretch
+     - V
+     - extracted integ1, rest schematic
+     - 
+     - 0.5477
+     - 
+     - 
+     - 
    * - wakeup_final
      - at most 5
      - %
      - extracted integ1, rest schematic
-     - 0.2784
-     - 0.01424
-     - 0.147
-     - 0.868
-     - 0.6984
+     - 0.0597
+     - 0.2222
+     - 0.3691
+     - 0.6521
+     - 0.4604
    * - polarity
      - at most 10
      - deg
      - extracted integ1, rest schematic
      - 1.097
-     - 1.123
-     - 1.082
+     - 1.124
+     - 1.074
      - 1.077
-     - 1.08
+     - 1.077
    * - band_edge_mismatch
      - at least 230, at most 270
      - kHz
      - extracted integ1, rest schematic
-     - 245.1 to 247.8
+     - 245.5 to 247.8
      - 
      - 
      - 
@@ -440,40 +467,50 @@ and the pending list gives every row that is not met.
      - extracted integ1, rest schematic
      - 
      - 
-     - 1.067 to 1.274
-     - 1.138 to 1.374
+     - 1.029 to 1.308
+     - 1.043 to 1.373
+     - 
+   * - ready_mismatch
+     - at most 5
+     - us
+     - bias block, schematic
+     - 
+     - 3.423 to 3.695
+     - 
+     - 
      - 
    * - ota_gain_in_place
      - at least 66
      - dB
      - extracted integ1, rest schematic
-     - 70.12
-     - 71.88
-     - 68.84
-     - 71.12
-     - 66.88
+     - 70.59
+     - 71.01
+     - 69.27
+     - 71.59
+     - 69.3
    * - inplace_fit
      - at most 2
      - %
      - extracted integ1, rest schematic
-     - 1.128
-     - 1.491
-     - 1.765
-     - 0.6533
-     - 0.5868
+     - 1.187
+     - 1.57
+     - 1.851
+     - 0.6896
+     - 0.7916
    * - core_stability
      - at least 55
      - deg
      - extracted core
-     - 62.21
-     - 63.45
-     - 67.05
-     - 57.14
-     - 56.74
+     - 60.18
+     - 63.67
+     - 64.55
+     - 55.62
+     - 56.82
 
-In the same run the core configuration signed off (SIGNOFF PASS): zero DRC errors in KLayout
-and in Magic, an LVS match, core_stability at every corner and the planted layout fault
-caught. The whole run took 32 minutes on 8 cores.
+In the same run both configurations signed off (SIGNOFF PASS): for the core, zero DRC errors
+in KLayout and in Magic, an LVS match, core_stability at every corner and the planted layout
+fault caught; for the filter, every row above and both planted faults caught. The whole run
+took 31 minutes 24 s on 8 cores, with 198 minutes of CPU.
 
 6 Model
 =======
@@ -502,9 +539,14 @@ lengths. Each integrator cell, integrator 1 as drawn and extracted, gives its ca
 series resistance at every code from the transadmittance between output and summing node at
 100 kHz with its OTA off. The series resistance so measured holds the capacitance to ground
 between resistors and plates, which makes it up to 21% larger than the resistors at code 0 in
-the drawn core (design notes, section 6.4). The Q of the high pole pair comes from the
-eigenvalues of the same equations, which must match the compiled model's response within 0.1%
-up to 1 MHz.
+the drawn core (design notes, section 6.4). The bias block that tracks the resistors is in
+the transistor runs that give these figures, so the model takes its currents at the corner
+as they are. The Miller capacitors of OTA1 and OTA3 follow the code, so their wt at another
+code is the in-place wt at the best code times (60 + 7 best code)/(60 + 7 code). The Q of the
+high pole pair comes from the eigenvalues of the same equations, which must match the
+compiled model's response within 0.1% up to 1 MHz. The model bench also fits the poles of the
+model's response and of the transistors' at the same code, and model_q holds the two Q within
+1.5%.
 
 6.3 Sweeps on the model
 -----------------------
@@ -524,63 +566,59 @@ leaves out the start-up of the bias and the common-mode loops.
      - fast_cold
      - fast_hot
    * - 0
-     - 328.6 / 5.816 / 16.1
-     - 267.2 / 5.498 / 18.0
-     - 250.8 / 5.736 / 21.0
-     - 444.3 / 5.916 / 11.9
-     - 416.3 / 6.298 / 13.9
+     - 331.5 / 5.603 / 14.5
+     - 269.1 / 5.647 / 19.5
+     - 252.8 / 5.560 / 19.1
+     - 448.9 / 5.658 / 11.7
+     - 421.3 / 5.566 / 11.4
    * - 1
-     - 296.3 / 5.803 / 17.8
-     - 240.9 / 5.506 / 19.9
-     - 226.1 / 5.716 / 23.3
-     - 400.9 / 5.910 / 13.2
-     - 375.7 / 6.244 / 15.4
+     - 297.4 / 5.575 / 16.2
+     - 241.4 / 5.624 / 21.7
+     - 226.8 / 5.532 / 21.2
+     - 402.9 / 5.629 / 13.0
+     - 377.9 / 5.539 / 12.7
    * - 2
-     - 269.2 / 5.790 / 19.6
-     - 218.7 / 5.495 / 21.9
-     - 205.4 / 5.695 / 25.6
-     - 364.4 / 5.902 / 14.5
-     - 341.6 / 6.198 / 16.9
+     - 269.0 / 5.550 / 17.9
+     - 218.5 / 5.588 / 22.1
+     - 205.1 / 5.505 / 23.4
+     - 364.5 / 5.604 / 13.2
+     - 341.7 / 5.515 / 14.0
    * - 3
-     - 247.3 / 5.582 / 19.5
-     - 199.8 / 5.357 / 23.8
-     - 188.6 / 5.512 / 25.5
-     - 334.9 / 5.667 / 15.7
-     - 314.1 / 5.912 / 16.9
+     - 247.3 / 5.540 / 19.4
+     - 200.8 / 5.595 / 25.9
+     - 188.5 / 5.500 / 25.5
+     - 335.4 / 5.593 / 14.4
+     - 314.5 / 5.504 / 15.3
    * - 4
-     - 228.0 / 5.500 / 21.1
-     - 183.8 / 5.291 / 25.7
-     - 173.7 / 5.443 / 27.6
-     - 309.3 / 5.575 / 15.6
-     - 290.1 / 5.789 / 18.2
+     - 228.1 / 5.530 / 21.1
+     - 185.1 / 5.578 / 26.0
+     - 173.9 / 5.496 / 27.6
+     - 309.3 / 5.580 / 15.6
+     - 290.0 / 5.491 / 16.5
    * - 5
-     - 212.1 / 5.505 / 22.6
-     - 170.9 / 5.304 / 27.7
-     - 161.4 / 5.442 / 29.7
-     - 287.6 / 5.585 / 16.7
-     - 269.9 / 5.782 / 19.5
+     - 211.4 / 5.515 / 22.7
+     - 171.6 / 5.569 / 28.1
+     - 161.2 / 5.480 / 29.8
+     - 286.8 / 5.565 / 16.8
+     - 268.8 / 5.477 / 17.8
    * - 6
-     - 196.8 / 5.361 / 24.2
-     - 158.6 / 5.192 / 29.6
-     - 149.9 / 5.315 / 31.7
-     - 267.2 / 5.422 / 17.9
-     - 252.0 / 5.592 / 19.1
+     - 197.6 / 5.509 / 24.3
+     - 160.3 / 5.559 / 30.0
+     - 150.6 / 5.479 / 31.9
+     - 268.0 / 5.558 / 17.9
+     - 251.3 / 5.470 / 19.1
    * - 7
-     - 183.7 / 5.240 / 25.6
-     - 148.1 / 5.110 / 31.3
-     - 140.0 / 5.207 / 33.6
-     - 249.4 / 5.287 / 18.9
-     - 235.7 / 5.436 / 20.3
+     - 185.7 / 5.504 / 25.9
+     - 150.6 / 5.567 / 32.0
+     - 141.5 / 5.476 / 34.0
+     - 252.1 / 5.552 / 19.1
+     - 236.3 / 5.464 / 20.3
 
-At the transistors' best codes the model's high-pair Q runs from 5.287 at fast_cold (code 7)
-to 5.736 at slow_hot (code 0), 8.1% of the design's 5.556, while model_q allows 5.389 to 5.723.
-The series resistors ahead of each module give a phase advance that follows the trimmed RC
-product, 1.13 to 1 between these corners in integrator 1, while the in-place wt of OTA1 spreads
-1.68 to 1, so no centring of the predistortion holds the row. The model's ripple follows the
-transistors' within 0.23 dB at every corner (1.31 against 1.08 dB at slow_hot). Series
-resistance placed ahead of the fixed plates alone would grow at the low codes and follow part
-of the lag, and brings the spread to 5.4% at best on the model's equations, the rest being the
-temperature spread of wt at one process corner (design notes, section 6.4).
+Over all eight codes and five corners the model's high-pair Q runs from 5.464 to 5.658,
+within 1.9% of the design's 5.556; before the tracking bias and the switched compensation it
+ran from 5.110 to 6.298 (commit bf5e39e). At each corner's best code the model agrees with
+the transistors' fitted Q within 0.35% (model_q), and the transistors' Q runs from 5.486 at
+fast_hot to 5.644 at slow_cold (q_high).
 
 6.4 Noise and distortion of the model
 -------------------------------------
@@ -598,12 +636,9 @@ overdriven in the in-place fixture, and the input limit is Itail/(2 gm1) of the 
 over whole periods after 150 us from rest, with 1000 steps a period, and holds odd harmonics
 only, because the half circuit is odd-symmetric.
 
-The table below gives these runs at every corner (``bench/model_runs.py --runs all`` in a run
-folder of its own for each corner, with the corner headers and cells of ``.ci/run`` of
-1e6a9f1 on a clean clone, whose netlists are unchanged since, and a version of the script
-that fitted the parameters itself). At tt the script as it stands, on the model bench's run
-folder of ``.ci/run`` of adef86c, gives every figure of the table unchanged. Noise is
-integrated from 1 kHz to 1 MHz.
+The table below gives these runs at every corner, from ``make model-noise`` and ``make
+model-thd``, each on a clean clone of 3fd84c2 (the commit of section 5; 24 and 27 minutes on
+one core). Noise is integrated from 1 kHz to 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -621,95 +656,97 @@ integrated from 1 kHz to 1 MHz.
      - 7
      - 6
    * - Output noise, model / transistors (uV)
-     - 260.8 / 260.6
-     - 239.5 / 239.3
-     - 294.2 / 293.8
-     - 232.4 / 232.4
-     - 279.7 / 279.6
+     - 184.1 / 184.2
+     - 172.4 / 172.5
+     - 211.7 / 211.8
+     - 160.2 / 160.3
+     - 191.2 / 191.2
    * - Resistor noise, model / transistors (uV)
-     - 130.6 / 130.7
-     - 119.3 / 119.3
-     - 156.8 / 156.7
-     - 104.8 / 105.0
-     - 135.1 / 135.3
+     - 111.5 / 111.9
+     - 102.3 / 102.7
+     - 133.8 / 134.2
+     - 90.2 / 90.5
+     - 115.1 / 115.5
    * - Density at 10 kHz, model / transistors (nV/rtHz)
-     - 888 / 888
-     - 839 / 838
-     - 963 / 963
-     - 828 / 828
-     - 941 / 941
+     - 574 / 575
+     - 548 / 548
+     - 633 / 633
+     - 525 / 525
+     - 596 / 597
    * - OTA1 input noise, white / at 1 kHz (nV/rtHz)
-     - 7.9 / 91
-     - 6.3 / 87
-     - 9.3 / 97
-     - 6.1 / 87
-     - 9.0 / 97
+     - 5.9 / 61
+     - 5.5 / 59
+     - 7.0 / 65
+     - 4.6 / 58
+     - 6.1 / 64
    * - THD, 0.25 Vpp at 50 kHz (dBc)
-     - -93.1
-     - -92.7
-     - -90.6
-     - -94.2
-     - -92.6
+     - -93.9
+     - -89.3
+     - -91.3
+     - -95.8
+     - -98.3
    * - THD, 0.5 Vpp at 50 kHz (dBc)
-     - -80.9
-     - -80.5
-     - -78.4
-     - -82.0
-     - -80.4
+     - -81.7
+     - -77.1
+     - -79.2
+     - -83.6
+     - -86.2
    * - THD, 1 Vpp at 50 kHz (dBc)
-     - -68.2
-     - -67.8
-     - -65.8
-     - -69.2
-     - -67.7
-   * - THD, 1.5 Vpp at 50 kHz (dBc)
-     - -60.0
-     - -59.5
-     - -57.6
-     - -60.8
-     - -59.5
-   * - THD, 2 Vpp at 50 kHz (dBc)
-     - -53.2
-     - -52.5
-     - -50.7
-     - -53.3
-     - -52.4
-   * - THD, 1 Vpp at 10 kHz (dBc)
-     - -80.7
-     - -80.2
-     - -78.4
-     - -81.6
-     - -80.1
-   * - THD, 1 Vpp at 20 kHz (dBc)
-     - -75.5
-     - -75.1
-     - -73.2
-     - -76.4
-     - -75.0
-   * - THD, 1 Vpp at 100 kHz (dBc)
-     - -71.0
-     - -70.3
-     - -68.8
-     - -72.2
-     - -70.6
-   * - THD, 1 Vpp at 150 kHz (dBc)
-     - -66.4
-     - -65.8
-     - -63.5
-     - -67.7
-     - -66.1
-   * - THD, 1 Vpp at 200 kHz (dBc)
-     - -67.7
-     - -66.7
+     - -69.1
      - -64.2
-     - -70.1
-     - -68.0
+     - -66.5
+     - -70.9
+     - -73.7
+   * - THD, 1.5 Vpp at 50 kHz (dBc)
+     - -60.9
+     - -55.6
+     - -58.3
+     - -62.6
+     - -65.8
+   * - THD, 2 Vpp at 50 kHz (dBc)
+     - -54.0
+     - -47.7
+     - -51.3
+     - -55.5
+     - -59.4
+   * - THD, 1 Vpp at 10 kHz (dBc)
+     - -82.7
+     - -77.8
+     - -80.1
+     - -84.6
+     - -87.3
+   * - THD, 1 Vpp at 20 kHz (dBc)
+     - -77.2
+     - -72.3
+     - -74.7
+     - -79.1
+     - -81.8
+   * - THD, 1 Vpp at 100 kHz (dBc)
+     - -71.2
+     - -66.0
+     - -69.0
+     - -73.5
+     - -76.1
+   * - THD, 1 Vpp at 150 kHz (dBc)
+     - -65.9
+     - -61.2
+     - -63.7
+     - -67.5
+     - -70.5
+   * - THD, 1 Vpp at 200 kHz (dBc)
+     - -66.3
+     - -61.8
+     - -64.7
+     - -67.4
+     - -70.6
 
-The model's THD is pessimistic. At 1 Vpp and 50 kHz it gives -68.2 dBc at tt and -67.8 dBc at
-slow_cold, where the transistor thd bench gives -82.0 and -85.1 dBc (section 5), because a tanh
-limit loses gain long before the swing that the class-A output stages reach (design notes,
-section 6.5). The distortion figures of the model are recorded as this failure to agree, and the
-linearity row is judged on the transistors only.
+The model's output noise agrees with the transistors' within 0.07% at every corner, and its
+resistor noise, which is an independent check, within 0.4%. The model's THD is pessimistic. At
+1 Vpp and 50 kHz it gives -69.1 dBc at tt and -64.2 dBc at slow_cold, where the transistor thd
+bench gives -82.3 and -76.0 dBc (section 5), because a tanh limit loses gain long before the
+swing that the output stages reach (design notes, section 6.5). The distortion figures of the
+model are recorded as this failure to agree, and the linearity row is judged on the
+transistors only.
 
 7 Layout
 ========
@@ -721,9 +758,9 @@ summing nodes never run on neighbouring channel tracks or trunks. OTA1's switche
 sit in its capacitor row, mirrored about the axis, with their switches in a deep n-well row of
 their own, each in its own isolated p-well. R12 and R13 are two parallel strips each, and
 their eight segments share one centroid with P and N interleaved. The extracted core keeps
-OTA1's loop margin at every corner (core_stability, section 5). The whole filter runs with this extracted core; its operating
-point comes from a DC servo of the benches that is anchored on the settled state and carries
-no current there (design notes, section 4.8).
+OTA1's loop margin at every corner (core_stability, section 5). The whole filter runs with
+this extracted core; its operating point comes from a DC servo of the benches that is
+anchored on the settled state and carries no current there (design notes, section 4.8).
 
 .. image:: layout_integ1.png
 
@@ -748,15 +785,15 @@ The three plots are written by ``doc/plots.py`` from the runs of the sign-off ru
 ========
 
 Every row of the specification is built and run at every corner, the whole filter with the
-extracted core of integrator 1. The items below are not met in the sign-off run of section 5
-(``.ci/run`` of bf5e39e), and each stands in ``signoff/pending`` with its reason.
+extracted core of integrator 1, and every row is met in the sign-off run of section 5
+(``.ci/run`` of 3fd84c2): ``signoff/pending`` is empty. Two figures are met with less margin
+than was aimed at, and are written down here:
 
-- noise: 260.6 uV at tt and 239.3 uV at slow_cold against 200 uV. Three attempts are recorded
-  in the design notes.
-- model_q: the model's high-pair Q is 5.287 at fast_cold (code 7) and 5.736 at slow_hot
-  (code 0) against 5.389 to 5.723. With three recorded attempts and the analysis of section 6.3
-  it is out of reach for the drawn core as it stands.
-- chain_r3_slip: the planted model fault aims at model_q and is not counted while that row is
-  missed.
-- The model's THD is 13.8 dB above that of the transistors at 1 Vpp and 50 kHz (section 6.4),
-  so its distortion figures are pessimistic.
+- noise: 184.2 uV at tt and 172.5 uV at slow_cold against 200 uV; 180 uV was the aim, for 10%
+  of margin. A larger scale of x1 lowers it and fails the band-edge compression row (design
+  notes, sections 7.8 and 7.9).
+- core_stability and stability_dm: 55.62 degrees at fast_cold against 55, integrator 1 at code
+  0 with its extraction.
+
+The model's THD is 13.2 dB above that of the transistors at 1 Vpp and 50 kHz at tt and 11.8 dB
+at slow_cold (section 6.4), so its distortion figures are pessimistic.

@@ -1956,6 +1956,41 @@ Fix: the slip is a wrong tens digit, 251.19 um for 261.19 um (3.8% short), which
 file puts at a Q of 7.97 with the filter stable. The trim bench on the patched copy at tt gives
 a Q of 7.973 and 3.73 dB of ripple, so ``q_high`` (and ``passband``) fail.
 
+7.12 Run time of the sign-off
+-----------------------------
+
+Failure: the whole ``.ci/run`` of fb64abc took 2919 s on 8 cores, 2481 s of it in the filter's
+spec check, against the 40 minutes that CI is held to. Most runs of the command benches start
+from a 100 us wake-up transient for their operating point, one for each code that a code
+search visits, and every deck bench is a transient from rest; the extracted core of
+integrator 1 with its switched Miller bits made each such transient longer. The compression
+bench ran two tone transients from rest.
+
+Cause, read from ngspice's own accounting (``rusage all``) of the wake-up deck at fast_hot,
+code 3: 1062 accepted time points and 4393 Newton iterations, 55 s of analysis, of which the
+device evaluation took 32 s. The 200 ns step limit and the default truncation tolerance set
+the step count.
+
+Fix:
+
+- The wake-up that only gives the settled state (``bench/spice.py``, and the in-place
+  bench's) runs on KLU with Gear integration, trtol = 50 and a 1 us step limit: 18 s of
+  analysis for the same deck, with the state within 0.1 mV of the default run on every node
+  at fast_hot and at slow_cold. Trapezoidal steps at trtol = 50 left a switched well at
+  fast_hot 5.8 mV away from the operating point, and the state check stopped the trim bench;
+  Gear damps that ringing. Every later operating point is still held to the settled state
+  within 2 mV.
+- The deck benches (function, wakeup, startup, thd, supply) and the compression tone runs
+  run on KLU with their own step limits and tolerances. The function bench at tt gave the
+  same figures within 0.001 dB at 50 kHz and 0.23 dB at -77 dB, in 2 min 35 s against 3 min
+  50 s.
+- Runs that start from a nodeset, and every noise run, keep the default solver.
+
+``.ci/run`` of 3fd84c2 on a clean clone then took 31 min 24 s on 8 cores (198 minutes of
+CPU), with the filter's spec check at 1395 s. Its trim bench gave the ripple, edge and Q of
+the table of section 7.8, which was run before the change, to every digit given there, at
+every corner.
+
 8 OTA1 for noise, headroom and switched compensation
 ====================================================
 

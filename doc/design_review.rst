@@ -234,8 +234,9 @@ mismatch by hand and in short block runs.
      - OTA1's pair is larger (600/1) at 1.6 times the current, and its input cascode is kept
        at L 0.35 and re-biased: without it the in-place gain fell to 59 to 61 dB. At
        slow_cold every first-stage device holds at least 68 mV beyond the simulator's VDSAT,
-       with the bias at 0.7 of nominal (design notes, sections 8.2 and 8.6). OTA2 to OTA4
-       keep at least 60.8 mV.
+       with the bias at 0.7 of nominal; by 4 UT (80 mV at -40 C) in place of VDSAT the pair
+       keeps 43 mV, and 30 mV with the bias at 0.7, short of 50 mV (design notes, sections
+       8.2 and 8.6). OTA2 to OTA4 keep at least 60.8 mV beyond VDSAT.
      - OTA1 and OTA2 to OTA4 block decks printing the margins at slow_cold
        (bench/block/ota1_headroom.sp, bench/block/ota_margin.sp); ota_gain_in_place (own),
        stability_dm and stability_cm rows, core_stability, every corner; noise row
@@ -284,8 +285,11 @@ mismatch by hand and in short block runs.
        gain of 21.
      - risks passband on silicon
      - Lower noise gain from the scaling and wt/w0 held by the tracking; the trim bench run
-       with integrator 1 on its schematic and on its extraction, recorded side by side.
-     - design notes, section 7.9
+       with integrator 1 on its schematic and on its extraction, recorded side by side. The
+       gap is the drawn modules' own capacitance: with the estimated modules on its schematic,
+       integrator 1 gives 1.055 dB and 247.0 kHz against 1.012 dB and 247.5 kHz extracted,
+       and the rest of the extraction moves the Q by 1.3%.
+     - design notes, section 7.10; trim bench at tt with and without --schematic
    * - DR25
      - The summing resistors of integrator 1 were strips of different lengths, interleaved P
        with N only; the Q moves -4.5, -9.3, +6.3, +3.2 and -0.9% per 1% of its coefficients,

@@ -51,15 +51,46 @@ def drawn_cells(config, root):
     return [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
 
 
-def source(config, netlist, root):
+def block_benches(config, root):
+    """Deck benches of the configuration that hold no drawn cell: their deck
+    neither includes the levels above the leaves nor names a drawn cell."""
+    data = tomllib.loads((root / "signoff" / ("%s.toml" % config)).read_text())
+    drawn = drawn_cells(config, root)
+    found = set()
+    for bench in data.get("bench", []):
+        if "deck" not in bench:
+            continue
+        deck = (root / bench["deck"]).read_text()
+        if "levels.inc" not in deck and not any(re.search(r"\b%s\b" % cell, deck)
+                                               for cell in drawn):
+            found.add(bench["name"])
+    return found
+
+
+def row_benches(config, root):
+    """{row: bench} from the rows' figures, in the configuration and its includes."""
+    found, files = {}, [root / "signoff" / ("%s.toml" % config)]
+    while files:
+        data = tomllib.loads(files.pop().read_text())
+        if "include" in data:
+            files.append(root / data["include"])
+        for spec in data.get("spec", []):
+            found[spec["name"]] = spec.get("figure", "").split(".")[0]
+    return found
+
+
+def source(config, netlist, root, row=None):
     """From column: signoff's netlist word, with the drawn cells of a mixed run named.
 
     signoff calls a run "schematic" while any cell in it is; the whole-filter
-    configuration simulates integrator 1 extracted and the rest from schematics.
+    configuration simulates integrator 1 extracted and the rest from schematics,
+    except in a deck bench of one block, which holds no drawn cell.
     """
     drawn = drawn_cells(config, root)
     if netlist == "layout":
         return "extracted core"
+    if row is not None and row_benches(config, root).get(row) in block_benches(config, root):
+        return "%s block, schematic" % row_benches(config, root)[row]
     if netlist == "schematic" and drawn:
         return "extracted %s, rest schematic" % ", ".join(drawn)
     return netlist
@@ -146,7 +177,7 @@ def characterise_lines(folder, root):
             match = ROW_LINE.match(line)
             if match:
                 name, verdict, netlist, value, unit, limit, where = match.groups()
-                origin = source("dhoflf", netlist, root)
+                origin = source("dhoflf", netlist, root, name)
                 body.append([name, value, unit.strip(), limit, where, verdict, origin])
                 missed += verdict == "missed"
                 continue
@@ -194,7 +225,7 @@ def main():
         bounds = limits(config)
         for name, (unit, netlist, columns) in cells(read_values(config, args.root)).items():
             # the model bench compares the model with the transistors of that netlist
-            origin = source(config, netlist, args.root)
+            origin = source(config, netlist, args.root, name)
             origin = "model, %s" % origin if name.startswith("model") else origin
             body.append([name, bounds.get(name, ""), unit, origin]
                         + [text(columns[c]) if c in columns else "" for c in CORNERS])

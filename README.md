@@ -32,54 +32,61 @@ trimmed w0. The inner states x2 to x4 are scaled by 2.3 and x1 by 1.8 for noise.
 ## Results
 
 Every row of both sign-off configurations at every corner, from one whole sign-off run:
-`.ci/run` on a clean clone of commit bf5e39e, 38 minutes on 8 cores. The From column
+`.ci/run` on a clean clone of commit 3fd84c2, 31 minutes 24 s on 8 cores. The From column
 says what was simulated: the whole filter with integrator 1 extracted from its layout (with
 its parasitic capacitance) and the other blocks from their schematics, with estimated wire
-loads and module parasitics; the drawn core alone; or the Verilog-A model compared with those
-transistors. Mismatch rows give the least and greatest of ten fixed-seed samples. The
-datasheet holds the same table. What is not met yet, with its reason, is listed in
-`signoff/pending`.
+loads and module parasitics; the bias block alone from its schematic; the drawn core alone;
+or the Verilog-A model compared with those transistors. Mismatch rows give the least and
+greatest of ten fixed-seed samples. The datasheet holds the same table. `signoff/pending` is
+empty: every row is met.
 
 | Row | Limit | Unit | From | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| wakeup | at most 60 | us | extracted integ1, rest schematic | 25.82 | 36.93 | 33.65 | 19.21 | 19.96 |
-| startup | at most 50 | mV | extracted integ1, rest schematic | 0.5556 | 5.324 | 4.26 | 5.907 | 2.426 |
-| passband | at most 1.5 | dB | extracted integ1, rest schematic | 1.067 | 1.173 | 1.079 | 1.263 | 1.014 |
-| passband_mismatch | at most 1.5 | dB | extracted integ1, rest schematic | 1.038 to 1.207 |  |  |  |  |
-| band_edge | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 246.9 | 239.6 | 250.9 | 249.2 | 252.1 |
-| untuned_edge | printed, stretch | kHz | extracted integ1, rest schematic | 246.9 | 199.1 | 188.1 | 334.5 | 314.3 |
-| attenuation_1mhz | printed, stretch | dB | extracted integ1, rest schematic | 76.65 | 78.08 | 75.55 | 76.27 | 75.54 |
-| noise | at most 200 | uV | extracted integ1, rest schematic | 260.6 | 239.3 |  |  |  |
-| linearity | at most -60 | dBc | extracted integ1, rest schematic | -81.96 | -85.09 |  |  |  |
-| active_current | at most 1.6 | mA | extracted integ1, rest schematic | 1.304 |  |  |  |  |
-| powerdown_current | at most 1 | uA | extracted integ1, rest schematic |  |  |  |  | 0.009949 |
-| temperature_drift | at most 1.5, stretch | dB | extracted integ1, rest schematic | 1.157 | 1.233 | 1.233 | 1.263 | 1.263 |
-| function_typical | at least 0 | dB | extracted integ1, rest schematic | 1.486 |  |  |  |  |
-| function | at least 0 | dB | extracted integ1, rest schematic | 1.486 | 1.348 | 1.325 | 1.685 | 1.653 |
-| stability_dm | at least 55 | deg | extracted integ1, rest schematic | 62.21 | 63.45 | 67.05 | 57.14 | 56.56 |
-| stability_cm | at least 45 | deg | extracted integ1, rest schematic | 56.02 | 48.63 | 54.83 | 55.03 | 55.98 |
-| model_agreement | at most 3 | % | model, extracted integ1, rest schematic | 0.1497 | 0.5644 | 0.02099 | 0.1053 | 0.03279 |
-| model_q | at least 5.389, at most 5.723 |  | model, extracted integ1, rest schematic | 5.582 | 5.506 | 5.736 | 5.287 | 5.592 |
-| wakeup_final | at most 5 | % | extracted integ1, rest schematic | 0.2784 | 0.01424 | 0.147 | 0.868 | 0.6984 |
-| polarity | at most 10 | deg | extracted integ1, rest schematic | 1.097 | 1.123 | 1.082 | 1.077 | 1.08 |
-| band_edge_mismatch | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 245.1 to 247.8 |  |  |  |  |
-| passband_mismatch_worst_corner | at most 1.5 | dB | extracted integ1, rest schematic |  |  | 1.067 to 1.274 | 1.138 to 1.374 |  |
-| ota_gain_in_place | at least 66 | dB | extracted integ1, rest schematic | 70.12 | 71.88 | 68.84 | 71.12 | 66.88 |
-| inplace_fit | at most 2 | % | extracted integ1, rest schematic | 1.128 | 1.491 | 1.765 | 0.6533 | 0.5868 |
-| core_stability | at least 55 | deg | extracted core | 62.21 | 63.45 | 67.05 | 57.14 | 56.74 |
+| wakeup | at most 60 | us | extracted integ1, rest schematic | 25.22 | 38.05 | 34.88 | 22.34 | 18.44 |
+| startup | at most 50 | mV | extracted integ1, rest schematic | 0.5417 | 5.913 | 4.381 | 5.881 | 7.476 |
+| passband | at most 1.5 | dB | extracted integ1, rest schematic | 1.012 | 1.094 | 1.033 | 1.043 | 1.05 |
+| passband_mismatch | at most 1.5 | dB | extracted integ1, rest schematic | 1.019 to 1.316 |  |  |  |  |
+| band_edge | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 247.5 | 241.5 | 252.8 | 252.2 | 251.5 |
+| untuned_edge | printed, stretch | kHz | extracted integ1, rest schematic | 247.5 | 200.9 | 188.8 | 335.4 | 314.7 |
+| attenuation_1mhz | printed, stretch | dB | extracted integ1, rest schematic | 76.43 | 77.08 | 75.33 | 76.01 | 76.01 |
+| noise | at most 200 | uV | extracted integ1, rest schematic | 184.2 | 172.5 |  |  |  |
+| linearity | at most -60 | dBc | extracted integ1, rest schematic | -82.34 | -76.01 |  |  |  |
+| active_current | at most 1.6 | mA | extracted integ1, rest schematic | 1.515 |  |  |  |  |
+| powerdown_current | at most 1 | uA | extracted integ1, rest schematic |  |  |  |  | 0.01301 |
+| temperature_drift | at most 1.5, stretch | dB | extracted integ1, rest schematic | 1.053 | 1.098 | 1.098 | 1.052 | 1.052 |
+| function_typical | at least 0 | dB | extracted integ1, rest schematic | 1.485 |  |  |  |  |
+| function | at least 0 | dB | extracted integ1, rest schematic | 1.485 | 1.35 | 1.323 | 1.685 | 1.652 |
+| stability_dm | at least 55 | deg | extracted integ1, rest schematic | 60.18 | 63.67 | 64.55 | 55.62 | 56.82 |
+| stability_cm | at least 45 | deg | extracted integ1, rest schematic | 56 | 54.72 | 54.54 | 56.28 | 55.07 |
+| model_agreement | at most 3 | % | model, extracted integ1, rest schematic | 0.07199 | 0.04233 | 0.01836 | 0.06043 | 0.09184 |
+| q_high | at least 5.389, at most 5.723 |  | extracted integ1, rest schematic | 5.553 | 5.644 | 5.567 | 5.571 | 5.486 |
+| model_q | at most 1.5 | % | model, extracted integ1, rest schematic | 0.2307 | 0.3492 | 0.1208 | 0.3384 | 0.2822 |
+| band_edge_compression | at most 0.2 | dB | extracted integ1, rest schematic |  | 0.07244 |  |  |  |
+| inner_swing | printed, stretch | V | extracted integ1, rest schematic |  | 0.5477 |  |  |  |
+| wakeup_final | at most 5 | % | extracted integ1, rest schematic | 0.0597 | 0.2222 | 0.3691 | 0.6521 | 0.4604 |
+| polarity | at most 10 | deg | extracted integ1, rest schematic | 1.097 | 1.124 | 1.074 | 1.077 | 1.077 |
+| band_edge_mismatch | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 245.5 to 247.8 |  |  |  |  |
+| passband_mismatch_worst_corner | at most 1.5 | dB | extracted integ1, rest schematic |  |  | 1.029 to 1.308 | 1.043 to 1.373 |  |
+| ready_mismatch | at most 5 | us | bias block, schematic |  | 3.423 to 3.695 |  |  |  |
+| ota_gain_in_place | at least 66 | dB | extracted integ1, rest schematic | 70.59 | 71.01 | 69.27 | 71.59 | 69.3 |
+| inplace_fit | at most 2 | % | extracted integ1, rest schematic | 1.187 | 1.57 | 1.851 | 0.6896 | 0.7916 |
+| core_stability | at least 55 | deg | extracted core | 60.18 | 63.67 | 64.55 | 55.62 | 56.82 |
 
-The core configuration is signed off in this run (SIGNOFF PASS): DRC in KLayout and Magic,
-LVS, extraction, core_stability at every corner and the planted layout fault. The filter's
-verdict is SIGNOFF OPEN: noise and model_q are missed, and the planted model fault waits for
-model_q, all three in `signoff/pending`.
+Both configurations are signed off in this run (SIGNOFF PASS). The core configuration has
+DRC in KLayout and Magic, LVS, extraction, core_stability at every corner and the planted
+layout fault; the filter's has every row above and its two planted faults (crossed input
+pins of integrator 1, caught by wakeup_final, and R3 drawn 3.8% short, caught by q_high).
+The noise meets its 200 uV limit with 8% of margin at tt, against the 10% aimed at (design
+notes, section 7.9).
 
 ## Use
 
 Two commands do all the set-up. The first runs the main job, the characterisation of the
 whole filter: it draws the layout of integrator 1, compiles the model, runs every bench at
-tt (at slow_cold for the rows held there only) side by side on the machine's cores, and
-prints one table of rows, each marked met or missed, with what was simulated. It exits
-non-zero at the end if a row is missed or a run fails. The second passes the tests: the unit
+tt (at slow_cold for the rows held there only, and the bias bench on its ten mismatch
+samples) side by side on the machine's cores, and prints one table of rows, each marked met
+or missed, with what was simulated. It exits non-zero at the end if a row is missed or a run
+fails. On a fresh clone with 8 cores it took 8 min 26 s, building included. The second passes the tests: the unit
 tests of the measurement code, then `signoff run` on every configuration in `signoff/`.
 
 ```
