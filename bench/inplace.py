@@ -165,11 +165,11 @@ set num_threads=1
 def measure(code):
     # operating point from a wake-up, since the DC solution fails at fast_cold
     name = "inplace_settle_c%d" % code
-    control = "save o1p\ntran 100n 100u 0 1u uic\nwrnodev %s.ic" % name
+    control = "save o1p\ntran 100n 100u 0 %s uic\nwrnodev %s.ic" % (spice.SETTLE_STEP_LIMIT, name)
     # only the end state is used, held by check_state: the solver and step
     # control of spice.settled_nodeset
     folder = run(name, deck(code, ("R", SERVO_OHMS), control).replace(
-        ".control", ".options klu method=gear trtol=50\n.control", 1))
+        ".control", "%s\n.control" % spice.SETTLE_OPTIONS, 1))
     nodes = (folder / ("%s.ic" % name)).read_text().splitlines()
     nodeset = [line.replace(".ic ", ".nodeset ", 1) for line in nodes if line.startswith(".ic ")]
     if not nodeset:

@@ -166,6 +166,11 @@ def servo_top(nodeset, text=None):
 
 _SETTLED = {}
 
+# solver and step control of a wake-up whose end state alone is used (see
+# settled_nodeset); the step limit goes in its tran line
+SETTLE_OPTIONS = ".options klu method=gear trtol=50"
+SETTLE_STEP_LIMIT = "1u"
+
 # largest distance of an operating point from the settled state
 STATE_TOLERANCE_V = 2e-3
 
@@ -204,14 +209,14 @@ def settled_nodeset(code, extra="", levels=None):
 .include bench/fixture.inc
 Vac       dif  0    DC 0
 %s
-.options klu method=gear trtol=50
+%s
 .control
 set num_threads=1
-tran 100n 100u 99u 1u uic
+tran 100n 100u 99u %s uic
 write %s.raw
 .endc
 .end
-""" % (code, levels, extra, name)
+""" % (code, levels, extra, SETTLE_OPTIONS, SETTLE_STEP_LIMIT, name)
     folder = run(name, text)
     state = node_voltages(folder / ("%s.raw" % name))
     nodeset = [".nodeset %s = %.12g" % (node, value) for node, value in sorted(state.items())]

@@ -25,23 +25,29 @@ CONFIGS = ("dhoflf", "core")
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 
 
-def limits(config):
-    """{row: limit text} from the configuration and the files it includes."""
-    found, files = {}, [ROOT / "signoff" / ("%s.toml" % config)]
+def spec_rows(config, root=ROOT):
+    """The [[spec]] rows of the configuration and of the files it includes."""
+    files = [root / "signoff" / ("%s.toml" % config)]
     while files:
         data = tomllib.loads(files.pop().read_text())
         if "include" in data:
-            files.append(ROOT / data["include"])
-        for spec in data.get("spec", []):
-            bounds = []
-            if "min" in spec:
-                bounds.append("at least %g" % spec["min"])
-            if "max" in spec:
-                bounds.append("at most %g" % spec["max"])
-            text = ", ".join(bounds) or "printed"
-            if spec.get("stretch"):
-                text += ", stretch"
-            found[spec["name"]] = text
+            files.append(root / data["include"])
+        yield from data.get("spec", [])
+
+
+def limits(config):
+    """{row: limit text} from the configuration and the files it includes."""
+    found = {}
+    for spec in spec_rows(config):
+        bounds = []
+        if "min" in spec:
+            bounds.append("at least %g" % spec["min"])
+        if "max" in spec:
+            bounds.append("at most %g" % spec["max"])
+        text = ", ".join(bounds) or "printed"
+        if spec.get("stretch"):
+            text += ", stretch"
+        found[spec["name"]] = text
     return found
 
 
@@ -67,18 +73,6 @@ def block_benches(config, root):
     return found
 
 
-def row_benches(config, root):
-    """{row: bench} from the rows' figures, in the configuration and its includes."""
-    found, files = {}, [root / "signoff" / ("%s.toml" % config)]
-    while files:
-        data = tomllib.loads(files.pop().read_text())
-        if "include" in data:
-            files.append(root / data["include"])
-        for spec in data.get("spec", []):
-            found[spec["name"]] = spec.get("figure", "").split(".")[0]
-    return found
-
-
 def source(config, netlist, root, row=None):
     """From column: signoff's netlist word, with the drawn cells of a mixed run named.
 
@@ -89,8 +83,10 @@ def source(config, netlist, root, row=None):
     drawn = drawn_cells(config, root)
     if netlist == "layout":
         return "extracted core"
-    if row is not None and row_benches(config, root).get(row) in block_benches(config, root):
-        return "%s block, schematic" % row_benches(config, root)[row]
+    bench = {spec["name"]: spec.get("figure", "").split(".")[0]
+             for spec in spec_rows(config, root)}.get(row)
+    if bench in block_benches(config, root):
+        return "%s block, schematic" % bench
     if netlist == "schematic" and drawn:
         return "extracted %s, rest schematic" % ", ".join(drawn)
     return netlist
