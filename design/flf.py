@@ -54,6 +54,24 @@ BLEND = -0.1
 
 SUMMING_PARASITIC_F = 1.5e-12               # switch junctions and wires per side
 
+# ------------------------------------------------------------------------------
+# Second range (RANGE = 1): same response, ripple edge four times higher
+# ------------------------------------------------------------------------------
+
+RANGE_FACTOR = 4
+OMEGA_R1 = RANGE_FACTOR * OMEGA
+INPLACE_R1_CSV = "design/inplace_figures_r1.csv"
+# rise of each OTA's in-place wt in range 1, from its range bit on the Miller
+# capacitors; chosen on the in-place loop margins (design notes, section 9.2)
+MILLER_RISE = [1.5, 1.5, 1.5, 1.5, 1.5]
+# range switch of one module, one fifth of the bits' width per farad: lead at
+# the range-0 edge with its Ron in series with the three-quarter part, and the
+# junction it leaves on the summing side of the module in both ranges
+RANGE_SWITCH_LEAD_RAD = 0.44e-3
+RANGE_SWITCH_JUNCTION_F = 0.25e-12
+# the quarter part's own parasitic, until the split module is drawn and extracted
+QUARTER_PARASITIC_F = MODULE_PARASITIC_F / RANGE_FACTOR
+
 # res_high_po geometry (kit model, typical)
 SHEET_OHM = 325.0
 HEAD_OHM_UM = 345.8312
@@ -174,13 +192,19 @@ def resistor_geometry(ohms, area_um2, width=None):
 # ------------------------------------------------------------------------------
 
 def build_network(coefficients, drive, capacitors, otas, series_ohms, conductance_scale,
-                  parasitic=SUMMING_PARASITIC_F):
+                  parasitic=SUMMING_PARASITIC_F, conductance_base=None):
     """Descriptor model E x' = A x + B u of the half circuit.
 
     Per integrator the states are the summing node, the node between the series
     resistor and the capacitor, the OTA's internal pole and its output.  A positive
     coefficient is a crossed connection, so its current sees the negated source.
+    The resistors are drawn for range 0, so a unit coefficient is the conductance
+    OMEGA C of range 0 (CONDUCTANCE_BASE, by default OMEGA times CAPACITORS).
+    PARASITIC is one value or one per integrator.
     """
+    if conductance_base is None:
+        conductance_base = [OMEGA * c for c in capacitors]
+    parasitics = np.broadcast_to(np.asarray(parasitic, dtype=float), (5,))
     size = 4 * 5
     e_matrix = np.zeros((size, size))
     a_matrix = np.zeros((size, size))
@@ -194,16 +218,16 @@ def build_network(coefficients, drive, capacitors, otas, series_ohms, conductanc
         pole2 = 2 * math.pi * pole2
 
         # summing node
-        e_matrix[node, node] = parasitic
+        e_matrix[node, node] = parasitics[k]
         for j in range(5):
             weight = coefficients[k, j]
             if weight == 0:
                 continue
-            conductance = abs(weight) * OMEGA * capacitor * conductance_scale[k]
+            conductance = abs(weight) * conductance_base[k] * conductance_scale[k]
             a_matrix[node, node] -= conductance
             a_matrix[node, 4 * j + 3] += -np.sign(weight) * conductance
         if drive[k]:
-            conductance = drive[k] * OMEGA * capacitor * conductance_scale[k]
+            conductance = drive[k] * conductance_base[k] * conductance_scale[k]
             a_matrix[node, node] -= conductance
             b_vector[node] += -conductance
         a_matrix[node, node] -= 1 / series_ohms[k]
@@ -235,17 +259,17 @@ def network_response(network, frequencies):
     return np.array(output)
 
 
-def network_poles(network):
+def network_poles(network, omega=OMEGA):
     e_matrix, a_matrix, _ = network
     poles = np.linalg.eigvals(np.linalg.solve(e_matrix, a_matrix))
-    return poles[abs(poles) < 5 * OMEGA]
+    return poles[abs(poles) < 5 * omega]
 
 
-def fitted_high_q(network):
-    poles = network_poles(network)
-    complex_poles = poles[poles.imag > 1e-3 * OMEGA]
+def fitted_high_q(network, omega=OMEGA):
+    poles = network_poles(network, omega)
+    complex_poles = poles[poles.imag > 1e-3 * omega]
     best = max(complex_poles, key=lambda p: abs(p) / (-2 * p.real))
-    return abs(best) / (-2 * best.real), abs(best) / OMEGA
+    return abs(best) / (-2 * best.real), abs(best) / omega
 
 
 def read_inplace_figures(path):
@@ -302,9 +326,41 @@ def predistortion(inverse, capacitor, summing, parasitic=SUMMING_PARASITIC_F, om
     return scale, (1 / admittance(scale)).real
 
 
-# ------------------------------------------------------------------------------
-# Report
-# ------------------------------------------------------------------------------
+def fixed_conductance_branch(inverse, capacitor, summing, scale, parasitic, omega):
+    """Series resistance and capacitance of the integrating branch that make the
+    integrator ideal at OMEGA with its resistors already drawn.
+
+    The resistors give SCALE G0 per unit coefficient, where G0 = OMEGA_R0 C and C
+    is the range-0 capacitance CAPACITOR. The ideal integrator at OMEGA then has
+    the capacitance G0/OMEGA, and the branch must satisfy the equation of
+    predistortion() with the scale held: 1/Yc is R + 1/(s C1).
+    """
+    s = 1j * omega
+    ideal = OMEGA * capacitor / omega
+    gsum = summing * OMEGA * capacitor
+    admittance = (scale * (s * ideal - gsum * inverse) - s * parasitic * inverse) / (1 + inverse)
+    impedance = 1 / admittance
+    return impedance.real, -1 / (omega * impedance.imag)
+
+
+def split_series(r0_ohms, r1_ohms, capacitor, quarter, switch_ohms):
+    """Rs ahead of both parts and Rq in the quarter part from the series
+    resistances that range 0 and range 1 need.
+
+    Range 1 sees Rs + Rq. To first order in w R C, range 0 sees
+    Rs + (Ron C3^2 + Rq Cq^2)/C^2, with C3 = C - Cq behind the range switch.
+    """
+    share = quarter / capacitor
+    rest = 1 - share
+    quarter_ohms = (r1_ohms - r0_ohms + switch_ohms * rest ** 2) / (1 - share ** 2)
+    return r1_ohms - quarter_ohms, quarter_ohms
+
+
+def range_one_figures(figures, rises):
+    """Range-1 in-place figures derived from range 0: wt raised by each OTA's rise."""
+    return {corner: [(wt * rise, gain, pole) for (wt, gain, pole), rise in zip(otas, rises)]
+            for corner, otas in figures.items()}
+
 
 # ------------------------------------------------------------------------------
 # Drawn instances
@@ -380,19 +436,174 @@ def apply_geometry(drawn):
 # Report
 # ------------------------------------------------------------------------------
 
-def evaluate(coefficients, drive, capacitors, otas, series_ohms, scale, frequencies):
-    network = build_network(coefficients, drive, capacitors, otas, series_ohms, scale)
+def evaluate(coefficients, drive, capacitors, otas, series_ohms, scale, frequencies,
+             parasitic=SUMMING_PARASITIC_F, conductance_base=None, omega=OMEGA):
+    network = build_network(coefficients, drive, capacitors, otas, series_ohms, scale, parasitic,
+                            conductance_base)
     gain_db = 20 * np.log10(np.abs(network_response(network, frequencies)))
-    quality, _ = fitted_high_q(network)
+    quality, _ = fitted_high_q(network, omega)
     edge = response.design_edge(frequencies, gain_db)
     return quality, response.ripple(frequencies, gain_db, edge), response.ripple_edge(
         frequencies, gain_db)
+
+
+def blended_design(figures, coefficients, drive, capacitors, summing, blend, parasitic, omega,
+                   branch, conductance_base=None):
+    """Branch values from 1/A at OMEGA, BLEND of the way from the corner mean to
+    the corner of the worst ripple. BRANCH(target 1/A list) gives the values,
+    which are (scale, series ohms, capacitors). Returns them and that corner."""
+    corners = list(figures)
+    frequencies = np.logspace(3, 6.3, 1200) * omega / OMEGA
+    mean = [np.mean([inverse_gain(figures[c][k], omega) for c in corners]) for k in range(5)]
+
+    def ripple_of(values, corner):
+        scale, ohms, caps = values
+        return evaluate(coefficients, drive, caps, figures[corner], ohms, scale, frequencies,
+                        parasitic, conductance_base, omega)[1]
+
+    first = branch(mean)
+    worst = max(corners, key=lambda c: ripple_of(first, c))
+    target = [(1 - blend) * mean[k] + blend * inverse_gain(figures[worst][k], omega)
+              for k in range(5)]
+    return branch(target), worst
+
+
+def range_one(args, figures, coefficients, drive, capacitors, summing):
+    """Second range on paper: split modules, range-1 predistortion, each corner."""
+    if (ROOT / args.inplace_r1).is_file():
+        figures_r1 = read_inplace_figures(ROOT / args.inplace_r1)
+        source = args.inplace_r1
+    else:
+        figures_r1 = range_one_figures(figures, MILLER_RISE)
+        source = "%s with wt raised %s times" % (args.inplace, "/".join("%.2g" % r for r in MILLER_RISE))
+    corners = [c for c in figures if c in figures_r1]
+    if not corners:
+        raise SystemExit("no corner holds figures of both ranges")
+    print("\nSecond range: ripple edge %.0f kHz, range-1 OTA figures from %s"
+          % (OMEGA_R1 / 2 / math.pi / 1e3, source))
+    print("  %-10s" % "corner" + "".join("%21s" % ("OTA%d" % (k + 1)) for k in range(5)))
+    for corner in corners:
+        print("  %-10s" % corner + "".join("%8.1f %5.1f %6.2f" % (
+            wt / 1e6, gain, pole / 1e6) for wt, gain, pole in figures_r1[corner]))
+
+    # the range switches' junctions sit behind Rs in both ranges
+    parasitic = [SUMMING_PARASITIC_F + m * RANGE_SWITCH_JUNCTION_F for m in MODULES]
+    base = [OMEGA * c for c in capacitors]
+    zero = {c: figures[c] for c in corners}
+    one = {c: figures_r1[c] for c in corners}
+
+    def range_zero_branch(target):
+        values = [predistortion(target[k], capacitors[k], summing[k], parasitic[k])
+                  for k in range(5)]
+        return [v[0] for v in values], [v[1] for v in values], capacitors
+
+    (scale, r0_ohms, _), worst0 = blended_design(zero, coefficients, drive, capacitors, summing,
+                                                 args.blend, parasitic, OMEGA, range_zero_branch)
+
+    def range_one_branch(target):
+        values = [fixed_conductance_branch(target[k], capacitors[k], summing[k], scale[k],
+                                           parasitic[k], OMEGA_R1) for k in range(5)]
+        return scale, [v[0] for v in values], [v[1] for v in values]
+
+    (_, r1_ohms, quarters), worst1 = blended_design(one, coefficients, drive, capacitors, summing,
+                                                    args.blend, parasitic, OMEGA_R1,
+                                                    range_one_branch, base)
+
+    # split of each module
+    print("\nSplit modules per integrator (per module: Rs, Rq, quarter part, range switch)")
+    print("  %-4s %8s %10s %10s %10s %10s %10s %10s" % (
+        "k", "scale", "Rs ohm", "Rq ohm", "Cq/C0", "Cq pF", "Ron ohm", "Rs+Rq/Rs0"))
+    split = []
+    for k in range(5):
+        modules = MODULES[k]
+        rest = capacitors[k] - quarters[k]
+        switch = RANGE_SWITCH_LEAD_RAD / (OMEGA * rest)
+        rs, rq = split_series(r0_ohms[k], r1_ohms[k], capacitors[k], quarters[k], switch)
+        if rs <= 0 or rq <= 0:
+            raise SystemExit("integrator %d: no positive Rs and Rq for the split (%.1f, %.1f ohm)"
+                             % (k + 1, rs, rq))
+        drawn_quarter = quarters[k] / modules - QUARTER_PARASITIC_F
+        split.append((rs, rq, switch))
+        print("  %-4d %8.5f %10.1f %10.1f %10.4f %10.3f %10.1f %10.2f" % (
+            k + 1, scale[k], rs * modules, rq * modules, drawn_quarter / MODULE_NOMINAL_F,
+            drawn_quarter * 1e12, switch * modules, r1_ohms[k] / r0_ohms[k]))
+    print("  Cq/C0 is the drawn quarter part over the module's nominal 20 pF; range-0 design "
+          "worst at %s, range-1 at %s" % (worst0, worst1))
+
+    # each corner in both ranges
+    frequencies = np.logspace(3, 6.3, 1200)
+    print("\nBoth ranges at each corner (ripple to the 3 dB edge of the design)")
+    print("  %-24s %8s %8s %9s %10s" % ("case", "high Q", "dQ %", "ripple dB", "edge kHz"))
+    rows = []
+    for corner in corners:
+        rows.append(("%s, range 0, split" % corner, evaluate(
+            coefficients, drive, capacitors, zero[corner], r0_ohms, scale, frequencies,
+            parasitic)))
+    for corner in corners:
+        rows.append(("%s, range 1" % corner, evaluate(
+            coefficients, drive, quarters, one[corner], r1_ohms, scale,
+            frequencies * RANGE_FACTOR, parasitic, base, OMEGA_R1)))
+    for label, (quality, ripple, edge) in rows:
+        print("  %-24s %8.3f %+8.1f %9.3f %10.1f" % (label, quality, 100 * (quality / 5.556 - 1),
+                                                    ripple, edge / 1e3))
+    window = [quality for label, (quality, _, _) in rows if "range 1" in label]
+    print("  range 1: high Q %.3f to %.3f against %.3f to %.3f"
+          % (min(window), max(window), 5.556 * (1 - Q_TOLERANCE), 5.556 * (1 + Q_TOLERANCE)))
+
+    # the Q window against the rise of every OTA's wt and against the corner
+    # spread of wt/w0, on range-0 figures
+    def window_of(derived):
+        def branch(target):
+            values = [fixed_conductance_branch(target[k], capacitors[k], summing[k], scale[k],
+                                               parasitic[k], OMEGA_R1) for k in range(5)]
+            return scale, [v[0] for v in values], [v[1] for v in values]
+        (_, ohms, caps), _ = blended_design(derived, coefficients, drive, capacitors, summing,
+                                            args.blend, parasitic, OMEGA_R1, branch, base)
+        results = [evaluate(coefficients, drive, caps, derived[c], ohms, scale,
+                            frequencies * RANGE_FACTOR, parasitic, base, OMEGA_R1)
+                   for c in corners]
+        return (min(r[0] for r in results), max(r[0] for r in results),
+                max(r[1] for r in results))
+
+    print("\nRange-1 high Q over the corners against the rise k of every OTA's wt")
+    print("  %-6s %8s %8s %10s" % ("k", "Q min", "Q max", "ripple dB"))
+    for rise in (1.0, 1.25, 1.5, 2.0, 3.0, 4.0):
+        print("  %-6.2f %8.3f %8.3f %10.3f" % ((rise,) + window_of(
+            range_one_figures(zero, [rise] * 5))))
+
+    reference = "tt" if "tt" in corners else corners[0]
+    print("\nRange-1 high Q against the corner spread of OTA1's wt, rise %.2g, OTA2, OTA4 and "
+          "OTA5 as measured or following OTA3 over the corners" % MILLER_RISE[0])
+    print("  %-14s %-12s %8s %8s %10s" % ("OTA1 spread", "OTA2, 4, 5", "Q min", "Q max",
+                                          "ripple dB"))
+    for share in (1.0, 0.5, 1 / 3, 0.0):
+        for follow in (False, True):
+            varied = {}
+            for corner in corners:
+                otas = list(zero[corner])
+                wt, gain, pole = otas[0]
+                otas[0] = (zero[reference][0][0] * (wt / zero[reference][0][0]) ** share,
+                           gain, pole)
+                if follow:
+                    ratio = zero[corner][2][0] / zero[reference][2][0]
+                    for k in (1, 3, 4):
+                        otas[k] = (zero[reference][k][0] * ratio,) + tuple(otas[k][1:])
+                varied[corner] = otas
+            spread = (max(varied[c][0][0] for c in corners)
+                      / min(varied[c][0][0] for c in corners))
+            print("  %-14.3f %-12s %8.3f %8.3f %10.3f" % (
+                (spread, "as OTA3" if follow else "measured")
+                + window_of(range_one_figures(varied, MILLER_RISE))))
+    return split
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--inplace", default=INPLACE_CSV,
                         help="CSV of in-place OTA figures (corner, ota, wt_hz, a0_db, p2_hz)")
+    parser.add_argument("--inplace-r1", default=INPLACE_R1_CSV,
+                        help="CSV of range-1 in-place OTA figures; without it, range 0's "
+                             "with each wt raised by MILLER_RISE")
     parser.add_argument("--apply", action="store_true",
                         help="write the drawn resistor lengths into the netlists")
     parser.add_argument("--blend", type=float, default=BLEND,
@@ -545,6 +756,8 @@ def main():
     for label, (quality, ripple, edge) in rows:
         print("  %-24s %8.3f %+8.1f %9.3f %10.1f" % (label, quality, 100 * (quality / 5.556 - 1),
                                                     ripple, edge / 1e3))
+
+    range_one(args, figures, coefficients, drive, capacitors, summing)
 
     if args.apply:
         apply_geometry(drawn)
