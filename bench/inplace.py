@@ -11,7 +11,7 @@ filter, it ends on a quiet node at VCM here, because those nodes are driven by
 low-impedance OTAs. Every integrator is driven through its own input resistor
 and A = v(out) / v(sum) is measured and fitted with two poles.
 
-python3 bench/inplace.py [--code N]
+python3 bench/inplace.py [--code N] [--fit-stop HZ]
 """
 
 import argparse
@@ -162,7 +162,7 @@ set num_threads=1
 # Figures
 # ------------------------------------------------------------------------------
 
-def measure(code):
+def measure(code, fit_stop=inplace.FIT_STOP_HZ):
     # operating point from a wake-up, since the DC solution fails at fast_cold
     name = "inplace_settle_c%d" % code
     control = "save o1p\ntran 100n 100u 0 %s uic\nwrnodev %s.ic" % (spice.SETTLE_STEP_LIMIT, name)
@@ -188,7 +188,7 @@ def measure(code):
     for k in INTEGRATORS:
         f, a = transfers[k]
         # the fit error is a row of its own, so that a poor fit is listed, not a crash
-        fit = inplace.fit_two_pole(f, a, tolerance=math.inf)
+        fit = inplace.fit_two_pole(f, a, f_stop=fit_stop, tolerance=math.inf)
         figures["ota%d_wt_hz" % k] = fit["wt_hz"]
         figures["ota%d_a0_db" % k] = fit["a0_db"]
         figures["ota%d_p2_hz" % k] = fit["p2_hz"]
@@ -201,9 +201,11 @@ def measure(code):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code", type=int, default=CODE, choices=range(8))
+    parser.add_argument("--fit-stop", type=float, default=inplace.FIT_STOP_HZ, metavar="HZ",
+                        help="top of the fit band (default %(default)g)")
     args = parser.parse_args()
     try:
-        figures = measure(args.code)
+        figures = measure(args.code, args.fit_stop)
     except (MeasureError, OSError) as error:
         print("inplace: %s" % error, file=sys.stderr)
         return 1
