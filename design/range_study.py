@@ -3,15 +3,16 @@
 # range_study.py       Range-1 loop margins and OTA figures by Miller factor
 # ==============================================================================
 """python3 design/range_study.py [--range 0|1] [--miller K | K1,K2,K3,K4,K5] [--extracted]
-       [--corners C ...] [--benches loop inplace] [--figures FILE]
+       [--corners C ...] [--benches loop trim inplace] [--figures FILE]
 python3 design/range_study.py --table
 
 Loop margins and in-place OTA figures of the second range before it is drawn.
 A copy of the project under build/range_study/ gets every integrating capacitor
 at a quarter (range 1) and the Miller plates of each OTA divided by its factor,
 and the benches run there through signoff with integrator 1 on its schematic,
-since the layout is not scaled. The inplace bench runs at each corner's range-0
-best code. Figures of each case go to build/range_study/results/.
+since the layout is not scaled. The trim search of a range-1 copy aims at 1 MHz
+and the inplace bench runs at each corner's range-0 best code. Figures of each
+case go to build/range_study/results/.
 """
 
 import argparse
@@ -45,6 +46,12 @@ RANGE1_SCALE = 0.25
 RANGE1_FIT_STOP_HZ = 2e6
 RANGE0_FIT_STOP_HZ = 500e3
 CHECK_HZ = 2e6
+
+# frequencies of the trim search that follow the band edge, four times higher in range 1
+RETARGET = (("measure/response.py", "TARGET_HZ"), ("measure/response.py", "ATTEN_HZ"),
+            ("measure/poles.py", "NORMAL_HZ"), ("measure/poles.py", "FIT_STOP_HZ"))
+SWEEP = ("bench/spice.py", "ac dec 200 1k 3meg", "ac dec 200 1k 12meg")
+RANGE1_EDGE_KHZ = (800, 1250)
 
 # cap_mim_m3_1 at the typical corner: C = CA (W + DW)(L + DW) + 2 CP (W + L + 2 DW).
 # Halving W and L leaves 1 to 3% more than a quarter through the perimeter term,
@@ -170,7 +177,28 @@ def make_copy(folder, args):
     for k, factor in zip(INTEGRATORS, args.miller):
         if factor != 1:
             patched["ota%d" % k] = patch(folder / ("netlist/ota%d.sp" % k), 1 / factor)
+    if args.range == 1:
+        retarget(folder, 1 / RANGE1_SCALE)
     return patched
+
+
+def retarget(folder, factor):
+    """Move the trim search's target, sweep and fit band up by FACTOR."""
+    def scaled(match):
+        return "%s%g" % (match.group(1), float(match.group(2)) * factor)
+
+    for name, constant in RETARGET:
+        path = folder / name
+        text, count = re.subn(r"^(%s\s*=\s*)(\S+)" % constant, scaled, path.read_text(),
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise SystemExit("range_study: no single %s in %s" % (constant, path))
+        path.write_text(text)
+    path = folder / SWEEP[0]
+    text = path.read_text()
+    if text.count(SWEEP[1]) != 1:
+        raise SystemExit("range_study: no single '%s' in %s" % (SWEEP[1], path))
+    path.write_text(text.replace(SWEEP[1], SWEEP[2]))
 
 
 # ------------------------------------------------------------------------------
@@ -235,8 +263,7 @@ def set_inplace_command(folder, code, fit_stop):
 def check_inplace(case, corner, figures, args):
     """SystemExit unless range 1 raised each integrator's gain about four times and
     each OTA's wt towards its factor, against range 0 at the same corner and code."""
-    reference = read_results("r0_m1_%s" % ("ext" if args.extracted else "sch")).get(
-        (corner, "inplace"))
+    reference = read_results("r0_m1_sch").get((corner, "inplace"))
     if not reference or reference["code"] != figures["code"]:
         raise SystemExit("range_study: run range 0 inplace at %s first, for the check" % corner)
     for k, factor in zip(INTEGRATORS, args.miller):
@@ -276,45 +303,57 @@ def write_results(case, results):
                 writer.writerow((corner, bench, name, "%.6g" % value))
 
 
+def bench_rows(bench):
+    """(case, corner, figures) of every case run on BENCH, corners in order."""
+    for case in sorted(path.stem for path in RESULTS.glob("*.csv")):
+        results = read_results(case)
+        for corner in CORNERS:
+            if (corner, bench) in results:
+                yield case, corner, results[(corner, bench)]
+
+
 def print_table():
-    print("%-22s %-10s %4s %6s  %8s %8s %8s %8s" % (
+    print("%-30s %-10s %4s %6s  %8s %8s %8s %8s" % (
         "case", "corner", "int", "s", "dm c0", "dm c7", "cm c0", "cm c7"))
-    cases = sorted(path.stem for path in RESULTS.glob("*.csv"))
-    for case in cases:
-        for (corner, bench), figures in sorted(read_results(case).items(),
-                                               key=lambda item: CORNERS.index(item[0][0])):
-            if bench != "loop":
-                continue
-            for k in INTEGRATORS:
-                print("%-22s %-10s %4d %6.0f  %s" % (
-                    case, corner, k, figures["seconds"], " ".join(
-                        "%8.2f" % figures["pm_%s_int%d_code%d_deg" % (mode, k, code)]
-                        for mode in ("dm", "cm") for code in (0, 7))))
+    for case, corner, figures in bench_rows("loop"):
+        for k in INTEGRATORS:
+            print("%-30s %-10s %4d %6.0f  %s" % (
+                case, corner, k, figures["seconds"], " ".join(
+                    "%8.2f" % figures["pm_%s_int%d_code%d_deg" % (mode, k, code)]
+                    for mode in ("dm", "cm") for code in (0, 7))))
     print()
-    print("%-22s %-10s %4s %4s %6s  %8s %8s %8s %10s" % (
+    print("%-30s %-10s %4s %4s %6s  %8s %8s %8s %10s" % (
         "case", "corner", "code", "ota", "s", "wt MHz", "A0 dB", "p2 MHz", "int 2 MHz"))
-    for case in cases:
-        for (corner, bench), figures in sorted(read_results(case).items(),
-                                               key=lambda item: CORNERS.index(item[0][0])):
-            if bench != "inplace":
-                continue
-            for k in INTEGRATORS:
-                print("%-22s %-10s %4d %4d %6.0f  %8.2f %8.2f %8.3f %10.4f" % (
-                    case, corner, figures["code"], k, figures["seconds"],
-                    figures["ota%d_wt_hz" % k] / 1e6, figures["ota%d_a0_db" % k],
-                    figures["ota%d_p2_hz" % k] / 1e6, figures["int%d_gain_2mhz" % k]))
+    for case, corner, figures in bench_rows("inplace"):
+        for k in INTEGRATORS:
+            print("%-30s %-10s %4d %4d %6.0f  %8.2f %8.2f %8.3f %10.4f" % (
+                case, corner, figures["code"], k, figures["seconds"],
+                figures["ota%d_wt_hz" % k] / 1e6, figures["ota%d_a0_db" % k],
+                figures["ota%d_p2_hz" % k] / 1e6, figures["int%d_gain_2mhz" % k]))
+    print()
+    print("%-30s %-10s %4s %6s  %9s %9s %7s" % (
+        "case", "corner", "code", "s", "edge kHz", "ripple dB", "Q high"))
+    for case, corner, figures in bench_rows("trim"):
+        print("%-30s %-10s %4d %6.0f  %9.1f %9.2f %7.3f" % (
+            case, corner, figures["code"], figures["seconds"], figures["edge_khz"],
+            figures["ripple_db"], figures["q_high"]))
 
 
 def write_figures(path, case, args):
-    rows = [(corner, figures) for (corner, bench), figures in read_results(case).items()
+    results = read_results(case)
+    rows = [(corner, figures) for (corner, bench), figures in results.items()
             if bench == "inplace"]
     rows.sort(key=lambda row: CORNERS.index(row[0]))
+    trimmed = all(results.get((corner, "trim"), {}).get("code") == figures["code"]
+                  for corner, figures in rows)
+    codes = ("each corner's best code, the same in range 0 and in the trim of the copy"
+             if trimmed else "range-0 best codes")
     with open(path, "w", newline="") as handle:
         handle.write("# Generated by design/range_study.py from the inplace bench in range %d "
                      "(integrator 1 on its schematic, scaled copies, integrating capacitors at "
-                     "a quarter, Miller capacitors of OTA1 to OTA5 divided by %s, range-0 best "
-                     "codes, fit to %g MHz). Do not edit.\n"
-                     % (args.range, ", ".join("%g" % k for k in args.miller),
+                     "a quarter, Miller capacitors of OTA1 to OTA5 divided by %s, %s, "
+                     "fit to %g MHz). Do not edit.\n"
+                     % (args.range, ", ".join("%g" % k for k in args.miller), codes,
                         args.fit_stop / 1e6))
         writer = csv.writer(handle)
         writer.writerow(FIELDS)
@@ -337,7 +376,8 @@ def main():
     parser.add_argument("--miller", default="1")
     parser.add_argument("--extracted", action="store_true")
     parser.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
-    parser.add_argument("--benches", nargs="+", choices=("loop", "inplace"), default=["loop"])
+    parser.add_argument("--benches", nargs="+", choices=("loop", "trim", "inplace"),
+                        default=["loop"])
     parser.add_argument("--fit-stop", type=float, help="default 2 MHz in range 1, else 500 kHz")
     parser.add_argument("--figures", type=Path, help="write the inplace figures of the case here")
     parser.add_argument("--table", action="store_true", help="print every case and stop")
@@ -367,6 +407,10 @@ def main():
             figures, run_folder, seconds = signoff_sim(folder, bench, corner, not args.extracted)
             check_netlist(run_folder, patched)
             figures["seconds"] = seconds
+            if bench == "trim" and args.range == 1 and not (
+                    RANGE1_EDGE_KHZ[0] < figures["edge_khz"] < RANGE1_EDGE_KHZ[1]):
+                raise SystemExit("range_study: %s %s, ripple edge %.0f kHz, not near 1 MHz"
+                                 % (case, corner, figures["edge_khz"]))
             if bench == "inplace":
                 figures["code"] = codes[corner]
                 figures.update(integrator_gains(run_folder))
