@@ -299,3 +299,76 @@ mismatch by hand and in short block runs.
        with P and N interleaved. They are not built from one unit strip: the predistorted
        values are not ratios of small whole numbers, and a unit strip would round them.
      - layout script (layout/integ1.py); core LVS and core_stability
+
+6 Fifth review
+==============
+
+The fifth review read the plan's second range (a 1 MHz ripple edge by the pin RANGE) against the
+circuit as built, with two runs of integrator 1's in-place loop on the OTA loop fixture at tt,
+integrating and Miller capacitors scaled, and whole sign-off runs with wake-up waveforms read at
+three corners. Range 0 keeps every locked row; the range-1 rows are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR26
+     - OTA1 cannot raise its wt four times: with its integrating and Miller capacitors both
+       at a quarter its in-place differential margin falls from 83.8 to 30.7 degrees on the
+       fixture, and an output sink leg for RANGE gives 11.7 degrees and puts the first stage
+       in triode at slow_cold.
+     - blocks stability_dm_r1, core_stability, q_high_r1
+     - No sink leg. The rise k of each OTA's wt is chosen from the in-place loop margins in
+       range 1, and the larger but constant range-1 lag and gain error are absorbed by a
+       series resistor Rq in the quarter part and the quarter part's trim. The design file
+       shows the range-1 Q over the corners against k and against OTA1's wt spread before any
+       module is split (design notes, section 9.1); OTA1's spread is cut by the tail
+       reference replica (section 9.3).
+     - design file output; stability_dm_r1, q_high_r1 and the core's range-1 row once RANGE
+       is built
+   * - DR27
+     - OTA1's common-mode loop speeds up with its Miller capacitors: 58.5 degrees today, 27.8
+       at a quarter and 45.7 at a half on the fixture.
+     - blocks stability_cm_r1
+     - Where an OTA's Miller capacitors fall in range 1, its CMFB's degeneration rises by the
+       same factor, with a segment shorted in range 0. Not built yet.
+     - stability_cm_r1 once RANGE is built
+   * - DR28
+     - OTA2, OTA4 and OTA5 had fixed Miller capacitors, so their wt/w0 spread 1.79 to 1; in
+       range 1 the high-pair Q would move by about +-10% through integrator 2 and +-7%
+       through integrator 4.
+     - blocks q_high_r1
+     - Every OTA tracks: OTA2, OTA4 and OTA5 get Miller capacitors switched by T2..T0 in the
+       integrating capacitors' ratio (design notes, section 9.2).
+     - in-place wt/w0 of every OTA at every corner (design notes, section 9.2); q_high
+       (own) in range 0; q_high_r1 once RANGE is built
+   * - DR29
+     - A range switch sized by the bits' Ron C needs up to 840 um per module and leaves about
+       1.2 pF per module on the summing node in range 0, which costs about 11 degrees of the
+       core's 55.6 at fast_cold.
+     - blocks core_stability and stability_dm
+     - The switch is sized from a lead budget, one fifth of the bits' width per farad (about
+       0.44 mrad and 0.25 pF a module); the design file counts its lead in range 0 and its
+       junction in both ranges. Not drawn yet.
+     - stability_dm and core_stability in range 0 once the modules are split
+   * - DR30
+     - Wake-up at the slow corners carried about 7 us that does not scale with the range:
+       outputs at VSS for 3 to 4 us after EN because the class-A sinks were biased before the
+       PMOS drivers and only 0.5 uA pulled gp and gn down.
+     - risks wakeup_r1
+     - The output sinks follow the tail reference, and the tail is steered into the
+       second-stage gates while the pairs are off (design notes, section 9.4).
+     - wakeup row, every corner; wakeup_r1 once RANGE is built
+   * - DR31
+     - At slow_cold the reset was released at 3.2 us while the outputs were still at VSS;
+       the common mode's return kicked the differential output by -190 to -440 mV, so the
+       settling followed a kick that nothing controlled (38.8 and 45.6 us in two runs).
+     - risks wakeup at the slow corners
+     - The reset holds until the bias is ready and every CMFB reports its output common mode
+       near VCM (design notes, section 9.4).
+     - wakeup row, every corner; wake-up after a short power-down (own row)
