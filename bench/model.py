@@ -36,7 +36,6 @@ MATCH_TOLERANCE = 1e-3
 PROBE_HZ = 100e3
 PROBE_VOLTS = 0.1
 STEP_VOLTS = 0.1
-SWITCHED_MILLER = (1, 3)    # OTAs whose Miller capacitors are switched by T2..T0
 
 # resistor groups of one side, as the design file names them
 GROUPS = {name.lower(): (path, pattern.replace("[PN]", "P"))
@@ -173,16 +172,15 @@ def miller_share(code):
 def parameters(ota, ohms, branches, code, measured_code):
     """Model parameters at CODE from OTA figures measured at MEASURED_CODE.
 
-    OTAs whose Miller capacitors follow the code have their wt scaled by the
+    Every OTA's Miller capacitors follow the code, so its wt is scaled by the
     ratio of those capacitances; the other figures are taken as measured.
     """
     values = dict(ohms)
     for k in range(1, 6):
         values["c%d" % k], values["rs%d" % k] = branches[k][code]
         values["a0%d" % k] = 10 ** (ota["ota%d_a0_db" % k] / 20)
-        values["wt%d" % k] = ota["ota%d_wt_hz" % k]
-        if k in SWITCHED_MILLER:
-            values["wt%d" % k] *= miller_share(measured_code) / miller_share(code)
+        values["wt%d" % k] = (ota["ota%d_wt_hz" % k]
+                              * miller_share(measured_code) / miller_share(code))
         values["p2%d" % k] = ota["ota%d_p2_hz" % k]
     return values
 

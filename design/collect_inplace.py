@@ -9,7 +9,7 @@ Run from the project root: python3 design/collect_inplace.py [--out FILE]
 The trim bench runs through signoff at every corner at once. Its run folders
 hold each corner's model header and cells, and the inplace bench then runs on
 them at that corner's best code, one process a corner, because the Miller
-capacitors of OTA1 and OTA3 and the integrating capacitors change with the code.
+capacitors of every OTA and the integrating capacitors change with the code.
 """
 
 import argparse

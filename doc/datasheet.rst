@@ -97,14 +97,13 @@ from it in eight ways.
   follows the filter's resistors: gm R spreads +-3.7% over the corners against +-20.7% for a
   fixed share of IREF (bias block deck). After trimming, the filter's w0 = 1/(R C(code)) is
   fixed, so each integrator's lag and gain error follow its OTA's wt = gm/Cc alone.
-- **Switched compensation.** The Miller capacitors of OTA1 and OTA3 are built from a fixed MIM
+- **Switched compensation.** The Miller capacitors of every OTA are built from a fixed MIM
   plate and three bits switched by T2..T0 in the ratio of the integrating capacitors,
   Cc(code) = Cc0 (60 + 7 code)/80, with each switch on the low-swing side of its plate. With
-  the tracking bias, wt then follows w0 over code and corners: OTA1's in-place wt/w0 spreads
-  1.15 to 1 and OTA3's 1.12 to 1, against 1.70 and 1.72 with a fixed bias and fixed
-  capacitors. This holds the Q of the high pole pair within 3% of 5.556 at every corner on
-  the transistors. OTA2 and OTA4, with fixed Miller capacitors, move the Q in opposite
-  directions and largely cancel.
+  the tracking bias, wt then follows w0 over code and corners: the in-place wt/w0 of every OTA
+  spreads at most 1.15 to 1 over the corners, against 1.70 to 1.79 with a fixed bias and
+  fixed capacitors. This holds the Q of the high pole pair within 3% of 5.556 at every
+  corner on the transistors.
 - **State scaling for noise.** The inner states are scaled up to lower the noise gain from
   OTA1's input to the output at low frequency from 20.9 (every state at 1.8) to 17.7: x2 to
   x4 peak at 2.1 to 2.2 times the input near the edge, and OTA2 to OTA4 have class-AB output
@@ -199,8 +198,9 @@ The blocks are listed below with their files.
      - Two-stage Miller OTA, NMOS input pair with input cascode, PMOS loads steered by the
        CMFB, Miller capacitor with a nulling resistor. OTA1 draws 190 uA in its tail at tt
        (pair 600/1) and has a class-A output stage and Miller capacitors of 6 pF plus bits of
-       0.7, 1.4 and 2.8 pF switched by T2..T0. OTA2 to OTA4 have class-AB output sinks; OTA3's
-       Miller capacitor is switched like OTA1's. OTA5 drives the 5 pF ADC load.
+       0.7, 1.4 and 2.8 pF switched by T2..T0. OTA2 to OTA4 have class-AB output sinks. The
+       Miller capacitors of OTA2 to OTA5 are switched like OTA1's, with Cc0 of 1.8, 2.7, 2.2
+       and 5.0 pF. OTA5 drives the 5 pF ADC load.
    * - cmfb1.sp, cmfb2.sp
      - Resistor-averaging continuous-time CMFB with an NMOS-pair error amplifier, powered
        down with its OTA (16 uA a side for integrator 1, 5 uA for the others).
@@ -541,7 +541,7 @@ series resistance at every code from the transadmittance between output and summ
 between resistors and plates, which makes it up to 21% larger than the resistors at code 0 in
 the drawn core (design notes, section 6.4). The bias block that tracks the resistors is in
 the transistor runs that give these figures, so the model takes its currents at the corner
-as they are. The Miller capacitors of OTA1 and OTA3 follow the code, so their wt at another
+as they are. The Miller capacitors of every OTA follow the code, so their wt at another
 code is the in-place wt at the best code times (60 + 7 best code)/(60 + 7 code). The Q of the
 high pole pair comes from the eigenvalues of the same equations, which must match the
 compiled model's response within 0.1% up to 1 MHz. The model bench also fits the poles of the

@@ -2307,3 +2307,335 @@ and the predistortion is to be redone from the in-place figures of section 8.4.
      - 2.61 / 197.6
      - 2.17 / 186.2
      - 2.01 / 252.4
+
+9 Every OTA tracking the filter
+==============================
+
+9.1 Design
+----------
+
+OTA2, OTA4 and OTA5 now have Miller capacitors switched by T2..T0 in the ratio of the
+integrating capacitors, Cc(code) = Cc0 (60 + 7 code)/80, built as OTA3's: a fixed plate of
+60/80 of Cc0 and bits of one, two and four unit plates of 7/80 of Cc0. Each bit has its own
+inverter, an NMOS select switch from the nulling resistor's node to the bit's plate in an
+isolated p-well that is tied to that node while the bit is selected and to VSS while it is
+idle, and a transmission gate that parks an idle plate on the output. The select switches
+have one finger a unit plate, sized so that Ron C is that of OTA3's bits (1 um for 236 fF).
+The OTAs gain the ports T2..T0, and integrators 2, 4 and 5 pass them on. The values are
+given below (plate sides in um, per side of the OTA).
+
+.. list-table:: Switched Miller capacitors of OTA2, OTA4 and OTA5
+   :header-rows: 1
+
+   * - OTA
+     - Fixed capacitor before
+     - Cc0
+     - Fixed plate
+     - Unit plate
+     - Select switch finger
+     - Nulling resistor
+   * - OTA2
+     - 1.5 pF
+     - 1.8 pF
+     - 25.81
+     - 8.71 (158 fF)
+     - 0.65/0.15
+     - 2.0 kOhm, unchanged
+   * - OTA4
+     - 1.9 pF
+     - 2.2 pF
+     - 28.57
+     - 9.65 (193 fF)
+     - 0.8/0.15
+     - 2.5 kOhm, unchanged
+   * - OTA5
+     - 5.0 pF
+     - 5.0 pF
+     - two of 30.46
+     - 14.63 (438 fF)
+     - 1.85/0.15
+     - 8.5 kOhm, unchanged
+
+Code 0 carries 0.75 of Cc0 and is the worst case at the fast corners. Cc0 was chosen with
+``bench/loop.py`` on scratch copies of the netlists, run on the header and cells of the
+signoff run folder at fast_cold. The differential margins at code 0 are given below, in
+degrees.
+
+.. list-table:: Loop margin at fast_cold, code 0, against Cc0 (OTA2 / OTA4 / OTA5)
+   :header-rows: 1
+
+   * - Cc0 (pF)
+     - Integrator 2
+     - Integrator 4
+     - Integrator 5
+   * - 1.5 / 1.9 / 5.0
+     - 49.0
+     - 52.0
+     - 67.2
+   * - 1.7 / 2.2 / 5.0
+     - 57.1
+     - 59.3
+     - 67.2
+   * - 1.8 / 2.3 / 5.0
+     - 60.7
+     - 61.4
+     - 67.2
+   * - 2.0 / 2.53 / 6.67
+     - 66.9
+     - 65.9
+     - 76.4
+
+With Cc0 at the old fixed capacitance the margins of integrators 2 and 4 fall below 55
+degrees, so OTA2 was given 1.8 pF and OTA4 2.2 pF. OTA5 keeps 5.0 pF. The nulling resistors
+were not changed. Each OTA's wt at tt falls by the ratio of its capacitance at code 3, by
+16% for OTA2 and 13% for OTA4, and the series resistors of the predistortion take up the
+extra lag (section 9.3).
+
+9.2 In-place figures
+--------------------
+
+The in-place wt/w0 (w0 = 2 pi 250 kHz) at each corner's best code is given below, before
+(``design/inplace_figures.csv`` of 4f67f5d) and after (``make predistort`` on this state).
+
+.. list-table:: In-place wt/w0, before / after
+   :header-rows: 1
+
+   * - Corner (code)
+     - OTA1
+     - OTA2
+     - OTA3
+     - OTA4
+     - OTA5
+   * - tt (3)
+     - 133 / 132
+     - 144 / 121
+     - 82 / 83
+     - 117 / 102
+     - 41 / 42
+   * - slow_cold (1)
+     - 122 / 121
+     - 111 / 112
+     - 76 / 77
+     - 91 / 95
+     - 32 / 39
+   * - slow_hot (0)
+     - 137 / 135
+     - 109 / 123
+     - 82 / 84
+     - 89 / 103
+     - 31 / 43
+   * - fast_cold (7)
+     - 133 / 132
+     - 194 / 124
+     - 84 / 85
+     - 159 / 104
+     - 55 / 43
+   * - fast_hot (6)
+     - 141 / 140
+     - 188 / 128
+     - 85 / 87
+     - 153 / 107
+     - 53 / 44
+   * - spread
+     - 1.15 / 1.15
+     - 1.79 / 1.14
+     - 1.12 / 1.12
+     - 1.79 / 1.13
+     - 1.78 / 1.12
+
+The spread of OTA2, OTA4 and OTA5 over the corners falls from 1.79 to 1.13 or 1.14 to 1,
+close to OTA1's and OTA3's. The residue is slow_cold, as for OTA1 (section 7.7). The
+in-place gain of OTA2 is 74.6 dB or more at every corner.
+
+9.3 Predistortion
+-----------------
+
+``make predistort`` and ``python3 design/flf.py --apply`` (blend -0.1) change the series
+resistors of the modules as below, in Ohm a module. The summing resistors of integrator 1
+move by less than 0.05% and R2, R4 and R5 by less than 0.2%, and the layout of integrator 1
+was drawn again.
+
+.. list-table:: Series resistors a module
+   :header-rows: 1
+
+   * - Integrator
+     - Before
+     - After
+   * - 1
+     - 256.5
+     - 256.1
+   * - 2
+     - 216
+     - 257
+   * - 3
+     - 385
+     - 380
+   * - 4
+     - 275
+     - 316
+   * - 5
+     - 814
+     - 794
+
+The trim bench (``signoff sim signoff/dhoflf.toml trim loop inplace --samples 0``,
+integrator 1 extracted) gives the figures below at each corner's best code.
+
+.. list-table:: Passband with every OTA tracking
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Ripple (dB)
+     - Edge (kHz)
+     - Q
+     - Against 5.556
+   * - tt
+     - 3
+     - 1.022
+     - 247.4
+     - 5.540
+     - -0.3%
+   * - slow_cold
+     - 1
+     - 1.065
+     - 241.6
+     - 5.597
+     - +0.7%
+   * - slow_hot
+     - 0
+     - 1.063
+     - 252.7
+     - 5.497
+     - -1.1%
+   * - fast_cold
+     - 7
+     - 1.058
+     - 252.2
+     - 5.597
+     - +0.7%
+   * - fast_hot
+     - 6
+     - 1.070
+     - 251.3
+     - 5.500
+     - -1.0%
+
+The Q spans 5.497 to 5.597 (1.8% of 5.556) against 5.486 to 5.644 (2.8%) in the last whole
+sign-off run, and the ripple 1.022 to 1.070 dB. On the same state the noise bench gives 184.1
+uV at tt (184.2 before), the compression bench 0.090 dB at slow_cold (0.072), the wake-up
+37.6 us and the startup row 5.91 mV at slow_cold (38.05 us and 5.91 mV), and the model bench
+0.08% of edge and 0.27% of Q against the transistors at tt (0.07% and 0.23%), each from
+``signoff sim`` at that corner with ``--samples 0``. The in-place gain of OTA1 and OTA2 is
+69.27 dB or more and the worst fit 1.83% (OTA5, slow_hot).
+
+9.4 Loop margins
+----------------
+
+The loop bench gives the margins of integrators 2, 4 and 5 below, in degrees, code 0 / code 7.
+Before is the state of 4f67f5d.
+
+.. list-table:: Loop margins of integrators 2, 4 and 5, code 0 / code 7
+   :header-rows: 1
+
+   * - Corner
+     - Integrator
+     - Differential before
+     - Differential after
+     - Common mode before
+     - Common mode after
+   * - tt
+     - 2
+     - 74.7 / 72.4
+     - 69.1 / 93.6
+     - 61.7 / 62.1
+     - 59.6 / 71.4
+   * - tt
+     - 4
+     - 71.7 / 69.2
+     - 65.3 / 87.3
+     - 62.9 / 62.7
+     - 60.1 / 70.7
+   * - tt
+     - 5
+     - 80.7 / 79.6
+     - 71.4 / 88.6
+     - 81.2 / 81.1
+     - 74.4 / 86.6
+   * - slow_cold
+     - 2
+     - 78.4 / 76.8
+     - 73.3 / 95.9
+     - 61.4 / 62.3
+     - 59.4 / 71.5
+   * - slow_cold
+     - 4
+     - 76.7 / 74.9
+     - 70.5 / 92.0
+     - 63.6 / 63.9
+     - 60.9 / 71.6
+   * - slow_cold
+     - 5
+     - 85.1 / 84.1
+     - 75.9 / 92.7
+     - 83.2 / 83.4
+     - 76.9 / 88.4
+   * - slow_hot
+     - 2
+     - 80.5 / 79.0
+     - 75.6 / 98.5
+     - 62.6 / 63.4
+     - 60.6 / 72.6
+   * - slow_hot
+     - 4
+     - 76.6 / 74.9
+     - 70.6 / 92.3
+     - 64.2 / 64.5
+     - 61.5 / 72.1
+   * - slow_hot
+     - 5
+     - 84.8 / 83.9
+     - 75.7 / 92.5
+     - 83.3 / 83.4
+     - 77.0 / 88.5
+   * - fast_cold
+     - 2
+     - 66.9 / 63.8
+     - 60.5 / 87.6
+     - 60.1 / 60.4
+     - 58.0 / 69.8
+   * - fast_cold
+     - 4
+     - 66.0 / 62.8
+     - 59.1 / 81.9
+     - 61.4 / 60.7
+     - 58.4 / 69.0
+   * - fast_cold
+     - 5
+     - 76.8 / 75.5
+     - 67.3 / 84.6
+     - 79.0 / 78.8
+     - 71.7 / 84.6
+   * - fast_hot
+     - 2
+     - 69.9 / 66.8
+     - 63.8 / 90.2
+     - 59.8 / 60.0
+     - 57.6 / 69.7
+   * - fast_hot
+     - 4
+     - 67.1 / 63.9
+     - 60.5 / 82.8
+     - 61.2 / 60.6
+     - 58.3 / 69.1
+   * - fast_hot
+     - 5
+     - 77.0 / 75.7
+     - 67.6 / 84.8
+     - 78.6 / 78.5
+     - 71.4 / 84.4
+
+With fixed capacitors code 7 was the lesser, with switched ones code 0 is, by 21 to 27
+degrees. The least differential margin of integrators 2, 4 and 5 is 59.1 degrees
+(integrator 4, fast_cold, code 0) and the least common-mode one 57.6 (integrator 2,
+fast_hot). Integrators 1 and 3 read as before within 0.2 degrees, so stability_dm stays at
+55.62 (integrator 1, fast_cold, code 0) and stability_cm at 54.51 (integrator 1, slow_hot).

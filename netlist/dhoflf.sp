@@ -23,14 +23,14 @@ Xint5     outp outn outp outn s5p s5n
 +         vcm ib5 ic5 en enb rst t2 t1 t0 vdd vss                integ5
 
 * chain resistors, crossed
-XR2P      x1p  s2p  vss sky130_fd_pr__res_high_po W=5.73 L=204.78 $ 11.69k
-XR2N      x1n  s2n  vss sky130_fd_pr__res_high_po W=5.73 L=204.78
+XR2P      x1p  s2p  vss sky130_fd_pr__res_high_po W=5.73 L=204.43 $ 11.67k
+XR2N      x1n  s2n  vss sky130_fd_pr__res_high_po W=5.73 L=204.43
 XR3P      x2p  s3p  vss sky130_fd_pr__res_high_po W=5.73 L=261.19 $ 14.89k, 1584 um2 for 0.05%
 XR3N      x2n  s3n  vss sky130_fd_pr__res_high_po W=5.73 L=261.19
-XR4P      x3p  s4p  vss sky130_fd_pr__res_high_po W=5.73 L=262.25 $ 14.95k
-XR4N      x3n  s4n  vss sky130_fd_pr__res_high_po W=5.73 L=262.25
-XR5P      x4p  s5p  vss sky130_fd_pr__res_high_po W=2.85 L=601.42 $ 68.75k
-XR5N      x4n  s5n  vss sky130_fd_pr__res_high_po W=2.85 L=601.42
+XR4P      x3p  s4p  vss sky130_fd_pr__res_high_po W=5.73 L=261.90 $ 14.93k
+XR4N      x3n  s4n  vss sky130_fd_pr__res_high_po W=5.73 L=261.90
+XR5P      x4p  s5p  vss sky130_fd_pr__res_high_po W=2.85 L=601.68 $ 68.78k
+XR5N      x4n  s5n  vss sky130_fd_pr__res_high_po W=2.85 L=601.68
 
 * estimated wiring
 Xwire     x1p x1n x2p x2n x3p x3n x4p x4n outp outn s1p s1n s2p s2n s3p s3n

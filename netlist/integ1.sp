@@ -12,52 +12,52 @@ Xota      sump sumn oxp  oxn  cmc bias_ota en enb t2 t1 t0 vdd vss ota1
 Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb1
 
 * input, crossed
-XRinP     inp  sump vss sky130_fd_pr__res_high_po_5p73 L=582.02 $ 33.09k, drawn as two strips in series
-XRinN     inn  sumn vss sky130_fd_pr__res_high_po_5p73 L=582.02
+XRinP     inp  sump vss sky130_fd_pr__res_high_po_5p73 L=581.84 $ 33.08k, drawn as two strips in series
+XRinN     inn  sumn vss sky130_fd_pr__res_high_po_5p73 L=581.84
 
 * feedback from x1, direct
-XR11P     outp sumn vss sky130_fd_pr__res_high_po_5p73 L=136.39 $ 7.81k
-XR11N     outn sump vss sky130_fd_pr__res_high_po_5p73 L=136.39
+XR11P     outp sumn vss sky130_fd_pr__res_high_po_5p73 L=136.34 $ 7.807k
+XR11N     outn sump vss sky130_fd_pr__res_high_po_5p73 L=136.34
 
 * feedback from x2, direct, two segments for 1000 um2
-XR12P1    x2p  sumn vss sky130_fd_pr__res_high_po_5p73 L=193.89 $ 5.536k as two 11.07k
-XR12P2    x2p  sumn vss sky130_fd_pr__res_high_po_5p73 L=193.89
-XR12N1    x2n  sump vss sky130_fd_pr__res_high_po_5p73 L=193.89
-XR12N2    x2n  sump vss sky130_fd_pr__res_high_po_5p73 L=193.89
+XR12P1    x2p  sumn vss sky130_fd_pr__res_high_po_5p73 L=193.82 $ 5.534k as two 11.07k
+XR12P2    x2p  sumn vss sky130_fd_pr__res_high_po_5p73 L=193.82
+XR12N1    x2n  sump vss sky130_fd_pr__res_high_po_5p73 L=193.82
+XR12N2    x2n  sump vss sky130_fd_pr__res_high_po_5p73 L=193.82
 
 * feedback from x3, direct, two segments for 1000 um2
-XR13P1    x3p  sumn vss sky130_fd_pr__res_high_po_5p73 L=336.96 $ 9.594k as two 19.19k
-XR13P2    x3p  sumn vss sky130_fd_pr__res_high_po_5p73 L=336.96
-XR13N1    x3n  sump vss sky130_fd_pr__res_high_po_5p73 L=336.96
-XR13N2    x3n  sump vss sky130_fd_pr__res_high_po_5p73 L=336.96
+XR13P1    x3p  sumn vss sky130_fd_pr__res_high_po_5p73 L=336.85 $ 9.591k as two 19.18k
+XR13P2    x3p  sumn vss sky130_fd_pr__res_high_po_5p73 L=336.85
+XR13N1    x3n  sump vss sky130_fd_pr__res_high_po_5p73 L=336.85
+XR13N2    x3n  sump vss sky130_fd_pr__res_high_po_5p73 L=336.85
 
 * feedback from x4 and x5, direct
 XR14P     x4p  sumn vss sky130_fd_pr__res_high_po_5p73 L=282.52 $ 16.1k
 XR14N     x4n  sump vss sky130_fd_pr__res_high_po_5p73 L=282.52
-XR15P     x5p  sumn vss sky130_fd_pr__res_high_po_5p73 L=582.02 $ 33.09k, drawn as two strips in series
-XR15N     x5n  sump vss sky130_fd_pr__res_high_po_5p73 L=582.02
+XR15P     x5p  sumn vss sky130_fd_pr__res_high_po_5p73 L=581.84 $ 33.08k, drawn as two strips in series
+XR15N     x5n  sump vss sky130_fd_pr__res_high_po_5p73 L=581.84
 
 * capacitor, four modules a side, each behind its own series resistor
-XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po_5p73 L=7.76 $ two 513 ohm, from the in-place OTA figures (design file)
-XRsP2     sumn mp1  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsP3     sumn mp2  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsP4     sumn mp2  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsP5     sumn mp3  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsP6     sumn mp3  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsP7     sumn mp4  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsP8     sumn mp4  vss sky130_fd_pr__res_high_po_5p73 L=7.76
+XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po_5p73 L=7.74 $ two 512 ohm, from the in-place OTA figures (design file)
+XRsP2     sumn mp1  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsP3     sumn mp2  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsP4     sumn mp2  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsP5     sumn mp3  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsP6     sumn mp3  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsP7     sumn mp4  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsP8     sumn mp4  vss sky130_fd_pr__res_high_po_5p73 L=7.74
 XCP1      mp1  outp t2 t1 t0 vdd vss                             tune_cap
 XCP2      mp2  outp t2 t1 t0 vdd vss                             tune_cap
 XCP3      mp3  outp t2 t1 t0 vdd vss                             tune_cap
 XCP4      mp4  outp t2 t1 t0 vdd vss                             tune_cap
-XRsN1     sump mn1  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsN2     sump mn1  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsN3     sump mn2  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsN4     sump mn2  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsN5     sump mn3  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsN6     sump mn3  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsN7     sump mn4  vss sky130_fd_pr__res_high_po_5p73 L=7.76
-XRsN8     sump mn4  vss sky130_fd_pr__res_high_po_5p73 L=7.76
+XRsN1     sump mn1  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsN2     sump mn1  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsN3     sump mn2  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsN4     sump mn2  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsN5     sump mn3  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsN6     sump mn3  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsN7     sump mn4  vss sky130_fd_pr__res_high_po_5p73 L=7.74
+XRsN8     sump mn4  vss sky130_fd_pr__res_high_po_5p73 L=7.74
 XCN1      mn1  outn t2 t1 t0 vdd vss                             tune_cap
 XCN2      mn2  outn t2 t1 t0 vdd vss                             tune_cap
 XCN3      mn3  outn t2 t1 t0 vdd vss                             tune_cap

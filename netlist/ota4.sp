@@ -2,7 +2,7 @@
 * ota4.sp            Two-stage Miller OTA of integrator 4
 * ==============================================================================
 
-.subckt ota4 inp inn outp outn cmc bias en enb vdd vss
+.subckt ota4 inp inn outp outn cmc bias en enb t2 t1 t0 vdd vss
 
 * bias reference
 XMB1   bias  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=5      nf=2   ad=0.725   as=1.45    pd=3.08    ps=6.16    $ takes the 5 uA from the bias pin
@@ -49,11 +49,67 @@ XM24   rn    rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=4      nf=2   ad=
 XM25   outp  rp    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=22     nf=11  ad=3.48    as=3.48    pd=15.48   ps=15.48     $ 0.65 of the sink at rest
 XM26   outn  rn    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=22     nf=11  ad=3.48    as=3.48    pd=15.48   ps=15.48
 
-* Miller compensation
+* Miller compensation, switched with the code as the integrating capacitors
 XR1    gp    zp    vss   sky130_fd_pr__res_high_po_1p41 L=9.65                                                       $ 2.50 kOhm, the zero for the class-AB gm of the output
 XR2    gn    zn    vss   sky130_fd_pr__res_high_po_1p41 L=9.65
-XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=30.68 L=30.68                                                          $ 1.9 pF, 1.6 pF left 51 deg in place at fast_cold
-XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=30.68 L=30.68
+XC1    zp    outp  sky130_fd_pr__cap_mim_m3_1 W=28.57 L=28.57                                                        $ fixed 60/80 of Cc0 = 2.200 pF, Cc0 1.90 pF left 52.0 deg at fast_cold, code 0
+XC2    zn    outn  sky130_fd_pr__cap_mim_m3_1 W=28.57 L=28.57
+
+* bit 0, 7/80 of Cc0, one plate of 193 fF
+XMI0P  tb0   t0    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
+XMI0N  tb0   t0    vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMS0P  zp    t0    c0p   w0p  sky130_fd_pr__nfet_01v8 L=0.15 W=0.8    nf=1   ad=0.232   as=0.232   pd=2.18    ps=2.18    $ select switch, 0.8 um a plate, the Ron C of OTA3's bits
+XMW0P  w0p   t0    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV0P  w0p   tb0   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK0P  c0p   tb0   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
+XMH0P  c0p   t0    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC0P0  c0p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XMS0N  zn    t0    c0n   w0n  sky130_fd_pr__nfet_01v8 L=0.15 W=0.8    nf=1   ad=0.232   as=0.232   pd=2.18    ps=2.18
+XMW0N  w0n   t0    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV0N  w0n   tb0   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK0N  c0n   tb0   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMH0N  c0n   t0    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC0N0  c0n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+
+* bit 1, 14/80 of Cc0, two plates of 193 fF
+XMI1P  tb1   t1    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
+XMI1N  tb1   t1    vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMS1P  zp    t1    c1p   w1p  sky130_fd_pr__nfet_01v8 L=0.15 W=1.6    nf=2   ad=0.232   as=0.464   pd=2.18    ps=4.36    $ select switch, 0.8 um a plate, the Ron C of OTA3's bits
+XMW1P  w1p   t1    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV1P  w1p   tb1   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK1P  c1p   tb1   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
+XMH1P  c1p   t1    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC1P0  c1p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XC1P1  c1p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XMS1N  zn    t1    c1n   w1n  sky130_fd_pr__nfet_01v8 L=0.15 W=1.6    nf=2   ad=0.232   as=0.464   pd=2.18    ps=4.36
+XMW1N  w1n   t1    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV1N  w1n   tb1   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK1N  c1n   tb1   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMH1N  c1n   t1    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC1N0  c1n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XC1N1  c1n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+
+* bit 2, 28/80 of Cc0, four plates of 193 fF
+XMI2P  tb2   t2    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58    $ L 0.5 holds off vdd while the bit is selected
+XMI2N  tb2   t2    vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMS2P  zp    t2    c2p   w2p  sky130_fd_pr__nfet_01v8 L=0.15 W=3.2    nf=4   ad=0.464   as=0.696   pd=4.36    ps=6.54    $ select switch, 0.8 um a plate, the Ron C of OTA3's bits
+XMW2P  w2p   t2    zp    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV2P  w2p   tb2   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK2P  c2p   tb2   outp  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ parks the idle plate on the output
+XMH2P  c2p   t2    outp  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC2P0  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XC2P1  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XC2P2  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XC2P3  c2p   outp  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XMS2N  zn    t2    c2n   w2n  sky130_fd_pr__nfet_01v8 L=0.15 W=3.2    nf=4   ad=0.464   as=0.696   pd=4.36    ps=6.54
+XMW2N  w2n   t2    zn    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMV2N  w2n   tb2   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMK2N  c2n   tb2   outn  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMH2N  c2n   t2    outn  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42   nf=1   ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XC2N0  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XC2N1  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XC2N2  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
+XC2N3  c2n   outn  sky130_fd_pr__cap_mim_m3_1 W=9.65 L=9.65
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   

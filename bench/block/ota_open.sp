@@ -58,7 +58,7 @@ Vc2   vc2  0    {vdd}
 Vd2   d2   0    dc 0 ac 1
 Ep2   ip2  vcm  d2  0  0.5
 En2   in2  vcm  d2  0  -0.5
-Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb vo2 0 ota2
+Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb 0 vo2 vo2 vo2 0 ota2
 Xcm2  op2 on2 vcm cmc2 bc2 en enb vc2 0 cmfb2
 Ibo2  bo2  0    5u
 Ibc2  bc2  0    5u
@@ -108,7 +108,7 @@ Vc4   vc4  0    {vdd}
 Vd4   d4   0    dc 0 ac 1
 Ep4   ip4  vcm  d4  0  0.5
 En4   in4  vcm  d4  0  -0.5
-Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb vo4 0 ota4
+Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb 0 vo4 vo4 vo4 0 ota4
 Xcm4  op4 on4 vcm cmc4 bc4 en enb vc4 0 cmfb2
 Ibo4  bo4  0    5u
 Ibc4  bc4  0    5u
@@ -133,7 +133,7 @@ Vc5   vc5  0    {vdd}
 Vd5   d5   0    dc 0 ac 1
 Ep5   ip5  vcm  d5  0  0.5
 En5   in5  vcm  d5  0  -0.5
-Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb vo5 0 ota5
+Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb 0 vo5 vo5 vo5 0 ota5
 Xcm5  op5 on5 vcm cmc5 bc5 en enb vc5 0 cmfb2
 Ibo5  bo5  0    5u
 Ibc5  bc5  0    5u

@@ -28,7 +28,7 @@ Vip2  ip2  vcm  0
 Vin2  in2  vcm  0
 Vop2  op2  vcm  0
 Von2  on2  vcm  0
-Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb vo2 0 ota2
+Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb 0 vo2 vo2 vo2 0 ota2
 Xcm2  op2 on2 vcm cmc2 bo2c en enb vc2 0 cmfb2
 
 Vo3   vo3  0    {vdd}
@@ -46,7 +46,7 @@ Vip4  ip4  vcm  0
 Vin4  in4  vcm  0
 Vop4  op4  vcm  0
 Von4  on4  vcm  0
-Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb vo4 0 ota4
+Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb 0 vo4 vo4 vo4 0 ota4
 Xcm4  op4 on4 vcm cmc4 bo4c en enb vc4 0 cmfb2
 
 Vo5   vo5  0    {vdd}
@@ -55,7 +55,7 @@ Vip5  ip5  vcm  0
 Vin5  in5  vcm  0
 Vop5  op5  vcm  0
 Von5  on5  vcm  0
-Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb vo5 0 ota5
+Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb 0 vo5 vo5 vo5 0 ota5
 Xcm5  op5 on5 vcm cmc5 bo5c en enb vc5 0 cmfb2
 
 .control

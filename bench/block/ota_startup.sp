@@ -46,7 +46,11 @@ Cwn   ln   0    0.5p
 .ends integ1
 
 .subckt integ2 dp lp dn ln vcm vdd en enb
-Xota  inp  inn  dp   dn   cmc  bo   en  enb  vdd  0  ota2
+Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota2
+* Miller bits of OTA2 at the code of cscale, which the capacitors follow
+Vt2   t2   0    {vdd*floor(tcode/4)}
+Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
 Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)
@@ -88,7 +92,11 @@ Cwn   ln   0    0.5p
 .ends integ3
 
 .subckt integ4 dp lp dn ln vcm vdd en enb
-Xota  inp  inn  dp   dn   cmc  bo   en  enb  vdd  0  ota4
+Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota4
+* Miller bits of OTA4 at the code of cscale, which the capacitors follow
+Vt2   t2   0    {vdd*floor(tcode/4)}
+Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
 Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)
@@ -107,7 +115,11 @@ Cwn   ln   0    0.5p
 .ends integ4
 
 .subckt integ5 dp lp dn ln vcm vdd en enb
-Xota  inp  inn  dp   dn   cmc  bo   en  enb  vdd  0  ota5
+Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota5
+* Miller bits of OTA5 at the code of cscale, which the capacitors follow
+Vt2   t2   0    {vdd*floor(tcode/4)}
+Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
+Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
 Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)

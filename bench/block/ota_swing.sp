@@ -33,7 +33,7 @@ Rln12 on1 vcm 15.92k
 * ------------------------------------------------------------------------------
 Ep2   ip2  vcm  d    0  {0.5*scale2}
 En2   in2  vcm  d    0  {-0.5*scale2}
-Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb vdd 0 ota2
+Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb 0 vdd vdd vdd 0 ota2
 Xcm2  op2 on2 vcm cmc2 bc2 en enb vdd 0 cmfb2
 Ibo2  bo2  0    5u
 Ibc2  bc2  0    5u
@@ -61,7 +61,7 @@ Rln32 on3 vcm 15.92k
 * ------------------------------------------------------------------------------
 Ep4   ip4  vcm  d    0  {0.5*scale4}
 En4   in4  vcm  d    0  {-0.5*scale4}
-Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb vdd 0 ota4
+Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb 0 vdd vdd vdd 0 ota4
 Xcm4  op4 on4 vcm cmc4 bc4 en enb vdd 0 cmfb2
 Ibo4  bo4  0    5u
 Ibc4  bc4  0    5u
@@ -75,7 +75,7 @@ Rln42 on4 vcm 57.30k
 * ------------------------------------------------------------------------------
 Ep5   ip5  vcm  d    0  {0.5*scale5}
 En5   in5  vcm  d    0  {-0.5*scale5}
-Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb vdd 0 ota5
+Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb 0 vdd vdd vdd 0 ota5
 Xcm5  op5 on5 vcm cmc5 bc5 en enb vdd 0 cmfb2
 Ibo5  bo5  0    5u
 Ibc5  bc5  0    5u

@@ -13,7 +13,7 @@ constant-gm bias block, started from the 10 uA reference, sets every OTA and CMF
 that the input pairs' transconductance follows the poly resistors. It also powers the filter
 down and raises a ready level that releases the reset switches. Every integrating capacitor
 is built from tuning modules (15 pF fixed and 1.75, 3.5 and 7 pF selected by the 3-bit code
-T2..T0), and the Miller capacitors of OTA1 and OTA3 are switched by the same code in the same
+T2..T0), and the Miller capacitors of every OTA are switched by the same code in the same
 ratio, so that with the tracking bias each OTA's unity-gain frequency follows the filter's
 trimmed w0. The inner states x2 to x4 are scaled by 2.3 and x1 by 1.8 for noise.
 
