@@ -2523,9 +2523,10 @@ integrator 1 extracted) gives the figures below at each corner's best code.
 The Q spans 5.497 to 5.597 (1.8% of 5.556) against 5.486 to 5.644 (2.8%) in the last whole
 sign-off run, and the ripple 1.022 to 1.070 dB. On the same state the noise bench gives 184.1
 uV at tt (184.2 before), the compression bench 0.090 dB at slow_cold (0.072), the wake-up
-37.6 us and the startup row 5.91 mV at slow_cold (38.05 us and 5.91 mV), and the model bench
-0.08% of edge and 0.27% of Q against the transistors at tt (0.07% and 0.23%), each from
-``signoff sim`` at that corner with ``--samples 0``. The in-place gain of OTA1 and OTA2 is
+37.6 us and the startup row 5.91 mV at slow_cold (38.05 us and 5.91 mV), each from ``signoff
+sim`` at that corner with ``--samples 0``. The model bench, with every OTA's wt scaled by the
+code, agrees with the transistors within 0.11% of edge and 0.41% of Q at every corner (0.09%
+and 0.35% before). The in-place gain of OTA1 and OTA2 is
 69.27 dB or more and the worst fit 1.83% (OTA5, slow_hot).
 
 9.4 Loop margins
