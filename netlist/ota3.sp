@@ -8,7 +8,9 @@
 XMB1   bias  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=5      nf=2   ad=0.725   as=1.45    pd=3.08    ps=6.16    $ takes the 5 uA from the bias pin
 XMB2   nb    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the tail reference
 XMB3   ns    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the sink reference
-XMB4   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10     nf=2   ad=1.45    as=2.9     pd=5.58    ps=11.16   $ 0.25 uA/sq, weak inversion like the tail
+XMB4   rt    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10.5   nf=2   ad=1.5225  as=3.045   pd=5.58    ps=11.16   $ tail reference, 40 uA at tt
+XMR1   nb    inp   rt    vss  sky130_fd_pr__nfet_01v8 L=2.1  W=9.2    nf=1   ad=2.668   as=2.668   pd=19.98   ps=19.98   $ half-pair replica at the pair's density: XMB4 sees the tail's VDS
+XMR2   nb    inn   rt    vss  sky130_fd_pr__nfet_01v8 L=2.1  W=9.2    nf=1   ad=2.668   as=2.668   pd=19.98   ps=19.98
 XMB5   ns    ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 0.6 uA/sq sets the output sinks
 
 * input pair
