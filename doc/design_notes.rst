@@ -1513,9 +1513,11 @@ errors of 0.025% at both (``signoff sim signoff/dhoflf.toml model`` at tt and sl
 After trimming, w0 = 1/(R C(code)) is fixed, so each integrator's lag and gain error follow its
 OTA's wt alone. With a fixed share of the bench reference, OTA1's in-place wt spread 1.68 to 1
 over the corners, mostly because gm = I/(n UT) falls with temperature. ``netlist/bias.sp`` now
-takes its currents from a beta multiplier (K = 4) on a res_high_po strip of the filter's width
-(5.73 um, 175 um long, 9.99 kOhm). Its reference device runs at 0.25 uA per square, the density
-of OTA1's input pair, and each of the ten outputs mirrors it directly on cascoded gate lines.
+takes its currents from a beta multiplier on a res_high_po strip of the filter's width (5.73 um).
+It was drawn with K = 4 and a strip 175 um long (9.99 kOhm), and has K = 8 and 258.5 um
+(14.7 kOhm) since section 7.13. Its reference device runs at 0.25 uA per square, the density
+of OTA1's input pair, and the outputs mirror it directly on cascoded gate lines, except
+``ib_ota1``, which copies the degenerated branch (section 7.13).
 IREF only starts the core: a mirror of it pulls the core's PMOS gate down until a copy of the
 core current exceeds IREF/40. The product of a pair's gm and the strip's resistance then
 spreads +-3.7% over the five corners (pair at L 2) against +-20.7% with the fixed-current cell
@@ -1555,10 +1557,9 @@ Power-down at fast_hot reads 0.0104 uA for the whole filter, and the active curr
 startup row read 0.55 to 5.85 mV and the wakeup row 18.4 to 41.9 us over the corners, slow_cold
 being 5 us slower than before because its OTAs get 0.75 times their nominal current.
 
-Left open: the output currents match less well than before. Over ten samples at slow_cold
-ib_ota1 has a sigma of 4.6%, about 3.1% between outputs (W 20, L 1 in weak inversion) and the
-rest common to all outputs, from the core's two devices acting on about 40 mV across the
-strip. The old cell gave about 1.7% per output. This is about 0.6% of sigma on the high-pair Q.
+The output currents of this first cut matched less well than those of the old cell: over ten
+samples at slow_cold ib_ota1 had a sigma of 4.6%, against about 1.7% per output before, which
+is about 0.6% of sigma on the high-pair Q. Section 7.13 gives the fix.
 
 7.5 Ready level under mismatch
 ------------------------------
@@ -1578,9 +1579,10 @@ such a PMOS needs 1.45 V of VSG at slow_cold.
 
 The bias bench (``bench/bias.sp``) times ready from the enable edge and prints the share of
 ib_ota1's final current at that moment. Its row ``ready_mismatch`` holds ready within 5 us over
-ten fixed-seed samples at slow_cold: 3.42 to 3.70 us, with ib_ota1 at 0.987 to 0.991 of its
-final value (``signoff sim signoff/dhoflf.toml bias --corner slow_cold --samples 10``). The
-block deck gives 3.0 to 4.0 us at the five corners and five crossings.
+ten fixed-seed samples at slow_cold: 3.38 to 3.66 us, with ib_ota1 at 0.996 to 0.998 of its
+final value (``signoff sim signoff/dhoflf.toml bias --corner slow_cold --samples 10``, with the
+bias of section 7.13; the first cut read 3.42 to 3.70 us and 0.987 to 0.991). The block deck
+gave 3.0 to 4.0 us at the five corners and five crossings.
 
 7.6 OTA2 to OTA4 at the larger swing
 ------------------------------------
@@ -1990,6 +1992,198 @@ Fix:
 CPU), with the filter's spec check at 1395 s. Its trim bench gave the ripple, edge and Q of
 the table of section 7.8, which was run before the change, to every digit given there, at
 every corner.
+
+7.13 Matching of OTA1's bias current
+------------------------------------
+
+``ib_ota1`` sets OTA1's gm and so its wt, and of the ten outputs it weighs most on the Q. In
+the first cut it copied XMN1 (W 20, L 1, gm/I 27/V at slow_cold) on the gate line, so XMN1's
+threshold error counted twice: once through the strip voltage V_R that sets the core current
+(41.5 mV at slow_cold) and once through the mirror. Its share of the current error was
+sigma(VT) (1/V_R + gm/I), about 51/V, against 27/V for the mirror device and 24/V for XMN2. With
+the kit's threshold mismatch (3.356 mV um for nfet_01v8, 0.78 mV for W 20 L 1) this gives 4.6%,
+as the ten samples read.
+
+The fix has two parts, and the start-up kick follows them:
+
+* ``ib_ota1`` is a copy of the whole degenerated branch: XMC1 as XMK2, XMM1 as XMN2 and its
+  own strip XRM1 as XRC, with the gate and cascode on ng and ncg. Its own threshold error then
+  counts 1/(n UT + V_R), about 10/V, and XMN1's error reaches it through V_R alone.
+* K is 8 (XMN2 W 160 in 32 fingers, XMK2 W 128), and the strip is 258.5 um (14.7 kOhm) to keep
+  5 uA at tt. V_R is 61 mV at slow_cold and 74 mV at tt, so the core's own offset weighs less.
+
+What is left is mostly XMN1's 0.78 mV over 61 mV, about 1.3%. A larger XMN1 would need the
+other nine outputs at the same length and would load the gate line as the L 2 core did
+(section 7.4). The gate line ng now carries 520 um^2 of gate against 300, and ncg 208 um^2
+against 120. With the kick ending at a quarter of the core current, this delayed the core's
+start by about 0.4 us, and ready came at 3.78 to 4.10 us over the ten samples. The start-up
+copy XMS2 is now an eighth of the core current (W 2.5), so the kick holds until the core carries
+2 uA, against 3.75 uA final at slow_cold, and ready is back at 3.38 to 3.66 us. ``ib_ota1``
+reaches 99% of its final current 2.64 us after EN at slow_cold, against 3.57 us before.
+
+The figures of ``ib_ota1`` over ten fixed-seed samples, before and after, are given below
+(``signoff sim signoff/dhoflf.toml bias --corner C --samples 10``, ``ota1_final`` of each
+sample's log, in uA).
+
+.. list-table:: ib_ota1 over ten samples (uA)
+   :header-rows: 1
+
+   * - Sample
+     - slow_cold before
+     - slow_cold after
+     - tt before
+     - tt after
+   * - 1
+     - 4.0194
+     - 3.7958
+     - 5.3023
+     - 5.0505
+   * - 2
+     - 3.6942
+     - 3.7285
+     - 4.9363
+     - 4.9760
+   * - 3
+     - 3.7571
+     - 3.7639
+     - 5.0078
+     - 5.0146
+   * - 4
+     - 3.8007
+     - 3.7562
+     - 5.0599
+     - 5.0075
+   * - 5
+     - 3.8349
+     - 3.7746
+     - 5.0854
+     - 5.0241
+   * - 6
+     - 3.6033
+     - 3.6979
+     - 4.8450
+     - 4.9462
+   * - 7
+     - 3.6429
+     - 3.6985
+     - 4.8866
+     - 4.9446
+   * - 8
+     - 3.5230
+     - 3.6830
+     - 4.7462
+     - 4.9257
+   * - 9
+     - 3.8745
+     - 3.8036
+     - 5.1316
+     - 5.0570
+   * - 10
+     - 3.4634
+     - 3.6448
+     - 4.6981
+     - 4.8901
+   * - Sigma
+     - 4.56%
+     - 1.41%
+     - 3.72%
+     - 1.12%
+   * - Ready (us)
+     - 3.42 to 3.70
+     - 3.38 to 3.66
+     - 3.34 to 3.50
+     - 3.25 to 3.45
+   * - ib_ota1 at ready
+     - 0.987 to 0.991
+     - 0.996 to 0.998
+     - 0.989 to 0.992
+     - 0.997 to 0.998
+
+At slow_cold the core current (V_R over the strip) spreads 1.45% against 2.13%, and
+``ib_ota1`` against it 0.31% against 2.81%. The other nine outputs spread 3.9 to 5.3% each,
+against 4.5 to 5.9% (the bench deck with every output measured, same seeds). Scaled from
+section 7.4, ``ib_ota1`` now gives about 0.2% of sigma on the high-pair Q. The other figures
+of the bias, before and after, are given below.
+
+.. list-table:: Bias figures before and after
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - From
+   * - gm R of the L 2 pair, five corners
+     - 0.5048 to 0.5434 (+-3.69%)
+     - 0.5044 to 0.5427 (+-3.66%)
+     - ``bias_gm_tb.sp``
+   * - gm R, corners and five crossings
+     - +-3.97%
+     - +-3.98%
+     - ``bias_gm_tb.sp``
+   * - ib_ota1 from 1.62 to 1.98 V, tt
+     - +0.66%
+     - +0.20%
+     - ``bias_gm_tb.sp``
+   * - ib_ota1 over ib_ota2, nominal
+     - 1.000
+     - 0.999 to 1.005
+     - ``bias_wake_tb.sp``
+   * - Ready after EN, five corners (us)
+     - 3.17 to 3.59
+     - 3.13 to 3.54
+     - ``bias_wake_tb.sp``
+   * - Peak of ib_ota1 over final, supply ramp
+     - 1.000 to 1.005
+     - 1.004 to 1.015
+     - ``bias_ramp_tb.sp``
+   * - Pin voltage for 98% of current (V)
+     - 0.116 to 0.170
+     - 0.127 to 0.176
+     - ``bias_compliance_tb.sp``
+   * - Bias power-down, fast_hot (nA)
+     - 0.74
+     - 1.10
+     - ``bias_wake_tb.sp``
+   * - startup, five corners (mV)
+     - 2.13 to 8.95
+     - 1.68 to 10.52
+     - startup bench
+   * - active_current, tt (mA)
+     - 1.5147
+     - 1.513
+     - supply bench
+   * - powerdown_current, fast_hot (uA)
+     - 0.01301
+     - 0.01337
+     - supply bench
+   * - wakeup, tt / slow_cold (us)
+     - 25.11 / 59.23
+     - 19.23 / 53.91
+     - wakeup bench
+
+The block decks ran at the five corners with the corner headers of the bias bench's run
+folders, and ``bias_gm_tb.sp`` also at the crossings of section 5.5. At those crossings
+``bias_wake_tb.sp`` gives ready at 2.97 to 3.93 us with ``ib_ota1`` at 0.996 to 0.998, and the
+bias bench with ten samples at each of the five corners gives 3.02 to 3.66 us, and a sigma of
+``ib_ota1`` from 0.94% to 1.41%. The filter benches ran with ``signoff sim
+signoff/dhoflf.toml BENCH --samples 0``, integrator 1 extracted. The ratio of ``ib_ota1`` to
+the other outputs now carries the channel-length modulation of the core's PMOS pair, because
+``ib_ota1`` follows XMP1 (VSD 1.28 V at slow_cold) and the others XMP2 (0.82 V): 1.001 at tt,
+1.005 at slow_cold, 1.002 at slow_hot, 1.000 at fast_cold and 0.999 at fast_hot. The
+compliance of ``ib_ota1`` is about 10 mV worse, with the OTA diode at 0.40 V at slow_cold. The
+wake-up at slow_cold read 59.2 us on the state before the change, against 38.1 us in the
+datasheet's run of 3fd84c2, with the output still 1.1% low at 50 us. The change moves that
+slow tail and gives 53.9 us. The tail itself was not followed further.
+
+Failures met on the way:
+
+* The copy of the degenerated branch with K = 4 brought ``ib_ota1`` to 2.04% only, because the
+  core's own 2.13% was left.
+* Cascodes XMK2 and XMC1 at half width (W 64) would have saved 64 um^2 of ncg, but they moved
+  ``ib_ota1`` by 0.5% at slow_cold through XMN2's lower VDS, so they keep XMK1's density.
+* ngspice's trapezoidal integration leaves a two-point ringing of 0.25 to 0.5% peak to peak on
+  the pin currents of the bias deck, so a single time point of ``ib_ota1`` is no final value.
+  The benches average over 3 us.
 
 8 OTA1 for noise, headroom and switched compensation
 ====================================================

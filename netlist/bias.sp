@@ -9,8 +9,15 @@
 * to 2% over the corners. The core PMOS needs 1.2 to 1.3 V of VSG at ss and -40 C,
 * which leaves no room for PMOS cascodes at 1.62 V.
 *
-* IREF only starts the core: a mirror of it pulls pg down until a copy of the
-* core current exceeds IREF/40, and it idles in its diode afterwards.
+* ib_ota1 instead copies the degenerated branch (XMK2, XMN2, XRC) whole, so its
+* own threshold error is divided by gm/I plus the strip's 60 mV and not by gm/I
+* alone, and XMN1's error no longer counts twice. K = 8 puts 60 mV rather than
+* 40 mV across the strip at slow_cold, which shrinks the core's own offset.
+*
+* IREF only starts the core: a mirror of it pulls pg down until an eighth of the
+* core current exceeds IREF/40, and it idles in its diode afterwards. The kick
+* holds until the core carries 2 uA because the heavier lines of K = 8 delayed
+* ready by 0.4 us when it ended at a quarter of that.
 *
 * The ready detector compares a replica PMOS, whose gate lags pg through RL and
 * CL, against 0.9 of a tap taken without lag. cmp rises when the replica wins.
@@ -33,9 +40,9 @@ XMP2  ncg     pg      vdd     vdd     sky130_fd_pr__pfet_01v8          L=4      
 XR2   ncg     ng      vss             sky130_fd_pr__res_high_po_0p35   L=40                                                                            $ cascode bias, 0.17 to 0.25 V
 XMK1  ng      ncg     s1      vss     sky130_fd_pr__nfet_01v8          L=0.5     W=16      nf=2      ad=2.32   as=4.64   pd=16.58  ps=33.16
 XMN1  s1      ng      vss     vss     sky130_fd_pr__nfet_01v8          L=1       W=20      nf=4      ad=2.9    as=4.35   pd=21.16  ps=31.74            $ 0.25 uA/sq, as the OTA1 pair
-XMK2  pg      ncg     s2      vss     sky130_fd_pr__nfet_01v8          L=0.5     W=64      nf=8      ad=9.28   as=11.6   pd=66.32  ps=82.9
-XMN2  s2      ng      nr      vss     sky130_fd_pr__nfet_01v8          L=1       W=80      nf=16     ad=11.6   as=13.05  pd=84.64  ps=95.22            $ four times XMN1
-XRC   nr      vss     vss             sky130_fd_pr__res_high_po_5p73   L=175                                                                           $ 9.99 kOhm, the filter's strip width
+XMK2  pg      ncg     s2      vss     sky130_fd_pr__nfet_01v8          L=0.5     W=128     nf=16     ad=18.56  as=20.88  pd=132.64 ps=149.22
+XMN2  s2      ng      nr      vss     sky130_fd_pr__nfet_01v8          L=1       W=160     nf=32     ad=23.2   as=24.65  pd=169.28 ps=179.86           $ eight times XMN1
+XRC   nr      vss     vss             sky130_fd_pr__res_high_po_5p73   L=258.5                                                                         $ 14.7 kOhm, the filter's strip width
 
 * ------------------------------------------------------------------------------
 * Start-up from IREF
@@ -43,7 +50,7 @@ XRC   nr      vss     vss             sky130_fd_pr__res_high_po_5p73   L=175    
 
 XMR   iref    iref    vss     vss     sky130_fd_pr__nfet_01v8          L=2       W=10      nf=2      ad=1.45   as=2.9    pd=10.58  ps=21.16
 XMS1  sx      iref    vss     vss     sky130_fd_pr__nfet_01v8          L=8       W=1       nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58             $ IREF/40
-XMS2  sx      pg      vdd     vdd     sky130_fd_pr__pfet_01v8          L=4       W=5       nf=1      ad=1.45   as=1.45   pd=10.58  ps=10.58            $ a quarter of the core current
+XMS2  sx      pg      vdd     vdd     sky130_fd_pr__pfet_01v8          L=4       W=2.5     nf=1      ad=0.725  as=0.725  pd=5.58   ps=5.58             $ an eighth of the core current
 XMIP  sk      sx      vdd     vdd     sky130_fd_pr__pfet_01v8          L=0.5     W=1       nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMIN  sk      sx      vss     vss     sky130_fd_pr__nfet_01v8          L=0.15    W=0.42    nf=1      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMKA  pg      sk      nk      vss     sky130_fd_pr__nfet_01v8          L=0.15    W=1       nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -91,7 +98,7 @@ XMBP  rdy     rst     vdd     vdd     sky130_fd_pr__pfet_01v8          L=0.5    
 XMBN  rdy     rst     vss     vss     sky130_fd_pr__nfet_01v8          L=0.15    W=0.5     nf=1      ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------------------
-* Outputs, each a copy of XMK1 and XMN1, ota1 last on the lines
+* Outputs, copies of XMK1 and XMN1, ota1 last on the lines
 * ------------------------------------------------------------------------------
 
 XMC6  ib_cm1  ncg     n6      vss     sky130_fd_pr__nfet_01v8          L=0.5     W=16      nf=2      ad=2.32   as=4.64   pd=16.58  ps=33.16
@@ -112,7 +119,9 @@ XMC3  ib_ota3 ncg     n3      vss     sky130_fd_pr__nfet_01v8          L=0.5    
 XMM3  n3      ng      vss     vss     sky130_fd_pr__nfet_01v8          L=1       W=20      nf=4      ad=2.9    as=4.35   pd=21.16  ps=31.74
 XMC2  ib_ota2 ncg     n2      vss     sky130_fd_pr__nfet_01v8          L=0.5     W=16      nf=2      ad=2.32   as=4.64   pd=16.58  ps=33.16
 XMM2  n2      ng      vss     vss     sky130_fd_pr__nfet_01v8          L=1       W=20      nf=4      ad=2.9    as=4.35   pd=21.16  ps=31.74
-XMC1  ib_ota1 ncg     n1      vss     sky130_fd_pr__nfet_01v8          L=0.5     W=16      nf=2      ad=2.32   as=4.64   pd=16.58  ps=33.16
-XMM1  n1      ng      vss     vss     sky130_fd_pr__nfet_01v8          L=1       W=20      nf=4      ad=2.9    as=4.35   pd=21.16  ps=31.74
+* ib_ota1, a copy of XMK2, XMN2 and XRC
+XMC1  ib_ota1 ncg     n1      vss     sky130_fd_pr__nfet_01v8          L=0.5     W=128     nf=16     ad=18.56  as=20.88  pd=132.64 ps=149.22
+XMM1  n1      ng      r1      vss     sky130_fd_pr__nfet_01v8          L=1       W=160     nf=32     ad=23.2   as=24.65  pd=169.28 ps=179.86
+XRM1  r1      vss     vss             sky130_fd_pr__res_high_po_5p73   L=258.5                                                                         $ as XRC
 
 .ends bias
