@@ -2521,13 +2521,20 @@ integrator 1 extracted) gives the figures below at each corner's best code.
      - -1.0%
 
 The Q spans 5.497 to 5.597 (1.8% of 5.556) against 5.486 to 5.644 (2.8%) in the last whole
-sign-off run, and the ripple 1.022 to 1.070 dB. On the same state the noise bench gives 184.1
-uV at tt (184.2 before), the compression bench 0.090 dB at slow_cold (0.072), the wake-up
-37.6 us and the startup row 5.91 mV at slow_cold (38.05 us and 5.91 mV), each from ``signoff
-sim`` at that corner with ``--samples 0``. The model bench, with every OTA's wt scaled by the
-code, agrees with the transistors within 0.11% of edge and 0.41% of Q at every corner (0.09%
-and 0.35% before). The in-place gain of OTA1 and OTA2 is
-69.27 dB or more and the worst fit 1.83% (OTA5, slow_hot).
+sign-off run, and the ripple 1.022 to 1.070 dB. On the same state the noise bench gives 184.1 uV
+at tt (184.2 before), the compression bench 0.090 dB at slow_cold (0.072), the wake-up 37.6 us
+and the startup row 5.91 mV at slow_cold (38.05 us and 5.91 mV), each from ``signoff sim`` at
+that corner with ``--samples 0``. The model bench, with every OTA's wt scaled by the code,
+agrees with the transistors within 0.11% of edge and 0.41% of Q at every corner (0.09% and 0.35%
+before). The function, wake-up, startup, THD, supply and drift rows, run at their own corners
+with ``--samples 0``, are met, and the largest changes from the last whole sign-off run are in
+the temperature drift (1.068 against 1.098 dB) and the power-down current (13.4 against 13.0
+nA).
+
+With ten fixed-seed mismatch samples (``--samples 10``) the ripple spans 1.032 to 1.167 dB at
+tt, 1.044 to 1.177 dB at fast_cold and 1.016 to 1.214 dB at slow_hot (1.019 to 1.316, 1.043 to
+1.373 and 1.029 to 1.308 before), and the edge at tt 245.8 to 248.0 kHz. The in-place gain of
+OTA1 and OTA2 is 69.27 dB or more and the worst fit 1.83% (OTA5, slow_hot).
 
 9.4 Loop margins
 ----------------
