@@ -63,7 +63,7 @@ OMEGA_R1 = RANGE_FACTOR * OMEGA
 INPLACE_R1_CSV = "design/inplace_figures_r1.csv"
 # rise of each OTA's in-place wt in range 1, from its range bit on the Miller
 # capacitors; chosen on the in-place loop margins (design notes, section 9.2)
-MILLER_RISE = [1.5, 1.5, 1.5, 1.5, 1.5]
+MILLER_RISE = [1.35, 1.3, 1.3, 1.25, 1.5]
 # range switch of one module, one fifth of the bits' width per farad: lead at
 # the range-0 edge with its Ron in series with the three-quarter part, and the
 # junction it leaves on the summing side of the module in both ranges
