@@ -80,7 +80,7 @@ def fixture(servo):
     if not all(any(name.startswith("XR1%d" % k) for name in feedback) for k in range(2, 6)):
         raise MeasureError("integ1.sp: a feedback resistor of x2 to x5 is missing")
 
-    common = {"vcm": "vcm", "en": "en", "enb": "enb", "rst": "rst", "t2": "t2", "t1": "t1",
+    common = {"vcm": "vcm", "en": "en", "enb": "enb", "rst": "rst", "cmok": "0", "t2": "t2", "t1": "t1",
               "t0": "t0", "vdd": "vdd", "vss": "0"}
     lines = ["* bias block as in the top cell",
              "Xbias     iref en enb rdy rstout ib1 ib2 ib3 ib4 ib5 ic1 ic2 ic3 ic4 ic5 vdd 0 bias"]

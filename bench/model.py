@@ -109,7 +109,7 @@ def integrating_branches(ohms):
     Integrator 1 also holds R11 from each output to a summing node, whose
     conductance (OHMS) is taken out of Y."""
     off = {"vcm": "vmid", "bias_ota": "vdd", "bias_cm": "vdd", "en": "0", "enb": "vdd",
-           "rst": "0", "t2": "t2", "t1": "t1", "t0": "t0", "vdd": "vdd", "vss": "0"}
+           "rst": "0", "cmok": "0", "t2": "t2", "t1": "t1", "t0": "t0", "vdd": "vdd", "vss": "0"}
     branches = {k: {} for k in range(1, 6)}
     for code in spice.CODES:
         bits = [("{vdd}" if code >> bit & 1 else "0") for bit in (2, 1, 0)]

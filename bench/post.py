@@ -2,7 +2,7 @@
 # ==============================================================================
 # post.py              Figures of the transient benches from their raw files
 # ==============================================================================
-"""python3 bench/post.py function|wakeup|thd, run by signoff after the deck."""
+"""python3 bench/post.py function|wakeup|rewake|thd, run by signoff after the deck."""
 
 import os
 import sys
@@ -22,6 +22,7 @@ WINDOW = (60e-6, 100e-6)
 STEP_V = 0.1
 EXPECTED_GAIN = 33.09 / 34.09
 ENABLE_S = 10e-6
+REWAKE_S = 82e-6
 
 
 def differential(name, extra=()):
@@ -47,13 +48,22 @@ def wakeup():
             "final_error_pct": 100 * abs(final / expected - 1)}
 
 
+def rewake():
+    _, t, v = differential("rewake")
+    final = settle.final_value(t, v)
+    expected = STEP_V * EXPECTED_GAIN
+    return {"settle_us": 1e6 * settle.settle_time(t, v, REWAKE_S, 0.01),
+            "final_mv": 1e3 * final,
+            "final_error_pct": 100 * abs(final / expected - 1)}
+
+
 def thd():
     _, t, v = differential("thd")
     return {"thd_dbc": spectrum.thd_dbc(t, v, 50e3, WINDOW[0], 2)}
 
 
 def main():
-    benches = {"function": function, "wakeup": wakeup, "thd": thd}
+    benches = {"function": function, "wakeup": wakeup, "rewake": rewake, "thd": thd}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         print("usage: post.py %s" % "|".join(benches), file=sys.stderr)
         return 2

@@ -577,19 +577,20 @@ def build_rows(draw, devices, strips):
 
     # CMFB1, error pair and averaging resistors mirrored about the axis
     mos_row("cmfb_p", ["Xcmfb/XS3", "Xcmfb/XM5", "Xcmfb/XMB1", "Xcmfb/XMB2", "Xcmfb/XS1",
-                       "Xcmfb/XM6", "Xcmfb/XS4"])
+                       "Xcmfb/XM6", "Xcmfb/XS4", "Xcmfb/XMD1", "Xcmfb/XMD4"])
     mos_row("cmfb_n", ["Xcmfb/XM3", "Xcmfb/XM1", "Xcmfb/XMB3", "Xcmfb/XS2", "Xcmfb/XM2",
-                       "Xcmfb/XM4"])
+                       "Xcmfb/XM4", "Xcmfb/XMD2", "Xcmfb/XMD3"])
     current = row("cmfb_rc")
     for name in ["Xcmfb/XC1", "Xcmfb/XR1", "Xcmfb/XR3", "Xcmfb/XR2", "Xcmfb/XC2"]:
         place_passive(current, devices, strips, name)
 
     # OTA1, pairs mirrored about the axis
     mos_row("ota_p", ["Xota/XS4", "Xota/XM5", "Xota/XM3", "Xota/XMB6", "Xota/XMB1",
-                      "Xota/XMB2", "Xota/XMB3", "Xota/XS1", "Xota/XM4", "Xota/XM6", "Xota/XS5"])
-    mos_row("ota_n", ["Xota/XM9", "Xota/XM7", "Xota/XM11", "Xota/XS2", "Xota/XMB4", "Xota/XM0",
-                      "Xota/XM13", "Xota/XMB5", "Xota/XS3", "Xota/XS6", "Xota/XM12", "Xota/XM8",
-                      "Xota/XM10"])
+                      "Xota/XMB2", "Xota/XMB8", "Xota/XMB3", "Xota/XS1", "Xota/XM4",
+                      "Xota/XM6", "Xota/XS5"])
+    mos_row("ota_n", ["Xota/XM9", "Xota/XM31", "Xota/XM7", "Xota/XM11", "Xota/XS2", "Xota/XMB4",
+                      "Xota/XMB7", "Xota/XM0", "Xota/XM13", "Xota/XMB5", "Xota/XS3", "Xota/XS6",
+                      "Xota/XM12", "Xota/XM8", "Xota/XM32", "Xota/XM10"])
     for name, pattern in (("pair_top", "ABBA"), ("pair_bottom", "BAAB")):
         current = row(name)
         pair = {"A": current.units("Xota/XM1", 4), "B": current.units("Xota/XM2", 4)}

@@ -5,22 +5,32 @@
 .subckt dhoflf vdd vss inp inn outp outn vcm iref en t2 t1 t0
 
 * bias, enable and ready
-Xbias     iref en enb rdy rst ib1 ib2 ib3 ib4 ib5 ic1 ic2 ic3 ic4 ic5 vdd vss
+Xbias     iref en enb rdy rstbias ib1 ib2 ib3 ib4 ib5 ic1 ic2 ic3 ic4 ic5 vdd vss
 +         bias
+
+* reset release
+* The reset switches let go only when the bias is ready and every CMFB has
+* released cmok, so that the integrators start from zero with their output
+* common modes near VCM. The pull-up conducts only while a CMFB holds the line.
+XMUP      cmok    enb     vdd     vdd     sky130_fd_pr__pfet_01v8          L=8       W=0.42    nf=1      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMRA      rst     rdy     vdd     vdd     sky130_fd_pr__pfet_01v8          L=0.15    W=2       nf=1      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMRB      rst     cmok    vdd     vdd     sky130_fd_pr__pfet_01v8          L=0.15    W=2       nf=1      ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMRC      rst     rdy     rn      vss     sky130_fd_pr__nfet_01v8          L=0.15    W=1       nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMRD      rn      cmok    vss     vss     sky130_fd_pr__nfet_01v8          L=0.15    W=1       nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * integrators, output is x5
 * Each OTA output (oxp, oxn) is a port of its own and is joined to the
 * integrator output here, so that a loop probe can sit between them.
 Xint1     inp inn x2p x2n x3p x3n x4p x4n outp outn x1p x1n x1p x1n s1p s1n
-+         vcm ib1 ic1 en enb rst t2 t1 t0 vdd vss                integ1
++         vcm ib1 ic1 en enb rst cmok t2 t1 t0 vdd vss                integ1
 Xint2     x2p x2n x2p x2n s2p s2n
-+         vcm ib2 ic2 en enb rst t2 t1 t0 vdd vss                integ2
++         vcm ib2 ic2 en enb rst cmok t2 t1 t0 vdd vss                integ2
 Xint3     x3p x3n x3p x3n s3p s3n
-+         vcm ib3 ic3 en enb rst t2 t1 t0 vdd vss                integ3
++         vcm ib3 ic3 en enb rst cmok t2 t1 t0 vdd vss                integ3
 Xint4     x4p x4n x4p x4n s4p s4n
-+         vcm ib4 ic4 en enb rst t2 t1 t0 vdd vss                integ4
++         vcm ib4 ic4 en enb rst cmok t2 t1 t0 vdd vss                integ4
 Xint5     outp outn outp outn s5p s5n
-+         vcm ib5 ic5 en enb rst t2 t1 t0 vdd vss                integ5
++         vcm ib5 ic5 en enb rst cmok t2 t1 t0 vdd vss                integ5
 
 * chain resistors, crossed
 XR2P      x1p  s2p  vss sky130_fd_pr__res_high_po W=5.73 L=204.78 $ 11.69k

@@ -4,11 +4,11 @@
 * The input resistor sits in the top-level network. Summing node sumn feeds
 * outp and sump feeds outn.
 
-.subckt integ3 outp outn oxp oxn sump sumn vcm bias_ota bias_cm en enb rst t2 t1 t0 vdd vss
+.subckt integ3 outp outn oxp oxn sump sumn vcm bias_ota bias_cm en enb rst cmok t2 t1 t0 vdd vss
 
 * amplifier and common-mode loop
 Xota      sump sumn oxp  oxn  cmc bias_ota en enb t2 t1 t0 vdd vss ota3
-Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb2
+Xcmfb     outp outn vcm cmc bias_cm en enb cmok vdd vss               cmfb2
 
 * capacitor, two modules a side, each behind its own series resistor
 XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=5.50   $ 385 ohm, from the in-place OTA figures (design file)

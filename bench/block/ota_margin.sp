@@ -19,7 +19,7 @@ Vcm   vcm  0    {vdd/2}
 * The bias pins carry ibscale times the nominal 5 uA, as a bias that tracks
 * the resistors gives at the corners (0.7 at slow_cold, 1.4 at fast_hot).
 Xota2 vcm vcm op2 on2 cmc2 bo2 en enb vdd 0 ota2
-Xcm2  op2 on2 vcm cmc2 bc2 en enb vdd 0 cmfb2
+Xcm2  op2 on2 vcm cmc2 bc2 en enb 0 vdd 0 cmfb2
 Ibo2  bo2  0    {5u*ibscale}
 Ibc2  bc2  0    {5u*ibscale}
 Rlp21 op2 vcm 4.332k
@@ -28,7 +28,7 @@ Rlp22 op2 vcm 14.9k
 Rln22 on2 vcm 14.9k
 
 Xota3 vcm vcm op3 on3 cmc3 bo3 en enb 0 vdd vdd vdd 0 ota3
-Xcm3  op3 on3 vcm cmc3 bc3 en enb vdd 0 cmfb2
+Xcm3  op3 on3 vcm cmc3 bc3 en enb 0 vdd 0 cmfb2
 Ibo3  bo3  0    {5u*ibscale}
 Ibc3  bc3  0    {5u*ibscale}
 Rlp31 op3 vcm 7.508k
@@ -37,7 +37,7 @@ Rlp32 op3 vcm 14.92k
 Rln32 on3 vcm 14.92k
 
 Xota4 vcm vcm op4 on4 cmc4 bo4 en enb vdd 0 ota4
-Xcm4  op4 on4 vcm cmc4 bc4 en enb vdd 0 cmfb2
+Xcm4  op4 on4 vcm cmc4 bc4 en enb 0 vdd 0 cmfb2
 Ibo4  bo4  0    {5u*ibscale}
 Ibc4  bc4  0    {5u*ibscale}
 Rlp41 op4 vcm 12.6k

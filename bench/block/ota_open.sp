@@ -22,7 +22,7 @@ Ep1   ip1  vcm  d1  0  0.5
 En1   in1  vcm  d1  0  -0.5
 * Miller bits of OTA1 at code 3, like the integrating capacitor below
 Xota1 ip1 in1 op1 on1 cmc1 bo1 en enb 0 vo1 vo1 vo1 0 ota1
-Xcm1  op1 on1 vcm cmc1 bc1 en enb vc1 0 cmfb1
+Xcm1  op1 on1 vcm cmc1 bc1 en enb 0 vc1 0 cmfb1
 Ibo1  bo1  0    5u
 Ibc1  bc1  0    5u
 * The integrating capacitor ends on a copy of the summing node, which
@@ -59,7 +59,7 @@ Vd2   d2   0    dc 0 ac 1
 Ep2   ip2  vcm  d2  0  0.5
 En2   in2  vcm  d2  0  -0.5
 Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb vo2 0 ota2
-Xcm2  op2 on2 vcm cmc2 bc2 en enb vc2 0 cmfb2
+Xcm2  op2 on2 vcm cmc2 bc2 en enb 0 vc2 0 cmfb2
 Ibo2  bo2  0    5u
 Ibc2  bc2  0    5u
 Cfp2  op2  sp2  40p
@@ -84,7 +84,7 @@ Vd3   d3   0    dc 0 ac 1
 Ep3   ip3  vcm  d3  0  0.5
 En3   in3  vcm  d3  0  -0.5
 Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb 0 vo3 vo3 vo3 0 ota3
-Xcm3  op3 on3 vcm cmc3 bc3 en enb vc3 0 cmfb2
+Xcm3  op3 on3 vcm cmc3 bc3 en enb 0 vc3 0 cmfb2
 Ibo3  bo3  0    5u
 Ibc3  bc3  0    5u
 Cfp3  op3  sp3  40p
@@ -109,7 +109,7 @@ Vd4   d4   0    dc 0 ac 1
 Ep4   ip4  vcm  d4  0  0.5
 En4   in4  vcm  d4  0  -0.5
 Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb vo4 0 ota4
-Xcm4  op4 on4 vcm cmc4 bc4 en enb vc4 0 cmfb2
+Xcm4  op4 on4 vcm cmc4 bc4 en enb 0 vc4 0 cmfb2
 Ibo4  bo4  0    5u
 Ibc4  bc4  0    5u
 Cfp4  op4  sp4  40p
@@ -134,7 +134,7 @@ Vd5   d5   0    dc 0 ac 1
 Ep5   ip5  vcm  d5  0  0.5
 En5   in5  vcm  d5  0  -0.5
 Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb vo5 0 ota5
-Xcm5  op5 on5 vcm cmc5 bc5 en enb vc5 0 cmfb2
+Xcm5  op5 on5 vcm cmc5 bc5 en enb 0 vc5 0 cmfb2
 Ibo5  bo5  0    5u
 Ibc5  bc5  0    5u
 Cfp5  op5  sp5  20p

@@ -20,7 +20,7 @@ Vd    d    0    0
 Ep1   ip1  vcm  d    0  {0.5*scale1}
 En1   in1  vcm  d    0  {-0.5*scale1}
 Xota1 ip1 in1 op1 on1 cmc1 bo1 en enb 0 vdd vdd vdd 0 ota1
-Xcm1  op1 on1 vcm cmc1 bc1 en enb vdd 0 cmfb1
+Xcm1  op1 on1 vcm cmc1 bc1 en enb 0 vdd 0 cmfb1
 Ibo1  bo1  0    5u
 Ibc1  bc1  0    5u
 Rlp11 op1 vcm 8.494k
@@ -34,7 +34,7 @@ Rln12 on1 vcm 15.92k
 Ep2   ip2  vcm  d    0  {0.5*scale2}
 En2   in2  vcm  d    0  {-0.5*scale2}
 Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb vdd 0 ota2
-Xcm2  op2 on2 vcm cmc2 bc2 en enb vdd 0 cmfb2
+Xcm2  op2 on2 vcm cmc2 bc2 en enb 0 vdd 0 cmfb2
 Ibo2  bo2  0    5u
 Ibc2  bc2  0    5u
 Rlp21 op2 vcm 4.712k
@@ -48,7 +48,7 @@ Rln22 on2 vcm 15.92k
 Ep3   ip3  vcm  d    0  {0.5*scale3}
 En3   in3  vcm  d    0  {-0.5*scale3}
 Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb 0 vdd vdd vdd 0 ota3
-Xcm3  op3 on3 vcm cmc3 bc3 en enb vdd 0 cmfb2
+Xcm3  op3 on3 vcm cmc3 bc3 en enb 0 vdd 0 cmfb2
 Ibo3  bo3  0    5u
 Ibc3  bc3  0    5u
 Rlp31 op3 vcm 8.166k
@@ -62,7 +62,7 @@ Rln32 on3 vcm 15.92k
 Ep4   ip4  vcm  d    0  {0.5*scale4}
 En4   in4  vcm  d    0  {-0.5*scale4}
 Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb vdd 0 ota4
-Xcm4  op4 on4 vcm cmc4 bc4 en enb vdd 0 cmfb2
+Xcm4  op4 on4 vcm cmc4 bc4 en enb 0 vdd 0 cmfb2
 Ibo4  bo4  0    5u
 Ibc4  bc4  0    5u
 Rlp41 op4 vcm 13.71k
@@ -76,7 +76,7 @@ Rln42 on4 vcm 57.30k
 Ep5   ip5  vcm  d    0  {0.5*scale5}
 En5   in5  vcm  d    0  {-0.5*scale5}
 Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb vdd 0 ota5
-Xcm5  op5 on5 vcm cmc5 bc5 en enb vdd 0 cmfb2
+Xcm5  op5 on5 vcm cmc5 bc5 en enb 0 vdd 0 cmfb2
 Ibo5  bo5  0    5u
 Ibc5  bc5  0    5u
 Rlp51 op5 vcm 35.99k
