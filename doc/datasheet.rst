@@ -90,8 +90,10 @@ from it in eight ways.
   resistor. One static 3-bit code tunes all five integrators together against the spread of
   the poly resistors and the MIM capacitors.
 - **Ready-gated reset.** Reset switches short every integrating capacitor while EN is low and
-  open only when the bias block's ready level rises, after a replica of OTA1's bias has
-  settled. The filter then starts from zero states, which makes the wake-up repeatable.
+  open only when the bias block's ready level has risen, after a replica of OTA1's bias has
+  settled, and every CMFB has released the shared common-mode line, with its output common
+  mode near VCM. The filter then starts from zero states with its loops closed, which makes
+  the wake-up repeatable.
 - **Bias that tracks the resistors.** The bias block is a beta multiplier on a res_high_po
   strip of the filter's width, started from IREF, so every OTA input pair's transconductance
   follows the filter's resistors: gm R spreads +-3.7% over the corners against +-20.7% for a
@@ -181,8 +183,12 @@ reported at the same code.
 While EN is 0 every OTA and CMFB is off with its outputs at high impedance, IREF is pulled to
 VSS, and the reset switches hold every integrator capacitor shorted. The inputs then see no
 path to a rail. When EN rises, IREF starts the bias core, and the ready level rises only
-after a lagged replica of the bias lines has reached 0.9 of an unlagged tap. The reset
-switches open on ready, and the filter settles from zero states.
+after a lagged replica of the bias lines has reached 0.9 of an unlagged tap. In every OTA the
+output sinks are biased from a copy of the tail reference, so they turn on after the input
+stage, and the tail is steered into the second-stage gates while the inputs are too low for
+the pair. Each CMFB holds the shared line ``cmok`` low while its output common mode lies more
+than about 30 to 110 mV below VCM (the window depends on the corner). The reset switches open
+when both ready and ``cmok`` are high, and the filter settles from zero states.
 
 4 Blocks
 ========
@@ -203,7 +209,8 @@ The blocks are listed below with their files.
        Miller capacitor is switched like OTA1's. OTA5 drives the 5 pF ADC load.
    * - cmfb1.sp, cmfb2.sp
      - Resistor-averaging continuous-time CMFB with an NMOS-pair error amplifier, powered
-       down with its OTA (16 uA a side for integrator 1, 5 uA for the others).
+       down with its OTA (16 uA a side for integrator 1, 5 uA for the others), and a
+       common-mode ready detector that pulls the shared ``cmok`` line low.
    * - bias.sp
      - Beta-multiplier core on res_high_po with self-biased cascodes, started from IREF,
        whose gm follows the filter resistors; ten cascoded outputs mirrored from the core at

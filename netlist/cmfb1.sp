@@ -30,7 +30,7 @@ XM6    dref  dref  vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=21.7   nf=4   ad=
 * cmok line low. Power-down parks det high, so the line is held until the
 * loop has settled after enable.
 XMD1   det   dref  vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=2.5    nf=1   ad=0.725    as=0.725    pd=5.58     ps=5.58     $ about 2.3 uA at balance
-XMD2   det   nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=9.5    nf=1   ad=2.755    as=2.755    pd=19.58    ps=19.58    $ trips 30 to 110 mV below VCM over the corners
+XMD2   det   nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10.5   nf=1   ad=3.045    as=3.045    pd=21.58    ps=21.58    $ trips 80 to 190 mV below VCM over the corners
 XMD3   cmok  det   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1      nf=1   ad=0.29     as=0.29     pd=2.58     ps=2.58
 XMD4   det   en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29     as=0.29     pd=2.58     ps=2.58
 

@@ -30,7 +30,7 @@ XM6    dref  dref  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=10     nf=1   ad=
 * cmok line low. Power-down parks det high, so the line is held until the
 * loop has settled after enable.
 XMD1   det   dref  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725    as=0.725    pd=5.58     ps=5.58     $ about 1.7 uA at balance
-XMD2   det   nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=7.5    nf=1   ad=2.175    as=2.175    pd=15.58    ps=15.58    $ trips 50 to 105 mV below VCM over the corners
+XMD2   det   nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=8      nf=1   ad=2.32     as=2.32     pd=16.58    ps=16.58    $ trips 70 to 155 mV below VCM over the corners
 XMD3   cmok  det   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1      nf=1   ad=0.29     as=0.29     pd=2.58     ps=2.58
 XMD4   det   en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29     as=0.29     pd=2.58     ps=2.58
 
