@@ -410,8 +410,20 @@ def channel_order(nets):
     return order
 
 
+# The sink reference's mirror gate sits past an empty slot at the far end of a
+# channel. Beside ns or ncas it couples the output common mode into the sinks
+# and costs OTA1 common-mode loop margin.
+APART = ("xota_np",)
+
+
 def channel_tracks(nets):
-    return track_slots(channel_order(nets))
+    slots = track_slots(channel_order([net for net in nets if net not in APART]))
+    index = max(slots.values(), default=-1) + 2
+    for net in APART:
+        if net in nets:
+            slots[net] = index
+            index += 1
+    return slots
 
 
 def wire(draw, rows, extra, ports, trunk_right):
@@ -577,20 +589,19 @@ def build_rows(draw, devices, strips):
 
     # CMFB1, error pair and averaging resistors mirrored about the axis
     mos_row("cmfb_p", ["Xcmfb/XS3", "Xcmfb/XM5", "Xcmfb/XMB1", "Xcmfb/XMB2", "Xcmfb/XS1",
-                       "Xcmfb/XM6", "Xcmfb/XS4", "Xcmfb/XMD1", "Xcmfb/XMD4"])
+                       "Xcmfb/XM6", "Xcmfb/XS4"])
     mos_row("cmfb_n", ["Xcmfb/XM3", "Xcmfb/XM1", "Xcmfb/XMB3", "Xcmfb/XS2", "Xcmfb/XM2",
-                       "Xcmfb/XM4", "Xcmfb/XMD2", "Xcmfb/XMD3"])
+                       "Xcmfb/XM4"])
     current = row("cmfb_rc")
     for name in ["Xcmfb/XC1", "Xcmfb/XR1", "Xcmfb/XR3", "Xcmfb/XR2", "Xcmfb/XC2"]:
         place_passive(current, devices, strips, name)
 
     # OTA1, pairs mirrored about the axis
     mos_row("ota_p", ["Xota/XS4", "Xota/XM5", "Xota/XM3", "Xota/XMB6", "Xota/XMB1",
-                      "Xota/XMB2", "Xota/XMB8", "Xota/XMB3", "Xota/XS1", "Xota/XM4",
-                      "Xota/XM6", "Xota/XS5"])
-    mos_row("ota_n", ["Xota/XM9", "Xota/XM31", "Xota/XM7", "Xota/XM11", "Xota/XS2", "Xota/XMB4",
-                      "Xota/XMB7", "Xota/XM0", "Xota/XM13", "Xota/XMB5", "Xota/XS3", "Xota/XS6",
-                      "Xota/XM12", "Xota/XM8", "Xota/XM32", "Xota/XM10"])
+                      "Xota/XMB2", "Xota/XMB8", "Xota/XMB3", "Xota/XS1", "Xota/XM4", "Xota/XM6", "Xota/XS5"])
+    mos_row("ota_n", ["Xota/XM9", "Xota/XM7", "Xota/XM11", "Xota/XS2", "Xota/XMB4", "Xota/XMB7", "Xota/XM0",
+                      "Xota/XM13", "Xota/XMB5", "Xota/XS3", "Xota/XS6", "Xota/XM12", "Xota/XM8",
+                      "Xota/XM10"])
     for name, pattern in (("pair_top", "ABBA"), ("pair_bottom", "BAAB")):
         current = row(name)
         pair = {"A": current.units("Xota/XM1", 4), "B": current.units("Xota/XM2", 4)}

@@ -2,7 +2,7 @@
 * cmfb1.sp           Common-mode feedback of integrator 1
 * ==============================================================================
 
-.subckt cmfb1 outp outn vcm cmc bias en enb cmok vdd vss
+.subckt cmfb1 outp outn vcm cmc bias en enb vdd vss
 
 * bias reference
 XMB1   bias  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=5      nf=2   ad=0.725   as=1.45    pd=3.08    ps=6.16    $ takes the 5 uA from the bias pin
@@ -23,16 +23,6 @@ XM3    sa    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=64     nf=8   ad=
 XM4    sb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=64     nf=8   ad=9.28    as=11.6    pd=34.32   ps=42.9
 XM5    cmc   cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=21.7   nf=4   ad=3.146   as=4.72    pd=12.01   ps=18.02    $ mirrored by the OTA loads
 XM6    dref  dref  vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=21.7   nf=4   ad=3.146   as=4.72    pd=12.01   ps=18.02
-
-* common-mode ready
-* det rises while the output common mode is well below VCM, when the
-* error pair steers most of its tail into dref, and then pulls the shared
-* cmok line low. Power-down parks det high, so the line is held until the
-* loop has settled after enable.
-XMD1   det   dref  vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=2.5    nf=1   ad=0.725    as=0.725    pd=5.58     ps=5.58     $ about 2.3 uA at balance
-XMD2   det   nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10.5   nf=1   ad=3.045    as=3.045    pd=21.58    ps=21.58    $ trips 80 to 190 mV below VCM over the corners
-XMD3   cmok  det   vss   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1      nf=1   ad=0.29     as=0.29     pd=2.58     ps=2.58
-XMD4   det   en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29     as=0.29     pd=2.58     ps=2.58
 
 * power-down switches
 XS1    bias  en    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=1      nf=1   ad=0.29    as=0.29    pd=2.58    ps=2.58   

@@ -22,7 +22,7 @@ XMRD      rn      cmok    vss     vss     sky130_fd_pr__nfet_01v8          L=0.1
 * Each OTA output (oxp, oxn) is a port of its own and is joined to the
 * integrator output here, so that a loop probe can sit between them.
 Xint1     inp inn x2p x2n x3p x3n x4p x4n outp outn x1p x1n x1p x1n s1p s1n
-+         vcm ib1 ic1 en enb rst cmok t2 t1 t0 vdd vss                integ1
++         vcm ib1 ic1 en enb rst t2 t1 t0 vdd vss                integ1
 Xint2     x2p x2n x2p x2n s2p s2n
 +         vcm ib2 ic2 en enb rst cmok t2 t1 t0 vdd vss                integ2
 Xint3     x3p x3n x3p x3n s3p s3n

@@ -5,11 +5,11 @@
 * (p to sumn) integrates with a minus sign, a crossed one with a plus sign.
 
 .subckt integ1 inp inn x2p x2n x3p x3n x4p x4n x5p x5n outp outn oxp oxn sump sumn
-+ vcm bias_ota bias_cm en enb rst cmok t2 t1 t0 vdd vss
++ vcm bias_ota bias_cm en enb rst t2 t1 t0 vdd vss
 
 * amplifier and common-mode loop
 Xota      sump sumn oxp  oxn  cmc bias_ota en enb t2 t1 t0 vdd vss ota1
-Xcmfb     outp outn vcm cmc bias_cm en enb cmok vdd vss               cmfb1
+Xcmfb     outp outn vcm cmc bias_cm en enb vdd vss               cmfb1
 
 * input, crossed
 XRinP     inp  sump vss sky130_fd_pr__res_high_po_5p73 L=582.02 $ 33.09k, drawn as two strips in series

@@ -7,10 +7,10 @@
 * bias reference
 XMB1   bias  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=5      nf=2   ad=0.725   as=1.45    pd=3.08    ps=6.16         $ takes the 5 uA from the bias pin
 XMB2   nb    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58         $ 2.5 uA into the tail reference
-XMB3   ns    np    vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=4      nf=1   ad=1.16    as=1.16    pd=8.58    ps=8.58          $ 2.5 uA into the sink reference, twice XMB8
+XMB3   ns    np    vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=4      nf=2   ad=0.58    as=1.16    pd=4.58    ps=9.16         $ 2.5 uA into the sink reference, twice XMB8 at its finger width
 XMB4   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10     nf=2   ad=1.45    as=2.9     pd=5.58    ps=11.16
 XMB5   ns    ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
-XMB7   np    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=5      nf=1   ad=1.45    as=1.45    pd=10.58   ps=10.58    $ half the tail reference, so that the sinks follow the tail
+XMB7   np    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=5      nf=1   ad=1.45    as=1.45    pd=10.58   ps=10.58        $ half the tail reference, so that the sinks follow the tail
 XMB8   np    np    vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * input pair
@@ -31,8 +31,6 @@ XM4    gn    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.75 W=142    nf=16  ad=
 * start-up sinks
 XM9    gp    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58        $ 0.5 uA pulls the second stage on while the pair is off
 XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58
-XM31   gp    nb    tail  vss  sky130_fd_pr__nfet_01v8 L=1    W=40     nf=4   ad=5.8     as=8.7     pd=41.16   ps=61.74    $ off while the pair conducts, takes the tail when the inputs are low
-XM32   gn    nb    tail  vss  sky130_fd_pr__nfet_01v8 L=1    W=40     nf=4   ad=5.8     as=8.7     pd=41.16   ps=61.74  
 
 * output stage
 XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=120    nf=12  ad=17.4    as=20.3    pd=63.48   ps=74.06        $ 150 uA at 1.25 uA/sq

@@ -7,11 +7,13 @@
 * bias reference
 XMB1   bias  bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=5      nf=2   ad=0.725   as=1.45    pd=3.08    ps=6.16    $ takes the 5 uA from the bias pin
 XMB2   nb    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ 2.5 uA into the tail reference
-XMB3   ns    np    vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=4      nf=1   ad=1.16    as=1.16    pd=8.58    ps=8.58     $ 2.5 uA into the sink reference, twice XMB8
+XMB3   ns    np    vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=4      nf=2   ad=0.58    as=1.16    pd=4.58    ps=9.16     $ 2.5 uA into the sink reference, twice XMB8 at its finger width
 XMB4   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10     nf=2   ad=1.45    as=2.9     pd=5.58    ps=11.16   $ 0.25 uA/sq, weak inversion like the tail
 XMB5   ns    ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 0.6 uA/sq sets the output sinks
 XMB7   np    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=5      nf=1   ad=1.45    as=1.45    pd=10.58   ps=10.58    $ half the tail reference, so that the sinks follow the tail
 XMB8   np    np    vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMB9   na    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58     $ 2 uA into a gate level of the start-up pair's own
+XMB10  na    na    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58    $ nb's density; nb itself would couple the tail node into the tail gate
 
 * input pair
 XM1    xp    inp   tail  vss  sky130_fd_pr__nfet_01v8 L=1.5  W=105    nf=10  ad=15.225  as=18.27   pd=55.4    ps=66.48   $ 0.28 uA/sq, long for flicker noise
@@ -31,8 +33,8 @@ XM4    gn    cmc   vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=40     nf=4   ad=
 * start-up sinks
 XM9    gp    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58   $ 0.5 uA pulls the second stage on while the pair is off
 XM10   gn    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=8      nf=1   ad=2.32    as=2.32    pd=16.58   ps=16.58  
-XM31   gp    nb    tail  vss  sky130_fd_pr__nfet_01v8 L=1    W=20     nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16    $ off while the pair conducts, takes the tail when the inputs are low
-XM32   gn    nb    tail  vss  sky130_fd_pr__nfet_01v8 L=1    W=20     nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16  
+XM31   gp    na    tail  vss  sky130_fd_pr__nfet_01v8 L=1    W=20     nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16    $ off while the pair conducts, takes the tail when the inputs are low
+XM32   gn    na    tail  vss  sky130_fd_pr__nfet_01v8 L=1    W=20     nf=2   ad=2.9     as=5.8     pd=20.58   ps=41.16  
 
 * output stage
 XM5    outp  gp    vdd   vdd  sky130_fd_pr__pfet_01v8 L=0.5  W=44     nf=4   ad=6.38    as=9.57    pd=23.16   ps=34.74     $ 60 uA at rest

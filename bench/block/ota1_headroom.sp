@@ -23,7 +23,7 @@ Vt0   t0   0    {vdd*(code - 2*floor(code/2))}
 * OTA1 and CMFB1 with the resistors of the filter on the outputs
 * ------------------------------------------------------------------------------
 Xota1 vcm vcm op on cmc bo en enb t2 t1 t0 vdd 0 ota1
-Xcm1  op on vcm cmc bc en enb 0 vdd 0 cmfb1
+Xcm1  op on vcm cmc bc en enb vdd 0 cmfb1
 Ibo   bo   0    {5u*ibscale}
 Ibc   bc   0    {5u*ibscale}
 Rlp1  op   vcm  7.81k

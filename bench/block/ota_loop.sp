@@ -16,7 +16,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota1
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb1
+Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb1
 Ibo   bo   0    5u
 Ibc   bc   0    5u
 Cfp   lp   inn  {80p*cscale}

@@ -22,7 +22,7 @@ Ep1   ip1  vcm  d1  0  0.5
 En1   in1  vcm  d1  0  -0.5
 * Miller bits of OTA1 at code 3, like the integrating capacitor below
 Xota1 ip1 in1 op1 on1 cmc1 bo1 en enb 0 vo1 vo1 vo1 0 ota1
-Xcm1  op1 on1 vcm cmc1 bc1 en enb 0 vc1 0 cmfb1
+Xcm1  op1 on1 vcm cmc1 bc1 en enb vc1 0 cmfb1
 Ibo1  bo1  0    5u
 Ibc1  bc1  0    5u
 * The integrating capacitor ends on a copy of the summing node, which

@@ -20,7 +20,7 @@ Vop1  op1  vcm  0
 Von1  on1  vcm  0
 * every Miller bit of OTA1 selected, so that each bit switch and its well are biased
 Xota1 ip1 in1 op1 on1 cmc1 bo1 en enb vo1 vo1 vo1 vo1 0 ota1
-Xcm1  op1 on1 vcm cmc1 bo1c en enb 0 vc1 0 cmfb1
+Xcm1  op1 on1 vcm cmc1 bo1c en enb vc1 0 cmfb1
 Vo2   vo2  0    {vdd}
 Vc2   vc2  0    {vdd}
 Vip2  ip2  vcm  0

@@ -20,7 +20,7 @@ Vd    d    0    0
 Ep1   ip1  vcm  d    0  {0.5*scale1}
 En1   in1  vcm  d    0  {-0.5*scale1}
 Xota1 ip1 in1 op1 on1 cmc1 bo1 en enb 0 vdd vdd vdd 0 ota1
-Xcm1  op1 on1 vcm cmc1 bc1 en enb 0 vdd 0 cmfb1
+Xcm1  op1 on1 vcm cmc1 bc1 en enb vdd 0 cmfb1
 Ibo1  bo1  0    5u
 Ibc1  bc1  0    5u
 Rlp11 op1 vcm 8.494k
