@@ -10,7 +10,7 @@ XMB2   nb    bias  vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2.5    nf=1   ad=
 XMB3   ns    np    vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=4      nf=2   ad=0.58    as=1.16    pd=4.58    ps=9.16         $ 2.5 uA into the sink reference, twice XMB8 at its finger width
 XMB4   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=10     nf=2   ad=1.45    as=2.9     pd=5.58    ps=11.16
 XMB5   ns    ns    vss   vss  sky130_fd_pr__nfet_01v8 L=0.5  W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
-XMB7   np    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=5      nf=1   ad=1.45    as=1.45    pd=10.58   ps=10.58        $ half the tail reference, so that the sinks follow the tail
+XMB7   np    nb    vss   vss  sky130_fd_pr__nfet_01v8 L=1    W=5.2    nf=1   ad=1.508   as=1.508   pd=10.98   ps=10.98        $ just over half the tail reference, which keeps the sink current of before at slow_cold
 XMB8   np    np    vdd   vdd  sky130_fd_pr__pfet_01v8 L=1    W=2      nf=1   ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * input pair
