@@ -11,7 +11,7 @@ CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all characterise late-bias predistort layout model model-sweeps model-noise model-thd test unit signoff design clean
+.PHONY: all characterise late-bias rewake predistort layout model model-sweeps model-noise model-thd test unit signoff design clean
 
 all: characterise
 
@@ -63,6 +63,10 @@ characterise: $(VENV)/ready layout model
 late-bias: $(VENV)/ready
 	signoff sim $(CONFIG) wakeup --corner tt --samples 0
 	python3 bench/late_bias.py
+
+# wake-up after 2 us of power-down from a settled state, against the wakeup bench
+rewake: $(VENV)/ready layout
+	signoff sim $(CONFIG) wakeup rewake --corner tt,slow_cold --samples 0
 
 # in-place OTA figures at every corner, then the predistortion to draw
 predistort: $(VENV)/ready

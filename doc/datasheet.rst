@@ -91,9 +91,9 @@ from it in eight ways.
   the poly resistors and the MIM capacitors.
 - **Ready-gated reset.** Reset switches short every integrating capacitor while EN is low and
   open only when the bias block's ready level has risen, after a replica of OTA1's bias has
-  settled, and every CMFB has released the shared common-mode line, with its output common
-  mode near VCM. The filter then starts from zero states with its loops closed, which makes
-  the wake-up repeatable.
+  settled, and the CMFBs of integrators 2 to 5 have released the shared common-mode line,
+  each with its output common mode near VCM. The filter then starts from zero states with
+  its loops closed, which makes the wake-up repeatable.
 - **Bias that tracks the resistors.** The bias block is a beta multiplier on a res_high_po
   strip of the filter's width, started from IREF, so every OTA input pair's transconductance
   follows the filter's resistors: gm R spreads +-3.7% over the corners against +-20.7% for a
@@ -184,11 +184,12 @@ While EN is 0 every OTA and CMFB is off with its outputs at high impedance, IREF
 VSS, and the reset switches hold every integrator capacitor shorted. The inputs then see no
 path to a rail. When EN rises, IREF starts the bias core, and the ready level rises only
 after a lagged replica of the bias lines has reached 0.9 of an unlagged tap. In every OTA the
-output sinks are biased from a copy of the tail reference, so they turn on after the input
-stage, and the tail is steered into the second-stage gates while the inputs are too low for
-the pair. Each CMFB holds the shared line ``cmok`` low while its output common mode lies more
-than about 30 to 110 mV below VCM (the window depends on the corner). The reset switches open
-when both ready and ``cmok`` are high, and the filter settles from zero states.
+output sinks are biased from a copy of the tail reference, so they turn on with the input
+stage, and in OTA2 to OTA5 the tail is steered into the second-stage gates while the inputs
+are too low for the pair. The CMFBs of integrators 2 to 5 hold the shared line ``cmok`` low
+while their output common mode lies more than about 70 to 155 mV below VCM (the window
+depends on the corner). The reset switches open when both ready and ``cmok`` are high, and
+the filter settles from zero states.
 
 4 Blocks
 ========
@@ -209,8 +210,8 @@ The blocks are listed below with their files.
        Miller capacitor is switched like OTA1's. OTA5 drives the 5 pF ADC load.
    * - cmfb1.sp, cmfb2.sp
      - Resistor-averaging continuous-time CMFB with an NMOS-pair error amplifier, powered
-       down with its OTA (16 uA a side for integrator 1, 5 uA for the others), and a
-       common-mode ready detector that pulls the shared ``cmok`` line low.
+       down with its OTA (16 uA a side for integrator 1, 5 uA for the others); cmfb2 also
+       holds a common-mode ready detector that pulls the shared ``cmok`` line low.
    * - bias.sp
      - Beta-multiplier core on res_high_po with self-biased cascodes, started from IREF,
        whose gm follows the filter resistors; ten cascoded outputs mirrored from the core at

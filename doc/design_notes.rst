@@ -114,6 +114,143 @@ about 3 us before the common-mode loops bring the outputs back to VCM. The row h
 sink bias that follows the first stage, would keep the outputs near VCM. Both change the OTA
 cells, and the gain in wake-up is bounded by the 9 us between slow_cold and tt.
 
+1.10 Reset held for the common mode
+-----------------------------------
+
+The wake-up of section 1.9 was read again with every integrator output saved (wakeup bench,
+slow_cold, integrator 1 extracted). Every output common mode fell below 0.2 V 1.7 us after
+EN, while the reset switches were still closed. The sink references are charged from the
+bias pin in 0.4 us, but the tail reference of OTA1 charges 8 pF of tail gate from 2.5 uA and
+needs about 1.5 us, and in OTA2 to OTA5 the CMFB balances the loads against the tail before
+the drivers are on. Ready released the reset at 3.75 us with every output still at VSS, and
+the common modes came back at different times, from 4.0 us (x2) to 6.6 us (x1), with the
+loops open. The differential output then peaked at 131 mV against 97.3 mV final, where a
+clean start gives about 107 mV, and the wake-up read 38.05 us against 27.8 us for the same
+run with integrator 1 on its schematic, so the time followed a kick that nothing set.
+
+The changes are listed below.
+
+=============================  =====================================================
+Change                         Devices
+=============================  =====================================================
+Sinks with the tail            XMB7, XMB8 in every OTA: the sink reference (XMB3)
+                               mirrors a copy of the tail reference instead of the
+                               bias pin, so the sinks turn on with the tail
+Tail into gp and gn            XM31, XM32 in OTA2 to OTA5, gated from their own
+                               level na (XMB9, XMB10): off while the pair conducts,
+                               they take the tail current into gp and gn when the
+                               inputs are too low for the pair
+Common-mode ready              XMD1 to XMD4 in CMFB2 pull the shared line cmok low
+                               while the output common mode is well below VCM; in
+                               the top cell XMUP pulls cmok up only while a CMFB
+                               holds it, and XMRA to XMRD release rst only when both
+                               rdy and cmok are high
+=============================  =====================================================
+
+Each detector compares a copy of the error pair's dref branch with a copy of the CMFB tail
+reference, so its trip point is set by width ratios, about 70 to 155 mV below VCM over the
+corners (DC sweep of CMFB2 with 5 uA of bias). No DC current flows in power-down, where det
+is parked high and cmok low. The window is wide on purpose, because a narrow one can hold
+the reset for good (see below).
+
+Several variants were simulated and not kept. They are listed below with what they cost.
+
+==========================================  ===============================================
+Variant                                     Result
+==========================================  ===============================================
+Start-up pair gated from nb                 Tail node coupled into the tail gate through
+                                            the pair's gate capacitance: integrator 2's
+                                            common-mode margin 57.4 degrees against 59.6
+                                            without the pair (loop bench, fast_hot,
+                                            schematic); 59.1 with its own level na
+Start-up pair and detector in the core      Integrator 1's common-mode margin 49.5 degrees
+                                            at fast_hot code 0 against 55.1 (extracted);
+                                            the detector alone 51.5, through 38 fF from
+                                            its det track to avg
+Tail reference of OTA1 doubled              Integrator 1's common mode settled 70 mV below
+                                            VCM at slow_cold and stayed there (CMFB1 tails
+                                            at 83 mV of VDS); the first detector window,
+                                            about 75 mV there, held the reset for good
+Sink mirror of 2 um and 4 um fingers        20% less sink current (1.345 mA at tt), 51.7
+                                            degrees differential at fast_cold (start-up
+                                            pairs then on nb)
+==========================================  ===============================================
+
+Integrator 1 therefore has no detector, and OTA1 changes only in its sink reference. In
+reset its output is tied through the summing resistors (2.4 kOhm in all) to the other
+outputs, so it follows them back to VCM. The copy of OTA1's tail reference is 4% over half
+(XMB7 5.2 um), because at exactly half the output stage ran 3% below its former current at
+slow_cold and integrator 1's differential margin there fell from 63.67 to 63.00 degrees.
+
+The slow_cold waveform before and after is compared below (wakeup bench, integrator 1
+extracted, times after EN).
+
+=======================================  ==================  ==================
+Event                                    Before              After
+=======================================  ==================  ==================
+Output common modes below 0.2 V          1.7 to 6.6 us       2.08 to 2.65 us
+Lowest output common mode                0.00 V              0.01 V (x5)
+Last output 50 mV away from VCM          8.9 us              3.55 us (x5)
+rdy rises                                3.77 us             3.57 us
+Reset released (rst falls)               3.75 us             3.57 us
+Differential output at release           0.2 mV              1 mV
+Peak differential output after release   131.3 mV            107.4 mV
+Time to 1%                               38.05 us            29.55 us
+=======================================  ==================  ==================
+
+The outputs still dip for about 0.5 us at slow_cold (integrator 1 to 0.13 V), because the
+CMFBs of OTA2 to OTA5 balance the loads against the tail with gp and gn at VDD. The reset
+holds the integrators through the dip, and the last output (x5) is back within 50 mV of VCM
+just before ready. The integrator cells of 2 to 5 gain the port cmok; integrator 1 keeps its
+ports, and the drawn core passes DRC and LVS with OTA1's two new devices.
+
+The wake-up at every corner is given below, in us to 1% (wakeup bench, integrator 1
+extracted; before from the whole sign-off run of 3fd84c2, slow_cold reproduced).
+
+==========  ======  =========  ========  =========  ========
+Figure      tt      slow_cold  slow_hot  fast_cold  fast_hot
+==========  ======  =========  ========  =========  ========
+Before      25.22   38.05      34.88     22.34      18.44
+After       22.83   29.55      29.06     17.63      18.45
+==========  ======  =========  ========  =========  ========
+
+A wake-up after 2 us of power-down from a settled state (rewake bench) now settles as one
+after a long power-down. The figures are given below, in us to 1%.
+
+==========  ==============  ==============  ==============  ==============
+Corner      wakeup before   rewake before   wakeup after    rewake after
+==========  ==============  ==============  ==============  ==============
+tt          25.22           22.92           22.83           22.91
+slow_cold   38.05           36.24           29.55           29.53
+==========  ==============  ==============  ==============  ==============
+
+The rows that the change could move were run again, each with ``signoff sim`` at the corners
+shown and integrator 1 extracted. They are compared below with the whole sign-off run.
+
+==========================  ==========  ====================  ====================
+Row                         Corners     Before                After
+==========================  ==========  ====================  ====================
+stability_dm (degrees)      tt          60.18                 61.02
+stability_dm                slow_cold   63.67                 63.72
+stability_dm                slow_hot    64.55                 65.28
+stability_dm                fast_cold   55.62                 56.47
+stability_dm                fast_hot    56.82                 57.97
+stability_cm (degrees)      tt          56.00                 56.95
+stability_cm                slow_cold   54.72                 56.35
+stability_cm                slow_hot    54.54                 56.23
+stability_cm                fast_cold   56.28                 56.64
+stability_cm                fast_hot    55.07                 55.63
+startup (mV)                all five    0.54 to 7.48          0.52 to 7.24
+active_current (mA)         tt          1.515                 1.571
+powerdown_current (uA)      fast_hot    0.013                 0.014
+ready_mismatch (us)         slow_cold   3.423 to 3.695        3.423 to 3.695
+wakeup_final (%)            all five    0.06 to 0.65          0.06 to 0.65
+==========================  ==========  ====================  ====================
+
+The least margins stay with integrator 1, as before. The start-up pairs and detectors take
+about 1 degree of common-mode margin from integrators 2 to 4 at fast_hot (58.6 against 59.8
+for integrator 2), which stays above integrator 1's.
+
 2 Simulation
 ============
 

@@ -101,7 +101,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fail
 pending list.
 
 `make late-bias` repeats the wake-up run at tt with the bias of OTA1 held off for 5 us after
-EN, outside sign-off. `make model` compiles the Verilog-A model of the filter with OpenVAF,
+EN, outside sign-off. `make rewake` runs the wake-up bench and the same wake-up after 2 us of
+power-down from a settled active state, at tt and slow_cold. `make model` compiles the Verilog-A model of the filter with OpenVAF,
 and `make model-sweeps` runs the model bench at every corner, with every tuning code and the
 step response at every code, outside sign-off. `make model-noise` and `make model-thd` run
 `bench/model_runs.py` on the model at every corner, for the output noise spectrum and for THD
