@@ -410,9 +410,9 @@ def channel_order(nets):
     return order
 
 
-# The sink reference's mirror gate sits past an empty slot at the far end of a
-# channel. Beside ns or ncas it couples the output common mode into the sinks
-# and costs OTA1 common-mode loop margin.
+# The gate of the sink reference's mirror (np) is a weak node, so its track sits
+# past an empty slot at the far end of a channel. Its drops inside the rows still
+# couple about 70 fF each to ns and ncas.
 APART = ("xota_np",)
 
 
