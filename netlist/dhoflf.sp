@@ -9,9 +9,10 @@ Xbias     iref en enb rdy rstbias ib1 ib2 ib3 ib4 ib5 ic1 ic2 ic3 ic4 ic5 vdd vs
 +         bias
 
 * reset release
-* The reset switches let go only when the bias is ready and every CMFB has
-* released cmok, so that the integrators start from zero with their output
-* common modes near VCM. The pull-up conducts only while a CMFB holds the line.
+* The reset switches let go only when the bias is ready and the CMFBs of
+* integrators 2 to 5 have released cmok, so that the integrators start from
+* zero with their output common modes near VCM. The pull-up conducts only
+* while a CMFB holds the line.
 XMUP      cmok    enb     vdd     vdd     sky130_fd_pr__pfet_01v8          L=8       W=0.42    nf=1      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMRA      rst     rdy     vdd     vdd     sky130_fd_pr__pfet_01v8          L=0.15    W=2       nf=1      ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMRB      rst     cmok    vdd     vdd     sky130_fd_pr__pfet_01v8          L=0.15    W=2       nf=1      ad=0.58   as=0.58   pd=4.58   ps=4.58

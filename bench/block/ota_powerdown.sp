@@ -21,6 +21,7 @@ Von1  on1  vcm  0
 * every Miller bit of OTA1 selected, so that each bit switch and its well are biased
 Xota1 ip1 in1 op1 on1 cmc1 bo1 en enb vo1 vo1 vo1 vo1 0 ota1
 Xcm1  op1 on1 vcm cmc1 bo1c en enb vc1 0 cmfb1
+
 Vo2   vo2  0    {vdd}
 Vc2   vc2  0    {vdd}
 Vip2  ip2  vcm  0
@@ -29,6 +30,7 @@ Vop2  op2  vcm  0
 Von2  on2  vcm  0
 Xota2 ip2 in2 op2 on2 cmc2 bo2 en enb vo2 0 ota2
 Xcm2  op2 on2 vcm cmc2 bo2c en enb 0 vc2 0 cmfb2
+
 Vo3   vo3  0    {vdd}
 Vc3   vc3  0    {vdd}
 Vip3  ip3  vcm  0
@@ -37,6 +39,7 @@ Vop3  op3  vcm  0
 Von3  on3  vcm  0
 Xota3 ip3 in3 op3 on3 cmc3 bo3 en enb 0 vo3 vo3 vo3 0 ota3
 Xcm3  op3 on3 vcm cmc3 bo3c en enb 0 vc3 0 cmfb2
+
 Vo4   vo4  0    {vdd}
 Vc4   vc4  0    {vdd}
 Vip4  ip4  vcm  0
@@ -45,6 +48,7 @@ Vop4  op4  vcm  0
 Von4  on4  vcm  0
 Xota4 ip4 in4 op4 on4 cmc4 bo4 en enb vo4 0 ota4
 Xcm4  op4 on4 vcm cmc4 bo4c en enb 0 vc4 0 cmfb2
+
 Vo5   vo5  0    {vdd}
 Vc5   vc5  0    {vdd}
 Vip5  ip5  vcm  0
@@ -53,6 +57,7 @@ Vop5  op5  vcm  0
 Von5  on5  vcm  0
 Xota5 ip5 in5 op5 on5 cmc5 bo5 en enb vo5 0 ota5
 Xcm5  op5 on5 vcm cmc5 bo5c en enb 0 vc5 0 cmfb2
+
 .control
 set num_threads=1
 tran 10n 2u
