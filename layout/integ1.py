@@ -410,8 +410,20 @@ def channel_order(nets):
     return order
 
 
+# The gate of the sink reference's mirror (np) is a weak node, so its track sits
+# past an empty slot at the far end of a channel. Its drops inside the rows still
+# couple about 70 fF each to ns and ncas.
+APART = ("xota_np",)
+
+
 def channel_tracks(nets):
-    return track_slots(channel_order(nets))
+    slots = track_slots(channel_order([net for net in nets if net not in APART]))
+    index = max(slots.values(), default=-1) + 2
+    for net in APART:
+        if net in nets:
+            slots[net] = index
+            index += 1
+    return slots
 
 
 def wire(draw, rows, extra, ports, trunk_right):
@@ -586,8 +598,9 @@ def build_rows(draw, devices, strips):
 
     # OTA1, pairs mirrored about the axis
     mos_row("ota_p", ["Xota/XS4", "Xota/XM5", "Xota/XM3", "Xota/XMB6", "Xota/XMB1",
-                      "Xota/XMB2", "Xota/XMB3", "Xota/XS1", "Xota/XM4", "Xota/XM6", "Xota/XS5"])
-    mos_row("ota_n", ["Xota/XM9", "Xota/XM7", "Xota/XM11", "Xota/XS2", "Xota/XMR1", "Xota/XMB4", "Xota/XMR2", "Xota/XM0",
+                      "Xota/XMB2", "Xota/XMB8", "Xota/XMB3", "Xota/XS1", "Xota/XM4", "Xota/XM6", "Xota/XS5"])
+    mos_row("ota_n", ["Xota/XM9", "Xota/XM7", "Xota/XM11", "Xota/XS2", "Xota/XMR1", "Xota/XMB4", "Xota/XMR2",
+                      "Xota/XMB7", "Xota/XM0",
                       "Xota/XM13", "Xota/XMB5", "Xota/XS3", "Xota/XS6", "Xota/XM12", "Xota/XM8",
                       "Xota/XM10"])
     for name, pattern in (("pair_top", "ABBA"), ("pair_bottom", "BAAB")):

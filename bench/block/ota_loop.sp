@@ -49,7 +49,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota2
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
+Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb2
 Ibo   bo   0    5u
 Ibc   bc   0    5u
 Cfp   lp   inn  {40p*cscale}
@@ -72,7 +72,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota3
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
+Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb2
 Ibo   bo   0    5u
 Ibc   bc   0    5u
 Cfp   lp   inn  {40p*cscale}
@@ -95,7 +95,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota4
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
+Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb2
 Ibo   bo   0    5u
 Ibc   bc   0    5u
 Cfp   lp   inn  {40p*cscale}
@@ -118,7 +118,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota5
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
+Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb2
 Ibo   bo   0    5u
 Ibc   bc   0    5u
 Cfp   lp   inn  {20p*cscale}

@@ -51,7 +51,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota2
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
+Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb2
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)
 Cfp   lp   inn  {40p*cscale}
@@ -74,7 +74,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota3
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
+Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb2
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)
 Cfp   lp   inn  {40p*cscale}
@@ -97,7 +97,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota4
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
+Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb2
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)
 Cfp   lp   inn  {40p*cscale}
@@ -120,7 +120,7 @@ Xota  inp  inn  dp   dn   cmc  bo   en  enb  t2   t1   t0   vdd  0  ota5
 Vt2   t2   0    {vdd*floor(tcode/4)}
 Vt1   t1   0    {vdd*(floor(tcode/2) - 2*floor(tcode/4))}
 Vt0   t0   0    {vdd*(tcode - 2*floor(tcode/2))}
-Xcm   lp   ln   vcm  cmc  bc   en   enb vdd  0    cmfb2
+Xcm   lp   ln   vcm  cmc  bc   en   enb 0 vdd  0    cmfb2
 Bbo   bo   0    I = 5u*tanh(max(v(bo), 0)/50m)
 Bbc   bc   0    I = 5u*tanh(max(v(bc), 0)/50m)
 Cfp   lp   inn  {20p*cscale}
