@@ -2453,7 +2453,8 @@ in-place gain of OTA2 is 74.6 dB or more at every corner.
 ``make predistort`` and ``python3 design/flf.py --apply`` (blend -0.1) change the series
 resistors of the modules as below, in Ohm a module. The summing resistors of integrator 1
 move by less than 0.05% and R2, R4 and R5 by less than 0.2%, and the layout of integrator 1
-was drawn again.
+was drawn again. DRC and LVS of the core pass (``signoff run signoff/core.toml --only
+drc,lvs``), and core_stability reads 55.62 to 64.56 degrees over the corners as before.
 
 .. list-table:: Series resistors a module
    :header-rows: 1
