@@ -11,13 +11,13 @@ Xota      sump sumn oxp  oxn  cmc bias_ota en enb t2 t1 t0 vdd vss ota4
 Xcmfb     outp outn vcm cmc bias_cm en enb cmok vdd vss               cmfb2
 
 * capacitor, two modules a side, each behind its own series resistor
-XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=4.29   $ 316 ohm, from the in-place OTA figures (design file)
+XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=4.30   $ 317 ohm, from the in-place OTA figures (design file)
 XCP1      mp1  outp t2 t1 t0 vdd vss                             tune_cap_est
-XRsP2     sumn mp2  vss sky130_fd_pr__res_high_po W=5.73 L=4.29
+XRsP2     sumn mp2  vss sky130_fd_pr__res_high_po W=5.73 L=4.30
 XCP2      mp2  outp t2 t1 t0 vdd vss                             tune_cap_est
-XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=4.29
+XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=4.30
 XCN1      mn1  outn t2 t1 t0 vdd vss                             tune_cap_est
-XRsN2     sump mn2  vss sky130_fd_pr__res_high_po W=5.73 L=4.29
+XRsN2     sump mn2  vss sky130_fd_pr__res_high_po W=5.73 L=4.30
 XCN2      mn2  outn t2 t1 t0 vdd vss                             tune_cap_est
 
 * reset across each capacitor

@@ -11,9 +11,9 @@ Xota      sump sumn oxp  oxn  cmc bias_ota en enb t2 t1 t0 vdd vss ota5
 Xcmfb     outp outn vcm cmc bias_cm en enb cmok vdd vss               cmfb2
 
 * capacitor, one module a side, each behind its own series resistor
-XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=12.71  $ 794 ohm, from the in-place OTA figures (design file)
+XRsP1     sumn mp1  vss sky130_fd_pr__res_high_po W=5.73 L=12.72  $ 794 ohm, from the in-place OTA figures (design file)
 XCP1      mp1  outp t2 t1 t0 vdd vss                             tune_cap_est
-XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=12.71
+XRsN1     sump mn1  vss sky130_fd_pr__res_high_po W=5.73 L=12.72
 XCN1      mn1  outn t2 t1 t0 vdd vss                             tune_cap_est
 
 * reset across each capacitor
