@@ -61,6 +61,7 @@ SUMMING_PARASITIC_F = 1.5e-12               # switch junctions and wires per sid
 RANGE_FACTOR = 4
 OMEGA_R1 = RANGE_FACTOR * OMEGA
 INPLACE_R1_CSV = "design/inplace_figures_r1.csv"
+RANGE_ONE_BLENDS = np.linspace(-0.5, 1.0, 16)
 # rise of each OTA's in-place wt in range 1, from its range bit on the Miller
 # capacitors; chosen on the in-place loop margins (design notes, section 9.2)
 MILLER_RISE = [1.35, 1.3, 1.3, 1.25, 1.5]
@@ -505,9 +506,18 @@ def range_one(args, figures, coefficients, drive, capacitors, summing):
                                            parasitic[k], OMEGA_R1) for k in range(5)]
         return scale, [v[0] for v in values], [v[1] for v in values]
 
-    (_, r1_ohms, quarters), worst1 = blended_design(one, coefficients, drive, capacitors, summing,
-                                                    args.blend, parasitic, OMEGA_R1,
-                                                    range_one_branch, base)
+    # Rq and the quarter part's trim are range 1's own, so its blend is chosen
+    # for the least worst-corner error of the high Q
+    frequencies = np.logspace(3, 6.3, 1200)
+    search = []
+    for blend in RANGE_ONE_BLENDS:
+        (_, ohms, caps), corner = blended_design(one, coefficients, drive, capacitors, summing,
+                                                 blend, parasitic, OMEGA_R1, range_one_branch, base)
+        worst = max(abs(evaluate(coefficients, drive, caps, one[c], ohms, scale,
+                                 frequencies * RANGE_FACTOR, parasitic, base, OMEGA_R1)[0]
+                        / 5.556 - 1) for c in corners)
+        search.append((worst, blend, ohms, caps, corner))
+    _, blend1, r1_ohms, quarters, worst1 = min(search, key=lambda item: item[0])
 
     # split of each module
     print("\nSplit modules per integrator (per module: Rs, Rq, quarter part, range switch)")
@@ -527,11 +537,11 @@ def range_one(args, figures, coefficients, drive, capacitors, summing):
         print("  %-4d %8.5f %10.1f %10.1f %10.4f %10.3f %10.1f %10.2f" % (
             k + 1, scale[k], rs * modules, rq * modules, drawn_quarter / MODULE_NOMINAL_F,
             drawn_quarter * 1e12, switch * modules, r1_ohms[k] / r0_ohms[k]))
-    print("  Cq/C0 is the drawn quarter part over the module's nominal 20 pF; range-0 design "
-          "worst at %s, range-1 at %s" % (worst0, worst1))
+    print("  Cq/C0 is the drawn quarter part over the module's nominal 20 pF; range 0 blended "
+          "%.2f of the way to %s, range 1 %.2f of the way to %s" % (args.blend, worst0, blend1,
+                                                                  worst1))
 
     # each corner in both ranges
-    frequencies = np.logspace(3, 6.3, 1200)
     print("\nBoth ranges at each corner (ripple to the 3 dB edge of the design)")
     print("  %-24s %8s %8s %9s %10s" % ("case", "high Q", "dQ %", "ripple dB", "edge kHz"))
     rows = []
