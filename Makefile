@@ -6,7 +6,7 @@ CONFIG   := signoff/dhoflf.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BENCHES  := compression model drift loop trim noise function wakeup supply thd startup inplace bias
+BENCHES  := compression model drift loop trim noise function wakeup rewake supply thd startup inplace bias
 CORNERS  := tt slow_cold slow_hot fast_cold fast_hot
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)

@@ -2979,3 +2979,357 @@ degrees. The least differential margin of integrators 2, 4 and 5 is 59.1 degrees
 (integrator 4, fast_cold, code 0) and the least common-mode one 57.6 (integrator 2,
 fast_hot). Integrators 1 and 3 read as before within 0.2 degrees, so stability_dm stays at
 55.62 (integrator 1, fast_cold, code 0) and stability_cm at 54.51 (integrator 1, slow_hot).
+
+10 Second range on paper
+========================
+
+10.1 Design file
+----------------
+
+RANGE = 1 is to move the ripple edge to 1 MHz with the same response and the same resistors.
+``design/flf.py`` now carries the range before any module is split. Each module becomes a
+quarter part, always connected, and a three-quarter part behind a range switch on the
+summing-node side; both keep their bits in the ratio (60 + 7 code)/80. A series resistor Rs sits
+ahead of both parts and Rq in the quarter part alone. With the resistors held at their range-0
+values, the design file solves the branch that makes each integrator ideal at 1 MHz from the
+range-1 in-place figures, the same equation as the range-0 predistortion with the conductance
+scale fixed. The real part of that branch is Rs + Rq, and its capacitance sets the quarter
+part's trim. To first order in w R C range 0 then sees Rs + (Ron C3^2 + Rq Cq^2)/C^2, where Ron
+is the range switch in series with the three-quarter part C3, so Rs and Rq follow from the two
+ranges' series resistances. The range switch is counted as 0.44 mrad of lead at 250 kHz and
+0.25 pF of junction a module behind Rs in both ranges, one fifth of the bits' width per farad.
+The quarter part's own parasitic is taken as a quarter of the drawn module's until the split
+module is drawn and extracted. Range 1's blend between the corner mean of 1/A and the worst
+corner is its own, chosen for the least worst-corner error of the high Q; range 0 keeps -0.1.
+
+10.2 Miller factors from the in-place loop margins
+--------------------------------------------------
+
+The rise k of each OTA's wt in range 1 was chosen from in-place loop margins, not from a
+target. ``design/range_study.py`` copies the project into ``build/range_study``, puts every
+integrating capacitor plate at a quarter of its capacitance (solved from the kit's area and
+perimeter terms) and each OTA's Miller plates at 1/k, checks that the patched values reached
+the simulated netlist, and runs the loop and inplace benches there through signoff with
+integrator 1 on its schematic, since the layout is not scaled. Integrator 1's extracted margin
+is estimated by adding the range-0 difference between its extracted and schematic loops at the
+same corner and code: -13.5 to -15.0 degrees differential and -4.5 to -7.5 common mode.
+Integrators 2 to 5 read within 0.8 degrees either way.
+
+On the circuit before the tracking of section 9 (fixed Miller capacitors on OTA2, OTA4 and
+OTA5), one k for every OTA gave the least differential margins below at fast_cold, the worst
+corner, in degrees (integrator 1 extracted by estimate).
+
+.. list-table:: Least differential margin at fast_cold against one k for every OTA
+   :header-rows: 1
+
+   * - k
+     - Int 1
+     - Int 2
+     - Int 3
+     - Int 4
+     - Int 5
+   * - 1 (range 0, extracted)
+     - 55.6
+     - 63.8
+     - 57.9
+     - 62.8
+     - 75.5
+   * - 1
+     - 66.5
+     - 74.7
+     - 72.2
+     - 72.6
+     - 80.2
+   * - 1.25
+     - 56.2
+     - 62.7
+     - 60.9
+     - 62.4
+     - 72.8
+   * - 1.5
+     - 47.6
+     - 51.2
+     - 50.2
+     - 53.3
+     - 66.7
+   * - 2
+     - 33.7
+     - 31.4
+     - 30.6
+     - 38.1
+     - 57.1
+   * - 3
+     - 15.0
+     - 4.3
+     - 0.7
+     - 16.1
+     - 44.0
+
+The margins fall by 35 to 40 degrees per unit of k, so the fourfold rise of the first plan is
+far out of reach, as DR26 found. On the merged filter (every OTA tracking, OTA1 at 9 pF, the
+tail replicas of section 11) the factors 1.35, 1.3, 1.3, 1.25 and 1.5 for OTA1 to OTA5 were
+chosen as the largest that keep about 58 degrees. The runs at fast_cold and fast_hot gave the
+least differential margins below (``python3 design/range_study.py --range 1 --miller ...
+--corners fast_cold fast_hot --benches loop``).
+
+.. list-table:: Range-1 least differential / common-mode margin, fast_cold and fast_hot
+   :header-rows: 1
+
+   * - Miller factors, OTA1 to OTA5
+     - Int 1 (schematic)
+     - Int 2
+     - Int 3
+     - Int 4
+     - Int 5
+   * - 1.35, 1.5, 1.3, 1.5, 1.9
+     - 71.6 / 55.6
+     - 49.0 / 41.8
+     - 58.9 / 56.7
+     - 50.1 / 44.9
+     - 51.3 / 50.2
+   * - 1.35, 1.3, 1.3, 1.3, 1.5
+     - 71.6 / 55.6
+     - 58.4 / 45.4
+     - 58.9 / 56.6
+     - 57.6 / 48.7
+     - 59.1 / 58.2
+   * - 1.35, 1.15, 1.3, 1.15, 1.6
+     - 71.6 / 55.7
+     - 65.8 / 48.4
+     - 58.8 / 56.6
+     - 63.7 / 51.8
+     - 56.9 / 56.1
+   * - 1.35, 1.1, 1.3, 1.1, 1.5
+     - 71.6 / 55.7
+     - 68.2 / 49.5
+     - 58.8 / 56.5
+     - 65.9 / 52.9
+     - 59.1 / 58.2
+
+Integrator 1's 71.6 degrees on its schematic is about 58 extracted. OTA4 takes 1.25, between
+57.6 at 1.3 and 63.7 at 1.15. With tracking the worst code is 0 at the fast corners, where
+the Miller capacitance is 0.75 of Cc0, so the tracking OTAs take smaller factors than on the
+fixed capacitors. The common-mode margin of integrator 2 falls to 45.4 degrees at 1.3, at the
+45-degree floor; the CMFB degeneration that rises with the Miller factor (DR27) is not built
+yet and is what restores it. The range-1 figures at these factors, every corner at its range-0
+best code (which the range-1 trim of the copy also picks) and fitted to 2 MHz, are in
+``design/inplace_figures_r1.csv``. OTA1's p2 there is 22 to 25 MHz against 4 MHz in range 0,
+because the quarter capacitance no longer loads the output.
+
+10.3 High-pair Q in range 1
+---------------------------
+
+With the range-0 figures of the filter before this section's changes and every wt raised 1.5
+times, the design file put the range-1 high Q at 5.289 to 6.018, far outside 5.389 to 5.723,
+and found OTA1's spread of wt/w0 the larger cause: with OTA2, OTA4 and OTA5 following OTA3 and
+OTA1's spread cut from 1.153 to 1.049 the window became 5.472 to 5.654 (``python3
+design/flf.py`` on e5b7b3d, its table against OTA1's spread). Lowering OTA1's input
+capacitance for a larger k would have bought less: one k of 4 for every OTA gave 5.447 to
+5.719 on the same figures. Sections 9 and 11 therefore cut the spreads first.
+
+On the merged filter (``python3 design/flf.py`` on this state, range-0 figures of ``make
+predistort`` with integrator 1 extracted, range-1 figures of 10.2 on its schematic) the two
+ranges read as below at each corner's best code.
+
+.. list-table:: Design file, both ranges
+   :header-rows: 1
+
+   * - Corner
+     - Range 0 Q
+     - Range 0 ripple (dB)
+     - Range 1 Q
+     - Range 1 ripple (dB)
+     - Range 1 edge (kHz)
+   * - tt
+     - 5.559
+     - 1.027
+     - 5.517
+     - 1.070
+     - 999.2
+   * - slow_cold
+     - 5.622
+     - 1.108
+     - 5.696
+     - 1.265
+     - 999.5
+   * - slow_hot
+     - 5.508
+     - 1.024
+     - 5.403
+     - 1.106
+     - 996.2
+   * - fast_cold
+     - 5.576
+     - 1.031
+     - 5.561
+     - 1.143
+     - 1000.0
+   * - fast_hot
+     - 5.509
+     - 1.026
+     - 5.402
+     - 1.140
+     - 995.0
+
+On paper the range-1 high Q stays within 5.389 to 5.723 at every corner, by 0.013 at slow_hot
+and fast_hot. The split values a module are Rs of 240, 205, 310, 253 and 666 Ohm, Rq of 708,
+760, 1107, 954 and 2053 Ohm and quarter parts of 0.234 to 0.248 of the module for integrators
+1 to 5, with range 1 blended 0.2 of the way to slow_cold. OTA1's remaining spread of 1.077 is
+the largest term: at 1.038 the window would be 5.473 to 5.655. The margin is thin, and the
+figures carry assumptions that the built range will test: integrator 1 on its schematic in
+range 1 against extracted in range 0, the quarter part's parasitic taken as a quarter of the
+module's, and the range switch's Ron spread over the corners not modelled (DR29 estimates
+0.15% of Q).
+
+11 Tail references at the tail's VDS
+====================================
+
+11.1 Cause of OTA1's residual spread
+------------------------------------
+
+With the tracking bias and the switched Miller capacitors, OTA1's in-place wt/w0 still spread
+1.15 to 1 over the corners, slow_cold lowest. An operating point of the bias block with OTA1 and
+CMFB1 (bias pin from the bias block, the filter's loads on the outputs, each corner's best
+code, a scratch deck on the kit's corner headers) shows why. The tail reference XMB4 was a
+diode at a VDS of about 0.5 V while the tail XM0 sat at 0.156 V at slow_cold and 0.383 V at
+fast_hot, so channel-length modulation set the mirror ratio.
+
+.. list-table:: OTA1 tail against its bias pin current, operating point
+   :header-rows: 1
+
+   * - Corner (code)
+     - Tail VDS (V)
+     - Tail / pin, before
+     - Tail / pin, replica
+     - gm R, before
+     - gm R, replica
+   * - tt (3)
+     - 0.274
+     - 38.01
+     - 37.85
+     - 35.31
+     - 35.17
+   * - slow_cold (1)
+     - 0.156
+     - 35.81
+     - 37.47
+     - 33.01
+     - 34.42
+   * - slow_hot (0)
+     - 0.222
+     - 37.97
+     - 37.95
+     - 35.23
+     - 35.21
+   * - fast_cold (7)
+     - 0.319
+     - 37.69
+     - 37.59
+     - 34.82
+     - 34.74
+   * - fast_hot (6)
+     - 0.383
+     - 39.27
+     - 38.09
+     - 36.75
+     - 35.73
+
+gm R is the product of one input device's gm and a res_high_po strip of the filter's width;
+the replica columns are with the reference at W 10.5.
+
+11.2 Replica of the pair
+------------------------
+
+The tail reference now has its drain at the tail's level: a half-pair replica (XMR1 and XMR2,
+gates on the two inputs, at the pair's current density) carries the reference current from
+``nb`` into XMB4's drain, and ``nb`` is the gate of both XMB4 and the tail. The replica's source
+follows the tail within 4 mV at every corner. With the inputs on both replica gates a
+differential signal cancels in the replica as it does in the pair. XMB4 is 10.5 um wide instead
+of 10 to keep 190 uA at tt. OTA2 to OTA5 got the same replica at their pairs' density (W 6.75 L
+1.5, and W 9.2 L 2.1 for OTA3). In the drawn core the two replica devices sit beside XMB4 in
+OTA1's NMOS row. DRC in KLayout and Magic and LVS pass
+(``signoff run signoff/core.toml --only drc,lvs``).
+
+The in-place wt of every OTA at each corner's best code is given below in MHz, from the inplace
+bench run on the same corner headers and extracted core before and after (the Miller capacitors
+of 11.3 included in the OTA1 column after).
+
+.. list-table:: In-place wt (MHz) and its spread over the corners
+   :header-rows: 1
+
+   * - Corner
+     - OTA1 before
+     - OTA1 after
+     - OTA2
+     - OTA3
+     - OTA4
+     - OTA5
+   * - tt
+     - 32.99
+     - 29.37
+     - 30.28 / 30.2
+     - 20.69 / 20.61
+     - 25.45 / 25.39
+     - 10.50 / 10.48
+   * - slow_cold
+     - 30.27
+     - 28.24
+     - 28.02 / 29.43
+     - 19.32 / 20.24
+     - 23.63 / 24.75
+     - 9.81 / 10.28
+   * - slow_hot
+     - 33.85
+     - 30.25
+     - 30.68 / 30.74
+     - 20.88 / 20.88
+     - 25.86 / 25.9
+     - 10.71 / 10.72
+   * - fast_cold
+     - 32.89
+     - 29.34
+     - 30.94 / 30.91
+     - 21.32 / 21.28
+     - 25.91 / 25.89
+     - 10.65 / 10.64
+   * - fast_hot
+     - 34.90
+     - 30.29
+     - 31.89 / 30.95
+     - 21.68 / 21.02
+     - 26.70 / 25.96
+     - 10.95 / 10.66
+   * - spread
+     - 1.153
+     - 1.073
+     - 1.138 / 1.052
+     - 1.122 / 1.051
+     - 1.130 / 1.049
+     - 1.117 / 1.043
+
+OTA2 to OTA5 are given before / after, with every OTA tracking (section 9) on both sides. OTA1
+keeps a spread of 1.07 where the others reach 1.05. Its pair runs at 0.16 uA per square
+against the bias core's 0.25, and its gm R still moves 3.8% between slow_cold and fast_hot in
+the operating point above, so the rest is taken to come from the pair's inversion level. That
+was not tried further.
+
+11.3 Miller capacitance of OTA1
+-------------------------------
+
+The core's differential margin at fast_cold, code 0, was 55.62 degrees, and 55.47 with the
+replica (``signoff sim signoff/core.toml core --corner fast_cold``). Cc0 of OTA1 went from 8 to
+9 pF, every plate scaled by the same ratio: 60.18 degrees at fast_cold and 67.67 at slow_cold
+on the extracted core. OTA1's in-place wt at tt falls from 33.0 to 29.4 MHz, which the
+predistortion takes up. In the second range the Miller factor of OTA1 rises with Cc0, so the
+range-1 Miller capacitance and its margin stay as studied (section 10.2).
+
+11.4 Wake-up with the changed OTAs
+----------------------------------
+
+Each change of OTA1 moved the kick that the common mode's return gave the differential output
+before the reset was gated (section 1.10). Without the gated reset, the wake-up at slow_cold
+read 56.9 us with the replica alone, 54.0 us with Cc0 of 9 pF alone and 38.05 us without
+either (``signoff sim signoff/dhoflf.toml wakeup --corner slow_cold``, integrator 1
+extracted), the differential output swinging to +900 mV, -250 mV and +130 mV after the
+reset. With the gated reset merged, the same bench gives 29.66 us at slow_cold and 25.99 us at
+tt before the predistortion was redone.

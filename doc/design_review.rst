@@ -325,12 +325,13 @@ three corners. Range 0 keeps every locked row; the range-1 rows are the project'
      - blocks stability_dm_r1, core_stability, q_high_r1
      - No sink leg. The rise k of each OTA's wt is chosen from the in-place loop margins in
        range 1, and the larger but constant range-1 lag and gain error are absorbed by a
-       series resistor Rq in the quarter part and the quarter part's trim. The design file
-       shows the range-1 Q over the corners against k and against OTA1's wt spread before any
-       module is split (design notes, section 9.1); OTA1's spread is cut by the tail
-       reference replica (section 9.3).
-     - design file output; stability_dm_r1, q_high_r1 and the core's range-1 row once RANGE
-       is built
+       series resistor Rq in the quarter part and the quarter part's trim. The factors 1.35,
+       1.3, 1.3, 1.25 and 1.5 for OTA1 to OTA5 keep about 58 degrees in range 1 (design notes,
+       section 10.2). OTA1's wt spread was cut from 1.15 to 1.08 by a tail reference held at the
+       tail's VDS, and its Miller capacitance raised to 9 pF for 60 degrees in range 0 (section
+       11). On paper the range-1 high Q then spans 5.402 to 5.696 (section 10.3).
+     - design file output and range study runs; stability_dm_r1, q_high_r1 and the core's
+       range-1 row once RANGE is built
    * - DR27
      - OTA1's common-mode loop speeds up with its Miller capacitors: 58.5 degrees today, 27.8
        at a quarter and 45.7 at a half on the fixture.
@@ -344,7 +345,9 @@ three corners. Range 0 keeps every locked row; the range-1 rows are the project'
        through integrator 4.
      - blocks q_high_r1
      - Every OTA tracks: OTA2, OTA4 and OTA5 get Miller capacitors switched by T2..T0 in the
-       integrating capacitors' ratio (design notes, section 9.2).
+       integrating capacitors' ratio, and every OTA's tail reference is held at its tail's
+       VDS: their in-place wt spreads 1.04 to 1.05 to 1 over the corners (design notes,
+       sections 9 and 11).
      - in-place wt/w0 of every OTA at every corner (design notes, section 9.2); q_high
        (own) in range 0; q_high_r1 once RANGE is built
    * - DR29
@@ -361,14 +364,16 @@ three corners. Range 0 keeps every locked row; the range-1 rows are the project'
        outputs at VSS for 3 to 4 us after EN because the class-A sinks were biased before the
        PMOS drivers and only 0.5 uA pulled gp and gn down.
      - risks wakeup_r1
-     - The output sinks follow the tail reference, and the tail is steered into the
-       second-stage gates while the pairs are off (design notes, section 9.4).
+     - The output sinks follow the tail reference, and in OTA2 to OTA5 the tail is steered
+       into the second-stage gates while the pairs are off (design notes, section 1.10). The
+       outputs still dip for about 0.5 us at enable at slow_cold.
      - wakeup row, every corner; wakeup_r1 once RANGE is built
    * - DR31
      - At slow_cold the reset was released at 3.2 us while the outputs were still at VSS;
        the common mode's return kicked the differential output by -190 to -440 mV, so the
        settling followed a kick that nothing controlled (38.8 and 45.6 us in two runs).
      - risks wakeup at the slow corners
-     - The reset holds until the bias is ready and every CMFB reports its output common mode
-       near VCM (design notes, section 9.4).
+     - The reset holds until the bias is ready and the CMFBs of integrators 2 to 5 report
+       their output common modes near VCM (design notes, section 1.10). Integrator 1 has no
+       detector of its own, because one in CMFB1 cost 3.5 degrees of its common-mode margin.
      - wakeup row, every corner; wake-up after a short power-down (own row)
