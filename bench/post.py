@@ -39,22 +39,21 @@ def function():
             "mask_db": min(low + 2.5, 1.0 - low, -50.0 - high)}
 
 
-def wakeup():
-    _, t, v = differential("wakeup")
+def settling(name, enable_s):
+    _, t, v = differential(name)
     final = settle.final_value(t, v)
     expected = STEP_V * EXPECTED_GAIN
-    return {"settle_us": 1e6 * settle.settle_time(t, v, ENABLE_S, 0.01),
+    return {"settle_us": 1e6 * settle.settle_time(t, v, enable_s, 0.01),
             "final_mv": 1e3 * final,
             "final_error_pct": 100 * abs(final / expected - 1)}
+
+
+def wakeup():
+    return settling("wakeup", ENABLE_S)
 
 
 def rewake():
-    _, t, v = differential("rewake")
-    final = settle.final_value(t, v)
-    expected = STEP_V * EXPECTED_GAIN
-    return {"settle_us": 1e6 * settle.settle_time(t, v, REWAKE_S, 0.01),
-            "final_mv": 1e3 * final,
-            "final_error_pct": 100 * abs(final / expected - 1)}
+    return settling("rewake", REWAKE_S)
 
 
 def thd():
