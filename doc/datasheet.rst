@@ -102,9 +102,11 @@ from it in eight ways.
 - **Switched compensation.** The Miller capacitors of every OTA are built from a fixed MIM
   plate and three bits switched by T2..T0 in the ratio of the integrating capacitors,
   Cc(code) = Cc0 (60 + 7 code)/80, with each switch on the low-swing side of its plate. With
-  the tracking bias, wt then follows w0 over code and corners: the in-place wt/w0 of every OTA
-  spreads at most 1.15 to 1 over the corners, against 1.70 to 1.79 with a fixed bias and
-  fixed capacitors. This holds the Q of the high pole pair within 3% of 5.556 at every
+  the tracking bias, wt then follows w0 over code and corners. Each OTA's tail reference
+  has its drain held at the tail's level by a half-pair replica on the OTA's inputs, so the
+  tail mirror keeps its ratio at the low VDS of slow_cold. The in-place wt/w0 of OTA2 to OTA5
+  spreads 1.04 to 1.05 to 1 over the corners and OTA1's 1.08 to 1, against 1.70 to 1.79 with
+  a fixed bias and fixed capacitors. This holds the Q of the high pole pair within 3% of 5.556 at every
   corner on the transistors.
 - **State scaling for noise.** The inner states are scaled up to lower the noise gain from
   OTA1's input to the output at low frequency from 20.9 (every state at 1.8) to 17.7: x2 to
@@ -204,8 +206,9 @@ The blocks are listed below with their files.
    * - ota1.sp to ota5.sp
      - Two-stage Miller OTA, NMOS input pair with input cascode, PMOS loads steered by the
        CMFB, Miller capacitor with a nulling resistor. OTA1 draws 190 uA in its tail at tt
-       (pair 600/1) and has a class-A output stage and Miller capacitors of 6 pF plus bits of
-       0.7, 1.4 and 2.8 pF switched by T2..T0. OTA2 to OTA4 have class-AB output sinks. The
+       (pair 600/1) and has a class-A output stage and Miller capacitors of 6.75 pF plus bits
+       of 0.79, 1.58 and 3.15 pF switched by T2..T0. Every OTA's tail reference sits at its
+       tail's VDS through a half-pair replica on the inputs. OTA2 to OTA4 have class-AB output sinks. The
        Miller capacitors of OTA2 to OTA5 are switched like OTA1's, with Cc0 of 1.8, 2.7, 2.2
        and 5.0 pF. OTA5 drives the 5 pF ADC load.
    * - cmfb1.sp, cmfb2.sp
@@ -233,7 +236,7 @@ The blocks are listed below with their files.
 =================
 
 The table below gives every row of both configurations at every corner, from one whole
-sign-off run, ``.ci/run`` on a clean clone of commit 3fd84c2 (``signoff run
+sign-off run, ``.ci/run`` on a clean clone of commit 96101ab (``signoff run
 signoff/core.toml`` and ``signoff run signoff/dhoflf.toml``). The From column says what was
 simulated: the whole filter with integrator 1 extracted from its layout (parasitic
 capacitance) and the other blocks from their schematics with estimated wire loads and module
@@ -258,34 +261,34 @@ specification and of the project's own rows. Every row is met.
      - at most 60
      - us
      - extracted integ1, rest schematic
-     - 25.22
-     - 38.05
-     - 34.88
-     - 22.34
-     - 18.44
+     - 24.23
+     - 27.45
+     - 30.18
+     - 18.76
+     - 18.42
    * - startup
      - at most 50
      - mV
      - extracted integ1, rest schematic
-     - 0.5417
-     - 5.913
-     - 4.381
-     - 5.881
-     - 7.476
+     - 1.768
+     - 17.7
+     - 3.547
+     - 5.594
+     - 15.59
    * - passband
      - at most 1.5
      - dB
      - extracted integ1, rest schematic
-     - 1.012
-     - 1.094
-     - 1.033
-     - 1.043
+     - 1.016
+     - 1.016
+     - 1.06
+     - 1.075
      - 1.05
    * - passband_mismatch
      - at most 1.5
      - dB
      - extracted integ1, rest schematic
-     - 1.019 to 1.316
+     - 1.033 to 1.179
      - 
      - 
      - 
@@ -295,34 +298,34 @@ specification and of the project's own rows. Every row is met.
      - kHz
      - extracted integ1, rest schematic
      - 247.5
-     - 241.5
-     - 252.8
+     - 241.7
+     - 252.7
      - 252.2
-     - 251.5
+     - 251.6
    * - untuned_edge
      - printed, stretch
      - kHz
      - extracted integ1, rest schematic
      - 247.5
      - 200.9
-     - 188.8
+     - 188.7
      - 335.4
-     - 314.7
+     - 314.8
    * - attenuation_1mhz
      - printed, stretch
      - dB
      - extracted integ1, rest schematic
-     - 76.43
-     - 77.08
-     - 75.33
-     - 76.01
-     - 76.01
+     - 76.3
+     - 77.21
+     - 75.46
+     - 75.66
+     - 75.69
    * - noise
      - at most 200
      - uV
      - extracted integ1, rest schematic
      - 184.2
-     - 172.5
+     - 171.4
      - 
      - 
      - 
@@ -330,8 +333,8 @@ specification and of the project's own rows. Every row is met.
      - at most -60
      - dBc
      - extracted integ1, rest schematic
-     - -82.34
-     - -76.01
+     - -82.69
+     - -76.18
      - 
      - 
      - 
@@ -339,7 +342,7 @@ specification and of the project's own rows. Every row is met.
      - at most 1.6
      - mA
      - extracted integ1, rest schematic
-     - 1.515
+     - 1.565
      - 
      - 
      - 
@@ -352,16 +355,16 @@ specification and of the project's own rows. Every row is met.
      - 
      - 
      - 
-     - 0.01301
+     - 0.01458
    * - temperature_drift
      - at most 1.5, stretch
      - dB
      - extracted integ1, rest schematic
-     - 1.053
-     - 1.098
-     - 1.098
-     - 1.052
-     - 1.052
+     - 1.026
+     - 1.06
+     - 1.06
+     - 1.075
+     - 1.075
    * - function_typical
      - at least 0
      - dB
@@ -376,61 +379,61 @@ specification and of the project's own rows. Every row is met.
      - dB
      - extracted integ1, rest schematic
      - 1.485
-     - 1.35
+     - 1.349
      - 1.323
-     - 1.685
+     - 1.684
      - 1.652
    * - stability_dm
      - at least 55
      - deg
      - extracted integ1, rest schematic
-     - 60.18
-     - 63.67
-     - 64.55
-     - 55.62
-     - 56.82
+     - 65.12
+     - 67.96
+     - 69.52
+     - 57.96
+     - 60.88
    * - stability_cm
      - at least 45
      - deg
      - extracted integ1, rest schematic
-     - 56
-     - 54.72
-     - 54.54
-     - 56.28
-     - 55.07
+     - 53.47
+     - 53.12
+     - 52.96
+     - 52.87
+     - 51.27
    * - model_agreement
      - at most 3
      - %
      - model, extracted integ1, rest schematic
-     - 0.07199
-     - 0.04233
-     - 0.01836
-     - 0.06043
-     - 0.09184
+     - 0.08343
+     - 0.07213
+     - 0.01525
+     - 0.04808
+     - 0.1054
    * - q_high
      - at least 5.389, at most 5.723
      - 
      - extracted integ1, rest schematic
-     - 5.553
-     - 5.644
-     - 5.567
-     - 5.571
-     - 5.486
+     - 5.548
+     - 5.552
+     - 5.495
+     - 5.614
+     - 5.535
    * - model_q
      - at most 1.5
      - %
      - model, extracted integ1, rest schematic
-     - 0.2307
-     - 0.3492
-     - 0.1208
-     - 0.3384
-     - 0.2822
+     - 0.28
+     - 0.3952
+     - 0.139
+     - 0.4329
+     - 0.3362
    * - band_edge_compression
      - at most 0.2
      - dB
      - extracted integ1, rest schematic
      - 
-     - 0.07244
+     - 0.07544
      - 
      - 
      - 
@@ -439,7 +442,7 @@ specification and of the project's own rows. Every row is met.
      - V
      - extracted integ1, rest schematic
      - 
-     - 0.5477
+     - 0.5529
      - 
      - 
      - 
@@ -447,25 +450,34 @@ specification and of the project's own rows. Every row is met.
      - at most 5
      - %
      - extracted integ1, rest schematic
-     - 0.0597
-     - 0.2222
-     - 0.3691
-     - 0.6521
-     - 0.4604
+     - 0.07079
+     - 0.2109
+     - 0.3591
+     - 0.665
+     - 0.4718
+   * - wakeup_short_powerdown
+     - at most 60
+     - us
+     - extracted integ1, rest schematic
+     - 24.14
+     - 31.09
+     - 30.09
+     - 18.7
+     - 18.4
    * - polarity
      - at most 10
      - deg
      - extracted integ1, rest schematic
      - 1.097
-     - 1.124
-     - 1.074
-     - 1.077
-     - 1.077
+     - 1.122
+     - 1.07
+     - 1.08
+     - 1.08
    * - band_edge_mismatch
      - at least 230, at most 270
      - kHz
      - extracted integ1, rest schematic
-     - 245.5 to 247.8
+     - 246.1 to 248
      - 
      - 
      - 
@@ -476,15 +488,15 @@ specification and of the project's own rows. Every row is met.
      - extracted integ1, rest schematic
      - 
      - 
-     - 1.029 to 1.308
-     - 1.043 to 1.373
+     - 1.024 to 1.173
+     - 1.035 to 1.292
      - 
    * - ready_mismatch
      - at most 5
      - us
      - bias block, schematic
      - 
-     - 3.423 to 3.695
+     - 3.381 to 3.66
      - 
      - 
      - 
@@ -492,34 +504,34 @@ specification and of the project's own rows. Every row is met.
      - at least 66
      - dB
      - extracted integ1, rest schematic
-     - 70.59
-     - 71.01
-     - 69.27
-     - 71.59
-     - 69.3
+     - 70.86
+     - 71.22
+     - 69.52
+     - 71.9
+     - 69.55
    * - inplace_fit
      - at most 2
      - %
      - extracted integ1, rest schematic
-     - 1.187
-     - 1.57
-     - 1.851
-     - 0.6896
-     - 0.7916
+     - 1.165
+     - 1.58
+     - 1.826
+     - 0.6729
+     - 0.7682
    * - core_stability
      - at least 55
      - deg
      - extracted core
-     - 60.18
-     - 63.67
-     - 64.55
-     - 55.62
-     - 56.82
+     - 65.34
+     - 67.96
+     - 69.52
+     - 60.86
+     - 62.3
 
 In the same run both configurations signed off (SIGNOFF PASS): for the core, zero DRC errors
 in KLayout and in Magic, an LVS match, core_stability at every corner and the planted layout
 fault caught; for the filter, every row above and both planted faults caught. The whole run
-took 31 minutes 24 s on 8 cores, with 198 minutes of CPU.
+took 42 minutes 37 s on 8 cores, with 289 minutes of CPU.
 
 6 Model
 =======
@@ -575,59 +587,59 @@ leaves out the start-up of the bias and the common-mode loops.
      - fast_cold
      - fast_hot
    * - 0
-     - 331.5 / 5.603 / 14.5
-     - 269.1 / 5.647 / 19.5
-     - 252.8 / 5.560 / 19.1
-     - 448.9 / 5.658 / 11.7
-     - 421.3 / 5.566 / 11.4
+     - 331.4 / 5.539 / 14.5
+     - 269.2 / 5.528 / 17.9
+     - 252.7 / 5.487 / 19.0
+     - 449.1 / 5.595 / 10.7
+     - 421.3 / 5.528 / 11.4
    * - 1
-     - 297.4 / 5.575 / 16.2
-     - 241.4 / 5.624 / 21.7
-     - 226.8 / 5.532 / 21.2
-     - 402.9 / 5.629 / 13.0
-     - 377.9 / 5.539 / 12.7
+     - 297.3 / 5.533 / 16.2
+     - 241.5 / 5.530 / 19.9
+     - 226.6 / 5.482 / 21.2
+     - 402.9 / 5.589 / 12.0
+     - 378.0 / 5.521 / 12.7
    * - 2
-     - 269.0 / 5.550 / 17.9
-     - 218.5 / 5.588 / 22.1
-     - 205.1 / 5.505 / 23.4
-     - 364.5 / 5.604 / 13.2
-     - 341.7 / 5.515 / 14.0
+     - 268.8 / 5.526 / 17.9
+     - 218.4 / 5.515 / 22.0
+     - 205.0 / 5.474 / 23.4
+     - 364.4 / 5.581 / 13.2
+     - 341.7 / 5.514 / 14.1
    * - 3
-     - 247.3 / 5.540 / 19.4
-     - 200.8 / 5.595 / 25.9
-     - 188.5 / 5.500 / 25.5
-     - 335.4 / 5.593 / 14.4
-     - 314.5 / 5.504 / 15.3
+     - 247.3 / 5.533 / 19.4
+     - 200.8 / 5.540 / 24.0
+     - 188.4 / 5.486 / 25.5
+     - 335.3 / 5.587 / 14.4
+     - 314.5 / 5.518 / 15.3
    * - 4
-     - 228.1 / 5.530 / 21.1
-     - 185.1 / 5.578 / 26.0
-     - 173.9 / 5.496 / 27.6
-     - 309.3 / 5.580 / 15.6
-     - 290.0 / 5.491 / 16.5
+     - 228.0 / 5.535 / 21.1
+     - 185.1 / 5.537 / 26.0
+     - 173.8 / 5.495 / 27.6
+     - 309.2 / 5.586 / 15.6
+     - 290.1 / 5.517 / 16.6
    * - 5
-     - 211.4 / 5.515 / 22.7
-     - 171.6 / 5.569 / 28.1
-     - 161.2 / 5.480 / 29.8
-     - 286.8 / 5.565 / 16.8
-     - 268.8 / 5.477 / 17.8
+     - 211.3 / 5.532 / 22.7
+     - 171.6 / 5.540 / 28.0
+     - 161.1 / 5.490 / 29.8
+     - 286.7 / 5.583 / 16.8
+     - 268.9 / 5.514 / 17.8
    * - 6
-     - 197.6 / 5.509 / 24.3
-     - 160.3 / 5.559 / 30.0
-     - 150.6 / 5.479 / 31.9
-     - 268.0 / 5.558 / 17.9
-     - 251.3 / 5.470 / 19.1
+     - 197.5 / 5.536 / 24.3
+     - 160.3 / 5.542 / 30.0
+     - 150.5 / 5.499 / 31.9
+     - 267.9 / 5.586 / 18.0
+     - 251.4 / 5.516 / 19.1
    * - 7
-     - 185.7 / 5.504 / 25.9
-     - 150.6 / 5.567 / 32.0
-     - 141.5 / 5.476 / 34.0
-     - 252.1 / 5.552 / 19.1
-     - 236.3 / 5.464 / 20.3
+     - 185.6 / 5.540 / 25.9
+     - 150.6 / 5.559 / 32.0
+     - 141.4 / 5.506 / 34.0
+     - 252.0 / 5.590 / 19.1
+     - 236.3 / 5.520 / 20.3
 
-Over all eight codes and five corners the model's high-pair Q runs from 5.464 to 5.658,
-within 1.9% of the design's 5.556; before the tracking bias and the switched compensation it
+Over all eight codes and five corners the model's high-pair Q runs from 5.474 to 5.595,
+within 1.5% of the design's 5.556; before the tracking bias and the switched compensation it
 ran from 5.110 to 6.298 (commit bf5e39e). At each corner's best code the model agrees with
-the transistors' fitted Q within 0.35% (model_q), and the transistors' Q runs from 5.486 at
-fast_hot to 5.644 at slow_cold (q_high).
+the transistors' fitted Q within 0.44% (model_q), and the transistors' Q runs from 5.495 at
+slow_hot to 5.614 at fast_cold (q_high).
 
 6.4 Noise and distortion of the model
 -------------------------------------
@@ -646,8 +658,9 @@ over whole periods after 150 us from rest, with 1000 steps a period, and holds o
 only, because the half circuit is odd-symmetric.
 
 The table below gives these runs at every corner, from ``make model-noise`` and ``make
-model-thd``, each on a clean clone of 3fd84c2 (the commit of section 5; 24 and 27 minutes on
-one core). Noise is integrated from 1 kHz to 1 MHz.
+model-thd``, each on a clean clone of 3fd84c2, the commit of an earlier sign-off run (24 and 27
+minutes on one core). They were not run again on the circuit of section 5, in which every OTA
+tracks the code and the tail references follow the tails. Noise is integrated from 1 kHz to 1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -795,14 +808,16 @@ The three plots are written by ``doc/plots.py`` from the runs of the sign-off ru
 
 Every row of the specification is built and run at every corner, the whole filter with the
 extracted core of integrator 1, and every row is met in the sign-off run of section 5
-(``.ci/run`` of 3fd84c2): ``signoff/pending`` is empty. Two figures are met with less margin
-than was aimed at, and are written down here:
+(``.ci/run`` of 96101ab, 250 kHz range). One figure is met with less margin than was aimed at:
+the noise, 184.2 uV at tt and 171.4 uV at slow_cold against 200 uV, where 180 uV was the aim
+for 10% of margin. A larger scale of x1 lowers it and fails the band-edge compression row
+(design notes, sections 7.8 and 7.9). The least differential loop margin is now 57.96 degrees
+(fast_cold) and the core's 60.86, against 55.
 
-- noise: 184.2 uV at tt and 172.5 uV at slow_cold against 200 uV; 180 uV was the aim, for 10%
-  of margin. A larger scale of x1 lowers it and fails the band-edge compression row (design
-  notes, sections 7.8 and 7.9).
-- core_stability and stability_dm: 55.62 degrees at fast_cold against 55, integrator 1 at code
-  0 with its extraction.
+The second range (a 1 MHz ripple edge selected by a pin RANGE) is in design and not built.
+``signoff/pending`` lists its pin and circuits, its rows, the drawn core's range-1 row and
+its planted fault. On paper the design file puts its high-pair Q within 5.389 to 5.723 at
+every corner (design notes, section 10).
 
 The model's THD is 13.2 dB above that of the transistors at 1 Vpp and 50 kHz at tt and 11.8 dB
-at slow_cold (section 6.4), so its distortion figures are pessimistic.
+at slow_cold (section 6.4, runs of 3fd84c2), so its distortion figures are pessimistic.

@@ -3333,3 +3333,87 @@ either (``signoff sim signoff/dhoflf.toml wakeup --corner slow_cold``, integrato
 extracted), the differential output swinging to +900 mV, -250 mV and +130 mV after the
 reset. With the gated reset merged, the same bench gives 29.66 us at slow_cold and 25.99 us at
 tt before the predistortion was redone.
+
+12 Range 0 before and after
+===========================
+
+Range 0 keeps every locked row. The table below compares the whole sign-off runs before this
+work (``.ci/run`` of 3fd84c2, whose figures 4f67f5d repeated) and after it (``.ci/run`` on a
+clean clone of 96101ab, 42 minutes 37 s on 8 cores), with integrator 1 extracted. The after
+column holds every OTA tracking (section 9), the tail replicas and OTA1's 9 pF (section 11),
+the gated reset (section 1.10), the matched OTA1 bias output (section 7.13) and the
+predistortion redone on all of them; the range itself is not built.
+
+.. list-table:: Range 0, before / after
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - passband (dB)
+     - 1.012 / 1.016
+     - 1.094 / 1.016
+     - 1.033 / 1.060
+     - 1.043 / 1.075
+     - 1.050 / 1.050
+   * - band_edge (kHz)
+     - 247.5 / 247.5
+     - 241.5 / 241.7
+     - 252.8 / 252.7
+     - 252.2 / 252.2
+     - 251.5 / 251.6
+   * - q_high
+     - 5.553 / 5.548
+     - 5.644 / 5.552
+     - 5.567 / 5.495
+     - 5.571 / 5.614
+     - 5.486 / 5.535
+   * - stability_dm (deg)
+     - 60.18 / 65.12
+     - 63.67 / 67.96
+     - 64.55 / 69.52
+     - 55.62 / 57.96
+     - 56.82 / 60.88
+   * - stability_cm (deg)
+     - 56.00 / 53.47
+     - 54.72 / 53.12
+     - 54.54 / 52.96
+     - 56.28 / 52.87
+     - 55.07 / 51.27
+   * - core_stability (deg)
+     - 60.18 / 65.34
+     - 63.67 / 67.96
+     - 64.55 / 69.52
+     - 55.62 / 60.86
+     - 56.82 / 62.30
+   * - wakeup (us)
+     - 25.22 / 24.23
+     - 38.05 / 27.45
+     - 34.88 / 30.18
+     - 22.34 / 18.76
+     - 18.44 / 18.42
+
+The mismatch rows, each over ten fixed-seed samples, read as follows before / after:
+passband_mismatch at tt 1.019 to 1.316 / 1.033 to 1.179 dB, band_edge_mismatch at tt 245.5
+to 247.8 / 246.1 to 248.0 kHz, passband_mismatch_worst_corner 1.029 to 1.308 / 1.024 to
+1.173 dB at slow_hot and 1.043 to 1.373 / 1.035 to 1.292 dB at fast_cold, and ready_mismatch
+3.423 to 3.695 / 3.381 to 3.660 us at slow_cold. The high-pair Q spans 5.495 to 5.614 (2.1% of
+5.556) against 5.486 to 5.644 (2.8%), and the worst mismatch sample leaves 0.21 dB of the
+passband row against 0.13 dB.
+
+The least differential margin rose from 55.62 to 57.96 degrees, integrator 3 at fast_cold
+being the least now, and the core's from 55.62 to 60.86. The common-mode margin fell by 1 to
+4 degrees at every corner, to 51.27 at fast_hot against a limit of 45, integrator 1 at code
+0 being the least (its loop bench log at fast_cold and fast_hot). The change was not traced
+to one of the merged parts; the tail replica makes the tail gate, and through the sink
+reference the output sinks, follow the input common mode slightly, which is a candidate. The startup row reads 1.8 to 17.7 mV against 0.5 to 7.5 mV
+before (limit 50 mV), and the active current 1.565 mA against 1.515 (limit 1.6), of which the
+sink references that follow the tail take about 56 uA.
+
+The planted faults crossed_input and chain_r3_slip no longer applied once the gated reset
+added lines to the top cell, because their patches carried the old line numbers and context
+(``git apply --check`` failed on both). They were rewritten against the new top cell with the
+same slips, and the sign-off run above caught both.

@@ -31,46 +31,47 @@ trimmed w0. The inner states x2 to x4 are scaled by 2.3 and x1 by 1.8 for noise.
 
 ## Results
 
-Every row of both sign-off configurations at every corner, from one whole sign-off run:
-`.ci/run` on a clean clone of commit 3fd84c2, 31 minutes 24 s on 8 cores. The From column
-says what was simulated: the whole filter with integrator 1 extracted from its layout (with
-its parasitic capacitance) and the other blocks from their schematics, with estimated wire
-loads and module parasitics; the bias block alone from its schematic; the drawn core alone;
-or the Verilog-A model compared with those transistors. Mismatch rows give the least and
-greatest of ten fixed-seed samples. The datasheet holds the same table. `signoff/pending` is
-empty: every row is met.
+Every row of both sign-off configurations at every corner, in the 250 kHz range, from one
+whole sign-off run: `.ci/run` on a clean clone of commit 96101ab, 42 minutes 37 s on 8 cores.
+The From column says what was simulated: the whole filter with integrator 1 extracted from its
+layout (with its parasitic capacitance) and the other blocks from their schematics, with
+estimated wire loads and module parasitics; the bias block alone from its schematic; the drawn
+core alone; or the Verilog-A model compared with those transistors. Mismatch rows give the
+least and greatest of ten fixed-seed samples. The datasheet holds the same table. Every row is
+met.
 
 | Row | Limit | Unit | From | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| wakeup | at most 60 | us | extracted integ1, rest schematic | 25.22 | 38.05 | 34.88 | 22.34 | 18.44 |
-| startup | at most 50 | mV | extracted integ1, rest schematic | 0.5417 | 5.913 | 4.381 | 5.881 | 7.476 |
-| passband | at most 1.5 | dB | extracted integ1, rest schematic | 1.012 | 1.094 | 1.033 | 1.043 | 1.05 |
-| passband_mismatch | at most 1.5 | dB | extracted integ1, rest schematic | 1.019 to 1.316 |  |  |  |  |
-| band_edge | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 247.5 | 241.5 | 252.8 | 252.2 | 251.5 |
-| untuned_edge | printed, stretch | kHz | extracted integ1, rest schematic | 247.5 | 200.9 | 188.8 | 335.4 | 314.7 |
-| attenuation_1mhz | printed, stretch | dB | extracted integ1, rest schematic | 76.43 | 77.08 | 75.33 | 76.01 | 76.01 |
-| noise | at most 200 | uV | extracted integ1, rest schematic | 184.2 | 172.5 |  |  |  |
-| linearity | at most -60 | dBc | extracted integ1, rest schematic | -82.34 | -76.01 |  |  |  |
-| active_current | at most 1.6 | mA | extracted integ1, rest schematic | 1.515 |  |  |  |  |
-| powerdown_current | at most 1 | uA | extracted integ1, rest schematic |  |  |  |  | 0.01301 |
-| temperature_drift | at most 1.5, stretch | dB | extracted integ1, rest schematic | 1.053 | 1.098 | 1.098 | 1.052 | 1.052 |
+| wakeup | at most 60 | us | extracted integ1, rest schematic | 24.23 | 27.45 | 30.18 | 18.76 | 18.42 |
+| startup | at most 50 | mV | extracted integ1, rest schematic | 1.768 | 17.7 | 3.547 | 5.594 | 15.59 |
+| passband | at most 1.5 | dB | extracted integ1, rest schematic | 1.016 | 1.016 | 1.06 | 1.075 | 1.05 |
+| passband_mismatch | at most 1.5 | dB | extracted integ1, rest schematic | 1.033 to 1.179 |  |  |  |  |
+| band_edge | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 247.5 | 241.7 | 252.7 | 252.2 | 251.6 |
+| untuned_edge | printed, stretch | kHz | extracted integ1, rest schematic | 247.5 | 200.9 | 188.7 | 335.4 | 314.8 |
+| attenuation_1mhz | printed, stretch | dB | extracted integ1, rest schematic | 76.3 | 77.21 | 75.46 | 75.66 | 75.69 |
+| noise | at most 200 | uV | extracted integ1, rest schematic | 184.2 | 171.4 |  |  |  |
+| linearity | at most -60 | dBc | extracted integ1, rest schematic | -82.69 | -76.18 |  |  |  |
+| active_current | at most 1.6 | mA | extracted integ1, rest schematic | 1.565 |  |  |  |  |
+| powerdown_current | at most 1 | uA | extracted integ1, rest schematic |  |  |  |  | 0.01458 |
+| temperature_drift | at most 1.5, stretch | dB | extracted integ1, rest schematic | 1.026 | 1.06 | 1.06 | 1.075 | 1.075 |
 | function_typical | at least 0 | dB | extracted integ1, rest schematic | 1.485 |  |  |  |  |
-| function | at least 0 | dB | extracted integ1, rest schematic | 1.485 | 1.35 | 1.323 | 1.685 | 1.652 |
-| stability_dm | at least 55 | deg | extracted integ1, rest schematic | 60.18 | 63.67 | 64.55 | 55.62 | 56.82 |
-| stability_cm | at least 45 | deg | extracted integ1, rest schematic | 56 | 54.72 | 54.54 | 56.28 | 55.07 |
-| model_agreement | at most 3 | % | model, extracted integ1, rest schematic | 0.07199 | 0.04233 | 0.01836 | 0.06043 | 0.09184 |
-| q_high | at least 5.389, at most 5.723 |  | extracted integ1, rest schematic | 5.553 | 5.644 | 5.567 | 5.571 | 5.486 |
-| model_q | at most 1.5 | % | model, extracted integ1, rest schematic | 0.2307 | 0.3492 | 0.1208 | 0.3384 | 0.2822 |
-| band_edge_compression | at most 0.2 | dB | extracted integ1, rest schematic |  | 0.07244 |  |  |  |
-| inner_swing | printed, stretch | V | extracted integ1, rest schematic |  | 0.5477 |  |  |  |
-| wakeup_final | at most 5 | % | extracted integ1, rest schematic | 0.0597 | 0.2222 | 0.3691 | 0.6521 | 0.4604 |
-| polarity | at most 10 | deg | extracted integ1, rest schematic | 1.097 | 1.124 | 1.074 | 1.077 | 1.077 |
-| band_edge_mismatch | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 245.5 to 247.8 |  |  |  |  |
-| passband_mismatch_worst_corner | at most 1.5 | dB | extracted integ1, rest schematic |  |  | 1.029 to 1.308 | 1.043 to 1.373 |  |
-| ready_mismatch | at most 5 | us | bias block, schematic |  | 3.423 to 3.695 |  |  |  |
-| ota_gain_in_place | at least 66 | dB | extracted integ1, rest schematic | 70.59 | 71.01 | 69.27 | 71.59 | 69.3 |
-| inplace_fit | at most 2 | % | extracted integ1, rest schematic | 1.187 | 1.57 | 1.851 | 0.6896 | 0.7916 |
-| core_stability | at least 55 | deg | extracted core | 60.18 | 63.67 | 64.55 | 55.62 | 56.82 |
+| function | at least 0 | dB | extracted integ1, rest schematic | 1.485 | 1.349 | 1.323 | 1.684 | 1.652 |
+| stability_dm | at least 55 | deg | extracted integ1, rest schematic | 65.12 | 67.96 | 69.52 | 57.96 | 60.88 |
+| stability_cm | at least 45 | deg | extracted integ1, rest schematic | 53.47 | 53.12 | 52.96 | 52.87 | 51.27 |
+| model_agreement | at most 3 | % | model, extracted integ1, rest schematic | 0.08343 | 0.07213 | 0.01525 | 0.04808 | 0.1054 |
+| q_high | at least 5.389, at most 5.723 |  | extracted integ1, rest schematic | 5.548 | 5.552 | 5.495 | 5.614 | 5.535 |
+| model_q | at most 1.5 | % | model, extracted integ1, rest schematic | 0.28 | 0.3952 | 0.139 | 0.4329 | 0.3362 |
+| band_edge_compression | at most 0.2 | dB | extracted integ1, rest schematic |  | 0.07544 |  |  |  |
+| inner_swing | printed, stretch | V | extracted integ1, rest schematic |  | 0.5529 |  |  |  |
+| wakeup_final | at most 5 | % | extracted integ1, rest schematic | 0.07079 | 0.2109 | 0.3591 | 0.665 | 0.4718 |
+| wakeup_short_powerdown | at most 60 | us | extracted integ1, rest schematic | 24.14 | 31.09 | 30.09 | 18.7 | 18.4 |
+| polarity | at most 10 | deg | extracted integ1, rest schematic | 1.097 | 1.122 | 1.07 | 1.08 | 1.08 |
+| band_edge_mismatch | at least 230, at most 270 | kHz | extracted integ1, rest schematic | 246.1 to 248 |  |  |  |  |
+| passband_mismatch_worst_corner | at most 1.5 | dB | extracted integ1, rest schematic |  |  | 1.024 to 1.173 | 1.035 to 1.292 |  |
+| ready_mismatch | at most 5 | us | bias block, schematic |  | 3.381 to 3.66 |  |  |  |
+| ota_gain_in_place | at least 66 | dB | extracted integ1, rest schematic | 70.86 | 71.22 | 69.52 | 71.9 | 69.55 |
+| inplace_fit | at most 2 | % | extracted integ1, rest schematic | 1.165 | 1.58 | 1.826 | 0.6729 | 0.7682 |
+| core_stability | at least 55 | deg | extracted core | 65.34 | 67.96 | 69.52 | 60.86 | 62.3 |
 
 Both configurations are signed off in this run (SIGNOFF PASS). The core configuration has
 DRC in KLayout and Magic, LVS, extraction, core_stability at every corner and the planted
@@ -78,6 +79,11 @@ layout fault; the filter's has every row above and its two planted faults (cross
 pins of integrator 1, caught by wakeup_final, and R3 drawn 3.8% short, caught by q_high).
 The noise meets its 200 uV limit with 8% of margin at tt, against the 10% aimed at (design
 notes, section 7.9).
+
+The second range, a 1 MHz ripple edge selected by a pin RANGE, is in design and not built:
+`signoff/pending` lists its pin, rows, drawn core and planted fault. The design file
+(`design/flf.py`) and the range study (`design/range_study.py`) give its values on paper
+(design notes, section 10).
 
 ## Use
 
