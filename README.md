@@ -92,8 +92,8 @@ whole filter: it draws the layout of integrator 1, compiles the model, runs ever
 tt (at slow_cold for the rows held there only, and the bias bench on its ten mismatch
 samples) side by side on the machine's cores, and prints one table of rows, each marked met
 or missed, with what was simulated. It exits non-zero at the end if a row is missed or a run
-fails. On a fresh clone of b97fb89 with 8 cores and an empty HOME it took 7 min 18 s,
-building included, and gave 25 rows with none missed. The second passes the tests: the unit
+fails. On a fresh clone of 96101ab with 8 cores and an empty HOME it took 10 min 4 s,
+building included, and gave 26 rows with none missed, all in the 250 kHz range. The second passes the tests: the unit
 tests of the measurement code, then `signoff run` on every configuration in `signoff/`.
 
 ```
