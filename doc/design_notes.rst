@@ -2781,6 +2781,9 @@ in-place gain of OTA2 is 74.6 dB or more at every corner.
 9.3 Predistortion
 -----------------
 
+The figures of this section and of 9.4 are of the filter before the tail replicas, OTA1's
+9 pF and the gated reset; section 12 gives the filter with all of them.
+
 ``make predistort`` and ``python3 design/flf.py --apply`` (blend -0.1) change the series
 resistors of the modules as below, in Ohm a module. The summing resistors of integrator 1
 move by less than 0.05% and R2, R4 and R5 by less than 0.2%, and the layout of integrator 1
