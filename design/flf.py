@@ -561,14 +561,10 @@ def range_one(args, figures, coefficients, drive, capacitors, summing):
           % (min(window), max(window), 5.556 * (1 - Q_TOLERANCE), 5.556 * (1 + Q_TOLERANCE)))
 
     # the Q window against the rise of every OTA's wt and against the corner
-    # spread of wt/w0, on range-0 figures
+    # spread of wt/w0, on range-0 figures, at range 1's blend
     def window_of(derived):
-        def branch(target):
-            values = [fixed_conductance_branch(target[k], capacitors[k], summing[k], scale[k],
-                                               parasitic[k], OMEGA_R1) for k in range(5)]
-            return scale, [v[0] for v in values], [v[1] for v in values]
         (_, ohms, caps), _ = blended_design(derived, coefficients, drive, capacitors, summing,
-                                            args.blend, parasitic, OMEGA_R1, branch, base)
+                                            blend1, parasitic, OMEGA_R1, range_one_branch, base)
         results = [evaluate(coefficients, drive, caps, derived[c], ohms, scale,
                             frequencies * RANGE_FACTOR, parasitic, base, OMEGA_R1)
                    for c in corners]

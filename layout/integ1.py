@@ -598,11 +598,11 @@ def build_rows(draw, devices, strips):
 
     # OTA1, pairs mirrored about the axis
     mos_row("ota_p", ["Xota/XS4", "Xota/XM5", "Xota/XM3", "Xota/XMB6", "Xota/XMB1",
-                      "Xota/XMB2", "Xota/XMB8", "Xota/XMB3", "Xota/XS1", "Xota/XM4", "Xota/XM6", "Xota/XS5"])
-    mos_row("ota_n", ["Xota/XM9", "Xota/XM7", "Xota/XM11", "Xota/XS2", "Xota/XMR1", "Xota/XMB4", "Xota/XMR2",
-                      "Xota/XMB7", "Xota/XM0",
-                      "Xota/XM13", "Xota/XMB5", "Xota/XS3", "Xota/XS6", "Xota/XM12", "Xota/XM8",
-                      "Xota/XM10"])
+                      "Xota/XMB2", "Xota/XMB8", "Xota/XMB3", "Xota/XS1", "Xota/XM4",
+                      "Xota/XM6", "Xota/XS5"])
+    mos_row("ota_n", ["Xota/XM9", "Xota/XM7", "Xota/XM11", "Xota/XS2", "Xota/XMR1", "Xota/XMB4",
+                      "Xota/XMR2", "Xota/XMB7", "Xota/XM0", "Xota/XM13", "Xota/XMB5", "Xota/XS3",
+                      "Xota/XS6", "Xota/XM12", "Xota/XM8", "Xota/XM10"])
     for name, pattern in (("pair_top", "ABBA"), ("pair_bottom", "BAAB")):
         current = row(name)
         pair = {"A": current.units("Xota/XM1", 4), "B": current.units("Xota/XM2", 4)}
