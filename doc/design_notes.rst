@@ -3176,13 +3176,14 @@ ranges read as below at each corner's best code.
 
 On paper the range-1 high Q stays within 5.389 to 5.723 at every corner, by 0.013 at slow_hot
 and fast_hot. The split values a module are Rs of 240, 205, 310, 253 and 666 Ohm, Rq of 708,
-760, 1107, 954 and 2053 Ohm and quarter parts of 0.234 to 0.248 of the module for integrators
-1 to 5, with range 1 blended 0.2 of the way to slow_cold. OTA1's remaining spread of 1.077 is
-the largest term: at 1.038 the window would be 5.473 to 5.655. The margin is thin, and the
-figures carry assumptions that the built range will test: integrator 1 on its schematic in
-range 1 against extracted in range 0, the quarter part's parasitic taken as a quarter of the
-module's, and the range switch's Ron spread over the corners not modelled (DR29 estimates
-0.15% of Q).
+760, 1107, 954 and 2053 Ohm and quarter parts of 0.234 to 0.248 of the module for integrators 1
+to 5, with range 1 blended 0.2 of the way to slow_cold. OTA1's remaining spread of 1.077 is the
+largest term: at 1.038, with the same blend, the design file's table against the spread
+(range-0 figures with each wt raised by its factor) gives 5.441 to 5.621. The margin is thin,
+and the figures carry assumptions that the built range will test: integrator 1 on its schematic
+in range 1 against extracted in range 0, the quarter part's parasitic taken as a quarter of the
+module's, and the range switch's Ron spread over the corners not modelled (DR29 estimates 0.15%
+of Q).
 
 11 Tail references at the tail's VDS
 ====================================
@@ -3420,3 +3421,9 @@ The planted faults crossed_input and chain_r3_slip no longer applied once the ga
 added lines to the top cell, because their patches carried the old line numbers and context
 (``git apply --check`` failed on both). They were rewritten against the new top cell with the
 same slips, and the sign-off run above caught both.
+
+The block decks under ``bench/block`` were edited for the new ports (T2..T0 on OTA2, OTA4 and
+OTA5, ``cmok`` on CMFB2). At tt, on the corner header of the sign-off run above, ota_open,
+ota_powerdown, ota_margin, ota_loop, ota_startup and ota1_headroom ran through and printed
+their figures; ota_swing did not finish within a 5-minute limit and was not run further. None
+of them was run at the crossings again.
