@@ -235,8 +235,8 @@ The blocks are listed below with their files.
 5 Characteristics
 =================
 
-The table below gives every row of both configurations at every corner, from one whole
-sign-off run, ``.ci/run`` on a clean clone of commit 96101ab (``signoff run
+The table below gives every row of both configurations at every corner, all in the 250 kHz
+range, from one whole sign-off run, ``.ci/run`` on a clean clone of commit 96101ab (``signoff run
 signoff/core.toml`` and ``signoff run signoff/dhoflf.toml``). The From column says what was
 simulated: the whole filter with integrator 1 extracted from its layout (parasitic
 capacitance) and the other blocks from their schematics with estimated wire loads and module
