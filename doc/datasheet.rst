@@ -47,9 +47,8 @@ The top cell ``dhoflf`` has the pins below.
    * - IREF
      - input
      - 10 uA reference sunk into the pin while EN is 1, pulled to VSS while EN is 0; it
-       starts the bias core and sets no current of the filter. The reference must be switched
-       off while EN is 0: a reference left running flows through the pin to VSS and counts in
-       the power-down current.
+       starts the bias core and sets no current of the filter; it must be switched off
+       while EN is 0 (section 3.5)
    * - EN
      - input
      - 1 enables the filter, 0 powers it down and resets the integrators
@@ -187,13 +186,14 @@ While EN is 0 every OTA and CMFB is off with its outputs at high impedance, IREF
 VSS, and the reset switches hold every integrator capacitor shorted. The inputs then see no
 path to a rail. The reference must be switched off while EN is 0: a reference left running
 flows through the pin to VSS and counts in the power-down current. When EN rises, IREF starts
-the bias core, and the ready level rises only after a lagged replica of the bias lines has
-reached 0.9 of an unlagged tap. In every OTA the output sinks are biased from a copy of the
-tail reference, so they turn on with the input stage, and in OTA2 to OTA5 the tail is steered
-into the second-stage gates while the inputs are too low for the pair. The CMFBs of
-integrators 2 to 5 hold the shared line ``cmok`` low while their output common mode lies more
-than about 70 to 155 mV below VCM (the window depends on the corner). The reset switches open
-when both ready and ``cmok`` are high, and the filter settles from zero states.
+the bias core, and the ready level rises only
+after a lagged replica of the bias lines has reached 0.9 of an unlagged tap. In every OTA the
+output sinks are biased from a copy of the tail reference, so they turn on with the input
+stage, and in OTA2 to OTA5 the tail is steered into the second-stage gates while the inputs
+are too low for the pair. The CMFBs of integrators 2 to 5 hold the shared line ``cmok`` low
+while their output common mode lies more than about 70 to 155 mV below VCM (the window
+depends on the corner). The reset switches open when both ready and ``cmok`` are high, and
+the filter settles from zero states.
 
 4 Blocks
 ========
@@ -239,19 +239,20 @@ The blocks are listed below with their files.
 =================
 
 The table below gives every row of both configurations at every corner, all in the 250 kHz
-range, from one whole sign-off run, ``.ci/run`` on a clean clone of commit 96101ab (``signoff
-run signoff/core.toml`` and ``signoff run signoff/dhoflf.toml``). The From column says what was
-simulated: the whole filter with integrator 1 extracted from its layout (parasitic capacitance)
-and the other blocks from their schematics with estimated wire loads and module parasitics, the
-bias block alone from its schematic, the drawn core alone, or the model bench, whose figures
-come from the Verilog-A model next to those transistors. A mismatch row gives the least and
-greatest of its ten fixed-seed samples. The rows wakeup, wakeup_final and
-wakeup_short_powerdown are taken at code 3 at every corner, not at the corner's best code, and
-so are startup, function, function_typical, linearity, active_current, powerdown_current,
-ota_gain_in_place and inplace_fit. The row untuned_edge is the edge at code 3; stability_dm,
-stability_cm and core_stability take the lesser margin of codes 0 and 7; temperature_drift
-holds the code chosen at 27 C; and the other filter rows are at the corner's best code. The
-limits are those of the specification and of the project's own rows. Every row is met.
+range, from one whole sign-off run, ``.ci/run`` on a clean clone of commit 96101ab (``signoff run
+signoff/core.toml`` and ``signoff run signoff/dhoflf.toml``). The From column says what was
+simulated: the whole filter with integrator 1 extracted from its layout (parasitic
+capacitance) and the other blocks from their schematics with estimated wire loads and module
+parasitics, the bias block alone from its schematic, the drawn core alone, or the model
+bench, whose figures come from the Verilog-A model next to those transistors. A mismatch row
+gives the least and greatest of its ten fixed-seed samples. The rows wakeup, wakeup_final
+and wakeup_short_powerdown are taken at code 3 at every corner, not at the corner's best
+code, and so are startup, function, function_typical, linearity, active_current,
+powerdown_current, ota_gain_in_place and inplace_fit. The row untuned_edge is the edge at
+code 3; stability_dm, stability_cm and core_stability take the lesser margin of codes 0 and 7;
+temperature_drift holds the code chosen at 27 C; and the other filter rows are at the corner's
+best code (each sample's own, in a mismatch row).
+The limits are those of the specification and of the project's own rows. Every row is met.
 
 .. list-table::
    :header-rows: 1

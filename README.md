@@ -31,9 +31,9 @@ trimmed w0. The inner states x2 to x4 are scaled by 2.3 and x1 by 1.8 for noise.
 
 ## Results
 
-Every row of both sign-off configurations at every corner, in the 250 kHz range, from one whole
-sign-off run: `.ci/run` on a clean clone of commit 96101ab, 42 minutes 37 s on 8 cores. The
-From column says what was simulated: the whole filter with integrator 1 extracted from its
+Every row of both sign-off configurations at every corner, in the 250 kHz range, from one
+whole sign-off run: `.ci/run` on a clean clone of commit 96101ab, 42 minutes 37 s on 8 cores.
+The From column says what was simulated: the whole filter with integrator 1 extracted from its
 layout (with its parasitic capacitance) and the other blocks from their schematics, with
 estimated wire loads and module parasitics; the bias block alone from its schematic; the drawn
 core alone; or the Verilog-A model compared with those transistors. Mismatch rows give the
@@ -42,8 +42,9 @@ wakeup_short_powerdown are taken at code 3 at every corner, not at the corner's 
 so are startup, function, function_typical, linearity, active_current, powerdown_current,
 ota_gain_in_place and inplace_fit. The row untuned_edge is the edge at code 3; stability_dm,
 stability_cm and core_stability take the lesser margin of codes 0 and 7; temperature_drift
-holds the code chosen at 27 C; and the other filter rows are at the corner's best code. The
-datasheet holds the same table. Every row is met.
+holds the code chosen at 27 C; and the other filter rows are at the corner's best code (each
+sample's own, in a mismatch row).
+The datasheet holds the same table. Every row is met.
 
 | Row | Limit | Unit | From | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
